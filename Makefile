@@ -1,0 +1,49 @@
+# cerise-shift build
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SOURCES := $(wildcard cerise_shift/*.py cerise_shift/primitives/*.py)
+
+# xschem keeps its state under HOME, so give it a folder of its own in build/
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all layout netlists check test signoff clean
+
+all: layout netlists
+
+layout: $(GDS)
+
+netlists: $(NETLISTS)
+
+build/gds/%.gds: $(SOURCES)
+	@mkdir -p $(@D)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.build $(@D) $*
+
+build/netlist/%.spice: xschem/%.sch | $(XSCHEM_HOME)/.xschem
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* in the netlist"; rm -f $@; exit 1; }
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+check: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+"""Signed-off primitive cells"""
+
+import klayout.db as db
+
+from cerise_shift.draw import core_box, draw_ports, ports, set_ports
+from cerise_shift.primitives import hv_mos, nwell_ring, substrate_ring, transmission_gate
+
+# clearance from a device's conducting layers to the inner edge of its ring
+RING_CLEARANCE_UM = 0.6
+
+
+def ringed_mos(layout, name, kind, w_um, l_um, fingers):
+    """hv MOS without its own tie, inside a substrate ring (nmos) or an n-well ring (pmos)"""
+    cell = layout.create_cell(name)
+    device = hv_mos(layout, kind, w_um, l_um, fingers, tie=False, pins=False)
+    inner = core_box(device).enlarged(RING_CLEARANCE_UM, RING_CLEARANCE_UM)
+    make_ring = substrate_ring if kind == "nmos" else nwell_ring
+    ring = make_ring(layout, inner, pins=False)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
+    port_map = {key: value for key, value in ports(device).items()}
+    port_map["B"] = ports(ring)["B"]
+    set_ports(cell, port_map)
+    draw_ports(cell, port_map)
+    return cell
+
+
+CELLS = {
+    "nmos_hv_f4": lambda layout: hv_mos(layout, "nmos", 1.0, 0.45, 4, name="nmos_hv_f4"),
+    "pmos_hv_f4": lambda layout: hv_mos(layout, "pmos", 2.0, 0.40, 4, name="pmos_hv_f4"),
+    "nmos_hv_f10": lambda layout: hv_mos(layout, "nmos", 1.0, 0.45, 10, name="nmos_hv_f10"),
+    "pmos_hv_f10": lambda layout: hv_mos(layout, "pmos", 2.0, 0.40, 10, name="pmos_hv_f10"),
+    "tgate_1u": lambda layout: transmission_gate(layout, 1.4, 2.8, 1, name="tgate_1u"),
+    "tgate_16u": lambda layout: transmission_gate(layout, 22.4, 44.8, 16, name="tgate_16u"),
+    "nmos_hv_ring": lambda layout: ringed_mos(layout, "nmos_hv_ring", "nmos", 1.0, 0.45, 4),
+    "pmos_hv_ring": lambda layout: ringed_mos(layout, "pmos_hv_ring", "pmos", 2.0, 0.40, 4),
+}
+
+
+def build(name):
+    """Return a new layout holding the named cell and its subcells"""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = CELLS[name](layout)
+    return layout, cell

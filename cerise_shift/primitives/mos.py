@@ -1,0 +1,122 @@
+"""Multi-finger hv MOS"""
+
+from cerise_shift.draw import (
+    ParameterError, at_least, box, cell_name, contact_row, count, draw_ports, number, set_ports, snap, via1_row,
+)
+from cerise_shift.tech import MIN_LENGTH, RULES
+
+STRAP_LAYERS = ("Metal1", "Metal2")
+
+# offsets of the finger pattern, in um
+END_DIFFUSION = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+INNER_DIFFUSION = RULES["Cnt.a"] + 2 * RULES["Cnt.f"]
+STRIPE = 0.26
+GATE_BAR_GAP = 0.25
+GATE_BAR = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
+BOTTOM_BAR = (-0.55, -0.25)
+M2_BAR = 0.30
+TIE_BOTTOM = -1.05
+TIE = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
+
+# lowest via centre in a diffusion stripe, Metal1 end cap included
+VIA_MARGIN = 0.02 + RULES["M1.c1"] + RULES["V1.a"] / 2
+MIN_WIDTH_ONE_M2 = snap(2 * VIA_MARGIN)
+MIN_WIDTH_TWO_M2 = snap(2 * VIA_MARGIN + M2_BAR + RULES["M2.b"])
+
+
+def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2",
+           tie=True, drain_y_um=None, pins=True, name=None):
+    """sg13_hv_nmos or sg13_hv_pmos with w_um per finger, gate strap on top and an optional body tie below"""
+    if kind not in MIN_LENGTH:
+        raise ParameterError(f"kind must be nmos or pmos, not {kind!r}")
+    fingers = count("fingers", fingers)
+    rule, min_length = MIN_LENGTH[kind]
+    l_um = at_least("l_um", l_um, min_length, rule)
+    for label, value in (("source_layer", source_layer), ("drain_layer", drain_layer)):
+        if value not in STRAP_LAYERS:
+            raise ParameterError(f"{label} must be Metal1 or Metal2, not {value!r}")
+    if source_layer == drain_layer == "Metal1":
+        raise ParameterError("source_layer and drain_layer cannot both be Metal1, the gate strap takes the top side")
+    if source_layer == drain_layer == "Metal2":
+        w_um = at_least("w_um", w_um, MIN_WIDTH_TWO_M2, "M2.b between two Metal2 straps, V1.c1")
+    else:
+        w_um = at_least("w_um", w_um, MIN_WIDTH_ONE_M2, "V1.c1 in a diffusion stripe, Cnt.c")
+    if drain_y_um is not None:
+        drain_y_um = number("drain_y_um", drain_y_um)
+        if drain_layer != "Metal2" or source_layer == "Metal2":
+            raise ParameterError("drain_y_um applies only to a Metal2 drain beside a Metal1 source")
+        if not VIA_MARGIN - 1e-9 <= drain_y_um <= w_um - VIA_MARGIN + 1e-9:
+            raise ParameterError(f"drain_y_um {drain_y_um:g} um leaves the drain stripe (V1.c1)")
+    name = name or cell_name(f"{kind}_hv", w=w_um, l=l_um, f=fingers, s=source_layer[-1], d=drain_layer[-1],
+                             t=int(bool(tie)), y=drain_y_um if drain_y_um is not None else "c")
+    if layout.has_cell(name):
+        return layout.cell(name)
+    cell = layout.create_cell(name)
+
+    pitch = snap(l_um + INNER_DIFFUSION)
+    length = snap(2 * END_DIFFUSION + fingers * l_um + (fingers - 1) * INNER_DIFFUSION)
+    gate_left = END_DIFFUSION
+    gate_right = snap(END_DIFFUSION + (fingers - 1) * pitch + l_um)
+    bar_bottom = snap(w_um + GATE_BAR_GAP)
+    ports = {}
+
+    # diffusion and gates
+    box(cell, "Activ", 0, 0, length, w_um)
+    for k in range(fingers):
+        x = END_DIFFUSION + k * pitch
+        box(cell, "GatPoly", x, -RULES["Gat.c"], x + l_um, bar_bottom)
+
+    # gate strap
+    box(cell, "GatPoly", gate_left, bar_bottom, gate_right, bar_bottom + GATE_BAR)
+    contact_row(cell, gate_left + RULES["Cnt.d"], gate_right - RULES["Cnt.d"], bar_bottom + GATE_BAR / 2)
+    gate = box(cell, "Metal1", gate_left, bar_bottom + 0.02, gate_right, bar_bottom + GATE_BAR - 0.02)
+    ports["G"] = ("Metal1", gate)
+
+    # diffusion stripes, sources even and drains odd
+    centres = [snap(END_DIFFUSION - RULES["Cnt.f"] - RULES["Cnt.a"] / 2 + j * pitch) for j in range(fingers + 1)]
+    terminals = {"S": (source_layer, centres[0::2]), "D": (drain_layer, centres[1::2])}
+    m2_rows = {}
+    if source_layer == "Metal2" and drain_layer == "Metal2":
+        m2_rows = {"S": VIA_MARGIN, "D": snap(w_um - VIA_MARGIN)}
+    elif drain_layer == "Metal2":
+        m2_rows = {"D": drain_y_um if drain_y_um is not None else snap(w_um / 2)}
+    else:
+        m2_rows = {"S": snap(w_um / 2)}
+    for terminal, (strap, stripe_centres) in terminals.items():
+        stripe_bottom = BOTTOM_BAR[0] if strap == "Metal1" else 0.02
+        for centre in stripe_centres:
+            box(cell, "Metal1", centre - STRIPE / 2, stripe_bottom, centre + STRIPE / 2, w_um - 0.02)
+            contact_row(cell, RULES["Cnt.c"], w_um - RULES["Cnt.c"], centre, vertical=True)
+        left, right = stripe_centres[0], stripe_centres[-1]
+        if strap == "Metal1":
+            bar = box(cell, "Metal1", left - STRIPE / 2, BOTTOM_BAR[0], right + STRIPE / 2, BOTTOM_BAR[1])
+        else:
+            y = m2_rows[terminal]
+            for centre in stripe_centres:
+                via1_row(cell, centre - RULES["V1.a"] / 2, centre + RULES["V1.a"] / 2, y)
+            bar = box(cell, "Metal2", left - 0.25, y - M2_BAR / 2, right + 0.25, y + M2_BAR / 2)
+        ports[terminal] = (strap, bar)
+
+    # body tie
+    tie_top = TIE_BOTTOM + TIE
+    if tie:
+        box(cell, "Activ", 0, TIE_BOTTOM, length, tie_top)
+        contact_row(cell, RULES["Cnt.c"], length - RULES["Cnt.c"], TIE_BOTTOM + TIE / 2)
+        body = box(cell, "Metal1", 0, TIE_BOTTOM + 0.02, length, tie_top - 0.02)
+        ports["B"] = ("Metal1", body)
+        if kind == "nmos":
+            box(cell, "pSD", -0.1, TIE_BOTTOM - 0.1, length + 0.1, tie_top + 0.1)
+
+    # implant, well and thick oxide
+    active_bottom = TIE_BOTTOM if tie else 0.0
+    if kind == "pmos":
+        box(cell, "pSD", -0.2, -RULES["pSD.i1"] - 0.02, length + 0.2, w_um + RULES["pSD.i1"] + 0.02)
+        well = RULES["NW.c1"]
+        box(cell, "NWell", -well, active_bottom - well, length + well, w_um + well)
+    oxide = RULES["TGO.c"]
+    box(cell, "ThickGateOx", -oxide, active_bottom - oxide, length + oxide, bar_bottom + GATE_BAR + oxide)
+
+    set_ports(cell, ports)
+    if pins:
+        draw_ports(cell, {k: (v[0], v[1]) for k, v in ports.items()})
+    return cell

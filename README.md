@@ -1,0 +1,62 @@
+# cerise-shift
+
+cerise-shift is a library of layout primitives for the IHP SG13G2 process and, built from it, the switch drivers and level shifters of a charge-domain I/Q phase-shifting sampler. Every primitive is drawn with `klayout.db` from the layer rules of the PDK, not from its PCells, and has a matching xschem schematic.
+
+## Setting up
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, ngspice and KLayout on the path, and the sign-off command `signoff`, which the project needs as a tool. Install the Python package and its test dependency:
+
+```
+python3 -m pip install -e '.[test]'
+```
+
+Then two commands are all the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout (build/gds/) and every schematic netlist (build/netlist/) from source |
+| `make check` | runs pytest, then `signoff run` on every configuration in signoff/ |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
+
+## Primitives
+
+Each primitive is a function that returns a `klayout.db` cell. Lengths are in um and must lie on the 5 nm grid. A value below the rule minimum is refused with a `ParameterError` that names the rule.
+
+| function | parameters | minimums |
+|---|---|---|
+| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.35 um per finger (0.85 um with both straps on Metal2) |
+| `transmission_gate` | total w_n and w_p, fingers, both lengths | as `hv_mos`, per finger |
+| `substrate_ring` | inner box, ring width, contact pitch | width 0.30 um, pitch 0.34 um |
+| `nwell_ring` | inner box, ring width, contact pitch | as `substrate_ring` |
+
+The MOS cell has its gate strap (GatPoly and Metal1) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`.
+
+```python
+import klayout.db as db
+from cerise_shift.primitives import hv_mos, transmission_gate
+
+layout = db.Layout()
+switch = hv_mos(layout, "nmos", w_um=1.0, l_um=0.45, fingers=4)
+gate = transmission_gate(layout, w_n_um=1.4, w_p_um=2.8, fingers=1)
+layout.write("cells.gds")
+```
+
+## Signed-off cells
+
+signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS and extraction. Their schematics are in xschem/, and cerise_shift/cells.py holds their sizes.
+
+| cell | content | ports |
+|---|---|---|
+| `nmos_hv_f4`, `nmos_hv_f10` | hv NMOS, 1.0/0.45 um per finger, 4 or 10 fingers, p+ tie | D G S B |
+| `pmos_hv_f4`, `pmos_hv_f10` | hv PMOS, 2.0/0.40 um per finger, 4 or 10 fingers, n+ tie | D G S B |
+| `tgate_1u` | transmission gate of one capacitor unit, w_n 1.4 um, w_p 2.8 um | A B EN ENB VDDH VSS |
+| `tgate_16u` | transmission gate of the 16-unit group, 16 fingers of the 1-unit gate | A B EN ENB VDDH VSS |
+| `nmos_hv_ring` | `nmos_hv_f4` device inside a substrate ring | D G S B |
+| `pmos_hv_ring` | `pmos_hv_f4` device inside an n-well ring | D G S B |
+
+The tracking bench (benches/tgate_tracking.spice) measures the time for each gate to reach 63.2 % of a 1 V step into its share of the unit array.
+
+## Open items
+
+signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, each with its reason. CI prints it on every run. doc/design_review.rst lists the findings against the plan and where each is covered.
