@@ -9,13 +9,13 @@ from cerise_shift.primitives import hv_mos, nwell_ring, substrate_ring, transmis
 RING_CLEARANCE_UM = 0.6
 
 
-def ringed_mos(layout, name, kind, w_um, l_um, fingers):
+def ringed_mos(layout, name, kind, w_um, l_um, fingers, ring_width_um=0.4):
     """hv MOS without its own tie, inside a substrate ring (nmos) or an n-well ring (pmos)"""
     cell = layout.create_cell(name)
     device = hv_mos(layout, kind, w_um, l_um, fingers, tie=False, pins=False)
     inner = core_box(device).enlarged(RING_CLEARANCE_UM, RING_CLEARANCE_UM)
     make_ring = substrate_ring if kind == "nmos" else nwell_ring
-    ring = make_ring(layout, inner, pins=False)
+    ring = make_ring(layout, inner, width_um=ring_width_um, pins=False)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
     cell.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
     port_map = {key: value for key, value in ports(device).items()}
@@ -34,6 +34,15 @@ CELLS = {
     "tgate_16u": lambda layout: transmission_gate(layout, 22.4, 44.8, 16, name="tgate_16u"),
     "nmos_hv_ring": lambda layout: ringed_mos(layout, "nmos_hv_ring", "nmos", 1.0, 0.45, 4),
     "pmos_hv_ring": lambda layout: ringed_mos(layout, "pmos_hv_ring", "pmos", 2.0, 0.40, 4),
+
+    # smallest sizes that the parameter checks let through
+    "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),
+    "pmos_hv_min": lambda layout: hv_mos(layout, "pmos", 0.39, 0.40, 1, source_layer="Metal2",
+                                         drain_layer="Metal1", name="pmos_hv_min"),
+    "nmos_hv_m2m2": lambda layout: hv_mos(layout, "nmos", 0.84, 0.45, 2, source_layer="Metal2",
+                                          drain_layer="Metal2", name="nmos_hv_m2m2"),
+    "nmos_hv_ring_min": lambda layout: ringed_mos(layout, "nmos_hv_ring_min", "nmos", 0.39, 0.45, 1, 0.30),
+    "pmos_hv_ring_min": lambda layout: ringed_mos(layout, "pmos_hv_ring_min", "pmos", 0.39, 0.40, 1, 0.30),
 }
 
 

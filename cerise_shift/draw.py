@@ -20,6 +20,10 @@ def snap_down(value_um):
     return round(math.floor(value_um / GRID_UM + 1e-9) * GRID_UM, 6)
 
 
+def snap_up(value_um):
+    return round(math.ceil(value_um / GRID_UM - 1e-9) * GRID_UM, 6)
+
+
 def number(name, value):
     """Return value as a float, refusing anything that is not a finite number"""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -29,13 +33,18 @@ def number(name, value):
     return float(value)
 
 
+def on_grid(name, value):
+    value = number(name, value)
+    if abs(value - snap(value)) > 1e-9:
+        raise ParameterError(f"{name} {value:g} um is off the {GRID_UM * 1000:g} nm grid")
+    return snap(value)
+
+
 def at_least(name, value, minimum, rule):
     value = number(name, value)
     if value < minimum - 1e-9:
         raise ParameterError(f"{name} {value:g} um is below {minimum:g} um ({rule})")
-    if abs(value - snap(value)) > 1e-9:
-        raise ParameterError(f"{name} {value:g} um is off the {GRID_UM * 1000:g} nm grid")
-    return snap(value)
+    return on_grid(name, value)
 
 
 def count(name, value, minimum=1):

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from cerise_shift.draw import ParameterError, at_least, box, cell_name, contact_row, draw_ports, set_ports, snap
+from cerise_shift.draw import ParameterError, at_least, box, cell_name, contact_row, draw_ports, on_grid, set_ports
 from cerise_shift.tech import RULES
 
 MIN_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
@@ -24,11 +24,13 @@ def _ring(layout, kind, inner_box, width_um, contact_pitch_um, pins, name):
         raise ParameterError(f"inner_box must be a non-empty klayout.db.DBox in um, not {inner_box!r}")
     width_um = at_least("width_um", width_um, MIN_WIDTH, "Cnt.a, Cnt.c")
     contact_pitch_um = at_least("contact_pitch_um", contact_pitch_um, MIN_PITCH, "Cnt.a, Cnt.b")
-    inner = db.DBox(snap(inner_box.left), snap(inner_box.bottom), snap(inner_box.right), snap(inner_box.top))
+    edges = [on_grid(f"inner_box {side}", value) for side, value in
+             (("left", inner_box.left), ("bottom", inner_box.bottom), ("right", inner_box.right), ("top", inner_box.top))]
+    inner = db.DBox(*edges)
     if min(inner.width(), inner.height()) < 0.5:
         raise ParameterError("inner_box must be at least 0.5 um on each side")
     name = name or cell_name(f"{kind}_ring", x=inner.left, y=inner.bottom, w=inner.width(), h=inner.height(),
-                             r=width_um, p=contact_pitch_um)
+                             r=width_um, p=contact_pitch_um, pins=int(bool(pins)))
     if layout.has_cell(name):
         return layout.cell(name)
     cell = layout.create_cell(name)

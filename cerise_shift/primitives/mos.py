@@ -1,7 +1,8 @@
 """Multi-finger hv MOS"""
 
 from cerise_shift.draw import (
-    ParameterError, at_least, box, cell_name, contact_row, count, draw_ports, number, set_ports, snap, via1_row,
+    ParameterError, at_least, box, cell_name, contact_row, count, draw_ports, on_grid, set_ports, snap, snap_up,
+    via1_row,
 )
 from cerise_shift.tech import MIN_LENGTH, RULES
 
@@ -20,14 +21,16 @@ TIE = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 
 # lowest via centre in a diffusion stripe, Metal1 end cap included
 VIA_MARGIN = 0.02 + RULES["M1.c1"] + RULES["V1.a"] / 2
-MIN_WIDTH_ONE_M2 = snap(2 * VIA_MARGIN)
-MIN_WIDTH_TWO_M2 = snap(2 * VIA_MARGIN + M2_BAR + RULES["M2.b"])
+
+# a stripe that only carries a via must still meet the Metal1 area rule
+MIN_WIDTH_ONE_M2 = snap_up(max(2 * VIA_MARGIN, RULES["M1.d"] / STRIPE + 0.04))
+MIN_WIDTH_TWO_M2 = snap_up(2 * VIA_MARGIN + M2_BAR + RULES["M2.b"])
 
 
 def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2",
            tie=True, drain_y_um=None, pins=True, name=None):
     """sg13_hv_nmos or sg13_hv_pmos with w_um per finger, gate strap on top and an optional body tie below"""
-    if kind not in MIN_LENGTH:
+    if not isinstance(kind, str) or kind not in MIN_LENGTH:
         raise ParameterError(f"kind must be nmos or pmos, not {kind!r}")
     fingers = count("fingers", fingers)
     rule, min_length = MIN_LENGTH[kind]
@@ -40,15 +43,15 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
     if source_layer == drain_layer == "Metal2":
         w_um = at_least("w_um", w_um, MIN_WIDTH_TWO_M2, "M2.b between two Metal2 straps, V1.c1")
     else:
-        w_um = at_least("w_um", w_um, MIN_WIDTH_ONE_M2, "V1.c1 in a diffusion stripe, Cnt.c")
+        w_um = at_least("w_um", w_um, MIN_WIDTH_ONE_M2, "M1.d and V1.c1 in a diffusion stripe")
     if drain_y_um is not None:
-        drain_y_um = number("drain_y_um", drain_y_um)
+        drain_y_um = on_grid("drain_y_um", drain_y_um)
         if drain_layer != "Metal2" or source_layer == "Metal2":
             raise ParameterError("drain_y_um applies only to a Metal2 drain beside a Metal1 source")
         if not VIA_MARGIN - 1e-9 <= drain_y_um <= w_um - VIA_MARGIN + 1e-9:
             raise ParameterError(f"drain_y_um {drain_y_um:g} um leaves the drain stripe (V1.c1)")
     name = name or cell_name(f"{kind}_hv", w=w_um, l=l_um, f=fingers, s=source_layer[-1], d=drain_layer[-1],
-                             t=int(bool(tie)), y=drain_y_um if drain_y_um is not None else "c")
+                             t=int(bool(tie)), y=drain_y_um if drain_y_um is not None else "c", pins=int(bool(pins)))
     if layout.has_cell(name):
         return layout.cell(name)
     cell = layout.create_cell(name)

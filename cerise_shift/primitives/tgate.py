@@ -2,9 +2,10 @@
 
 import klayout.db as db
 
-from cerise_shift.draw import ParameterError, at_least, box, cell_name, count, draw_ports, number, ports, set_ports, snap
-from cerise_shift.primitives.mos import hv_mos
-from cerise_shift.tech import RULES
+from cerise_shift.draw import (
+    ParameterError, at_least, box, cell_name, count, draw_ports, layer, number, ports, set_ports, snap,
+)
+from cerise_shift.primitives.mos import MIN_WIDTH_ONE_M2, hv_mos
 
 # Activ to Activ between the NMOS and the PMOS well, NW.d1 plus NW.c1 and a margin
 DEVICE_GAP = 1.3
@@ -17,7 +18,7 @@ def transmission_gate(layout, w_n_um=1.4, w_p_um=2.8, fingers=1, l_n_um=0.45, l_
     w_p_um = number("w_p_um", w_p_um)
     finger_n = _per_finger("w_n_um", w_n_um, fingers)
     finger_p = _per_finger("w_p_um", w_p_um, fingers)
-    name = name or cell_name("tgate_hv", n=w_n_um, p=w_p_um, f=fingers, ln=l_n_um, lp=l_p_um)
+    name = name or cell_name("tgate_hv", n=w_n_um, p=w_p_um, f=fingers, ln=l_n_um, lp=l_p_um, pins=int(bool(pins)))
     if layout.has_cell(name):
         return layout.cell(name)
 
@@ -28,7 +29,7 @@ def transmission_gate(layout, w_n_um=1.4, w_p_um=2.8, fingers=1, l_n_um=0.45, l_
     cell = layout.create_cell(name)
 
     # place devices
-    nmos_length = nmos.dbbox_per_layer(layout.layer(1, 0)).right
+    nmos_length = nmos.dbbox_per_layer(layer(layout, "Activ")).right
     pmos_x = snap(nmos_length + DEVICE_GAP)
     cell.insert(db.DCellInstArray(nmos.cell_index(), db.DTrans(0, 0)))
     cell.insert(db.DCellInstArray(pmos.cell_index(), db.DTrans(pmos_x, 0)))
@@ -42,7 +43,8 @@ def transmission_gate(layout, w_n_um=1.4, w_p_um=2.8, fingers=1, l_n_um=0.45, l_
     drain = box(cell, "Metal2", drain_n.left, drain_n.bottom, drain_p.right, drain_n.top)
 
     # merge the thick oxide of both devices
-    oxide = nmos.dbbox_per_layer(layout.layer(44, 0)) + pmos.dbbox_per_layer(layout.layer(44, 0)).moved(db.DVector(pmos_x, 0))
+    oxide_layer = layer(layout, "ThickGateOx")
+    oxide = nmos.dbbox_per_layer(oxide_layer) + pmos.dbbox_per_layer(oxide_layer).moved(db.DVector(pmos_x, 0))
     box(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
 
     port_map = {
@@ -63,4 +65,4 @@ def _per_finger(label, total_um, fingers):
     per_finger = total_um / fingers
     if abs(per_finger - snap(per_finger)) > 1e-9:
         raise ParameterError(f"{label} {total_um:g} um over {fingers} fingers is off the 5 nm grid")
-    return at_least(f"{label} per finger", snap(per_finger), 0.35, "V1.c1 in a diffusion stripe, Cnt.c")
+    return at_least(f"{label} per finger", snap(per_finger), MIN_WIDTH_ONE_M2, "M1.d and V1.c1 in a diffusion stripe")

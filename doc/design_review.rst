@@ -1,0 +1,201 @@
+======================
+Design review findings
+======================
+
+The tables below hold the findings against the plan in the architecture
+document. Each row gives the failing case, its severity, the fix (or the reason
+for none), the test or run that will cover it, and the build step where that
+test lands, numbered 1 to 9 as in the architecture document, section Build
+order. No limit of the specification changes because of a finding.
+
+Findings on the plan
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 25 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - R1
+     - A clock path of CLK, lv buffer and plain shifter moved the sampling edge by 0.6 ps/mV at tt and 1.8 ps/mV at ss_cold, of which the lv inverters alone took 0.19 to 0.29 ps/mV. With 100 mV on VDDL and a 23.4 MHz tone the spur was -47 dBFS at tt and -38 dBFS at ss_cold.
+     - Blocks the ripple row
+     - CLK drives the sampling-edge pull-down directly and no VDDL stage sits in that path. A CLK-driven pull-down moved the edge by less than 0.01 ps/mV at every corner.
+     - Clock-path sweep on the schematic at VDDL 1.1, 1.2 and 1.3 V at all five corners, then the ripple row
+     - 2, 5
+   * - R2
+     - The gain budget gave C_p the whole 2.9 % of the typical 1.6 pF. At ff_cold the MIM is 0.9 of typical while wiring, junctions and the 10 fF load are not, so 46 fF of C_p gives -0.274 dB.
+     - Blocks the gain row at ff_cold
+     - C_p is held to 37 fF a side with the load, of which the top-switch junction takes at most 14 fF and routing at most 13 fF. Larger units are the fallback.
+     - C_p count from the extracted channel at ff_cold, then the gain row
+     - 5
+   * - R3
+     - The P2 row of the phase table had its open and close columns swapped. The bottom plates were then held at VCM during tracking and the gain was zero.
+     - Breaks every signal row
+     - Columns corrected
+     - The order bench
+     - 4
+   * - R4
+     - A timing bench at the 135 degree code toggles only 6 of the 24 selects of a channel, so 18 drivers are never checked for order.
+     - Order row blind to 18 of 24 drivers
+     - A separate order bench on the channel steps through the 0, 90, 180 and 270 degree codes, which toggle all 24 selects.
+     - The order row
+     - 4
+   * - R5
+     - The Q channel is a mirrored instance of the shared channel cell, so a patch to it weakens both channels and moves no skew. With kit-style pull-ups a minimum-width pull-down never flips the latch, and the void run catches nothing.
+     - Breaks a named fault
+     - The fault gives Q its own copy of the channel. Pull-ups are long and weak so that a minimum pull-down still flips the latch. The bench prints a failing skew when an edge is missing. A 0.3 um pull-down still failed to flip at ss_cold and sf_cold, so the loads must be weaker still or the printed skew carries the fault.
+     - Schematic run of the cut device at all corners, then the weak-shifter fault entry
+     - 2, 6
+   * - R6
+     - A plain shifter with 4 um pull-downs and its lv input inverter had 7 to 8 ps sigma per path. Runs with two such paths gave 3 and 14 of 40 samples past 15 ps, and a difference sigma of 6 ps gives only a 61 % chance that all 40 samples pass.
+     - Blocks the skew mismatch row
+     - Sigma per path is held to 3.3 ps by device area in the shifter core, and the lv inverter leaves the sampling-edge path (R1).
+     - A 40-sample Monte Carlo of one clock path on the schematic, then both skew rows
+     - 2, 6
+   * - R7
+     - Skew taken as the signed difference t_Q - t_I was negative in about half of 40 samples. A negative figure meets a lone maximum without meaning anything, and signoff fails it.
+     - Blocks both skew rows
+     - Skew is \|t_I - t_Q\|.
+     - Unit test of the skew post-processing with the I edge first and with the Q edge first
+     - 6
+   * - R8
+     - A C2 unit with its top plate tied to its bottom plate pins one side of the channel at VCM. The offset cycle removes the constant and the differential output keeps its phase at half gain, so the phase error is 0.05 degrees with the short in the MSB group.
+     - Breaks a named fault
+     - The codes bench also measures each top plate and reports the worst of both sides and the differential output.
+     - The codes bench on the schematic, then the shorted-unit fault entry on the phase row
+     - 4, 6
+   * - R9
+     - Timed at VDDH/2, the order margin overstates the order, because the transmission gate opens at an NMOS gate of 2.5 V and the top switch at 1.8 V. With 300 ps edges at ss_hot, a 50 ps margin at VDDH/2 gave 53 dB of SFDR.
+     - Costs SFDR margin
+     - Order edges are taken at 10 % and 90 % of VDDH. C2 below sets the thresholds by event.
+     - The order row, and the unit test of the order post-processing with a known edge pair (C2)
+     - 4
+   * - R10
+     - The sign-off load came to about 1,150 channel cycles at 8.8 s each, about 170 CPU minutes. That is 21 minutes of simulation on 8 cores and over 80 on 2, past the 60-minute CI.
+     - Breaks the CI limit on 2 cores
+     - At most 600 transistors a channel, no order Monte Carlo row, a timing bench of 2 cycles and records with one warm-up cycle. The budget is 160 CPU minutes, about 30 minutes on 8 cores. On a 2-core runner the limit is still at risk.
+     - Timed sign-off run of iq_channel against the CI budget
+     - 5
+   * - R11
+     - The plan said the Monte Carlo varies only transistors, but the kit's mismatch section of cap_cmim sets mm_ok=1, so the MIM units vary too.
+     - Wrong statement
+     - Corrected
+     - The matching study of the numpy charge-sharing model, with the same coefficient
+     - 7
+   * - R12
+     - At VDDL 1.0 V the level shifter is slowest at sf_cold (6.2 ns against 5.2 ns at ss_cold), yet the 1.0 V stretch row left sf_cold out.
+     - Stretch row too narrow
+     - sf_cold added
+     - The 1.0 V logic stretch row
+     - 5
+
+Cases on the shipped block
+==========================
+
+C1, C2 and C3 are cases 1, 2 and 3 of the second review. The plan still has
+each fault, and each fix is a rule under `Rules for the later build`_. The
+iq_sampler, its benches and the order bench are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 25 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - C1
+     - No row reads the outputs of iq_sampler, so a Q instance with VIP and VIN swapped on its other-channel input (or with swapped code pins) passes DRC, LVS, skew and power while its output at 90 degrees is inverted and the pair gives an image. Output wiring of 10 fF on top of the budgeted 37 fF also escapes the gain row and gives 0.28 dB at ff_cold (C_total 1.44 pF).
+     - A wrong block passes every row
+     - `Outputs of the shipped block`_
+     - Bench on the extracted iq_sampler. Not built yet; listed as pending.
+     - 6
+   * - C2
+     - The plan times every select at 90 % (NMOS gate) and 10 % (PMOS gate), which is right only where a select starts to turn off. With 200 ps select edges, an NMOS gate through 90 % at 0 ps and 10 % at 200 ps and P2 through 10 % at 60 ps give +60 ps, while the true margin is -140 ps with the input tied to VCM through two conducting switches.
+     - Order row passes with overlap
+     - `Order thresholds`_
+     - Order row, and a unit test of the order post-processing with this edge pair. Not built yet; listed as pending.
+     - 4
+   * - C3
+     - The Ports table names no side for OIP and OIN, and the benches compute V_topN - V_topP, so they pass either way. With VIP - VIN = +1 V at the 0 degree code the P-side plate goes to 0.5 V and the N-side plate to 1.5 V, so OIP on the P side gives -1 V (180 degrees).
+     - Output inverted
+     - `Output polarity`_
+     - Every bench and model, and the port labels of iq_sampler. Not built yet; listed as pending.
+     - 4, 6
+
+Rules for the later build
+=========================
+
+Outputs of the shipped block
+----------------------------
+
+A bench on the extracted iq_sampler drives the block through its own ports
+(VIP, VIN, VQP, VQN, CLK and the code pins). It switches every code pin of
+TI[5:0], RI[5:0], TQ[5:0] and RQ[5:0] in turn, and holds both differential
+outputs (OIP - OIN and OQP - OQN) to the limits of the phase error and gain
+error rows. A swapped input pair or code pin then shows as a phase error.
+Output wiring that iq_sampler adds to a top-plate node counts in the C_p
+budget of the architecture document (section Budgets). The gain row runs on
+iq_channel and never sees that wiring.
+
+Order thresholds
+----------------
+
+The order post-processing times each gate edge by the event that it marks:
+
+=========================  =====================  =====================
+Event                      NMOS gate              PMOS gate
+=========================  =====================  =====================
+Switch starts to turn off  90 % of VDDH, falling  10 % of VDDH, rising
+Switch fully off           10 % of VDDH, falling  90 % of VDDH, rising
+Switch starts to turn on   10 % of VDDH, rising   90 % of VDDH, falling
+=========================  =====================  =====================
+
+For a transmission gate, the gate that gives the smaller margin counts. With
+the edge pair of the C2 row, the unit test of the order post-processing must
+report -140 ps. The margin is the smallest of these intervals at every driver:
+
+- P1T fully off to each select starting to turn off,
+- each select fully off to P2 starting to turn on,
+- P2 fully off to P1T and to each select starting to turn on.
+
+Output polarity
+---------------
+
+The Ports table of the architecture document must name the side of each output:
+
+====  =================
+Port  Top plate
+====  =================
+OIP   I channel, N side
+OIN   I channel, P side
+OQP   Q channel, N side
+OQN   Q channel, P side
+====  =================
+
+The assignment follows from the charge transfer, which inverts each side::
+
+    V_top - VCMT = -sum_g C_g (V_src(g) - VCM) / (C_total + C_p)
+
+Every bench and model computes the outputs as OIP - OIN and OQP - OQN by port
+name, so a swapped assignment reads as 180 degrees of phase error.
+
+Where each finding lands
+========================
+
+==============================================  ==========================================================
+Build step                                      Findings
+==============================================  ==========================================================
+2, level-shifter core and matched pair          R1 (clock-path sweep), R5 (cut-device run), R6 (one path)
+4, channel schematic and benches                R3, R4, R8 (codes bench), R9, C2, C3 (benches and models)
+5, channel layout and sign-off                  R1 (ripple row), R2, R10, R12
+6, iq_sampler layout, timing bench and faults   R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports)
+7, charge-sharing model and binding rows        R11
+==============================================  ==========================================================

@@ -1,0 +1,119 @@
+"""GDS read-back of the signed-off cells"""
+
+import klayout.db as db
+import pytest
+
+from cerise_shift.cells import CELLS
+
+MOS_PORTS = ("B", "D", "G", "S")
+TGATE_PORTS = ("A", "B", "EN", "ENB", "VDDH", "VSS")
+
+# expected ports and fingers of every cell
+EXPECTED = {
+    "nmos_hv_f4": {"ports": MOS_PORTS, "nmos": 4, "pmos": 0},
+    "pmos_hv_f4": {"ports": MOS_PORTS, "nmos": 0, "pmos": 4},
+    "nmos_hv_f10": {"ports": MOS_PORTS, "nmos": 10, "pmos": 0},
+    "pmos_hv_f10": {"ports": MOS_PORTS, "nmos": 0, "pmos": 10},
+    "tgate_1u": {"ports": TGATE_PORTS, "nmos": 1, "pmos": 1},
+    "tgate_16u": {"ports": TGATE_PORTS, "nmos": 16, "pmos": 16},
+    "nmos_hv_ring": {"ports": MOS_PORTS, "nmos": 4, "pmos": 0},
+    "pmos_hv_ring": {"ports": MOS_PORTS, "nmos": 0, "pmos": 4},
+    "nmos_hv_min": {"ports": MOS_PORTS, "nmos": 1, "pmos": 0},
+    "pmos_hv_min": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
+    "nmos_hv_m2m2": {"ports": MOS_PORTS, "nmos": 2, "pmos": 0},
+    "nmos_hv_ring_min": {"ports": MOS_PORTS, "nmos": 1, "pmos": 0},
+    "pmos_hv_ring_min": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
+}
+
+# label layer and the pin and drawn layers under it
+METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0))}
+
+NAMES = sorted(EXPECTED)
+
+
+@pytest.fixture(scope="module")
+def layouts(gds_dir):
+    result = {}
+    for name in NAMES:
+        layout = db.Layout()
+        layout.read(str(gds_dir / f"{name}.gds"))
+        result[name] = layout
+    return result
+
+
+def flat(layout, layer, datatype):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, datatype)))
+
+
+def gates(layout):
+    return (flat(layout, 5, 0) & flat(layout, 1, 0)).merged()
+
+
+def labels(layout):
+    top = layout.top_cell()
+    return [
+        (shape.text.string, text_layer, shape.text.trans.disp.to_p())
+        for text_layer in METALS
+        for shape in top.shapes(layout.layer(*text_layer)).each()
+        if shape.is_text()
+    ]
+
+
+def covers(region, point):
+    return any(polygon.inside(point) for polygon in region.each_merged())
+
+
+def test_table_matches_cells():
+    assert sorted(CELLS) == NAMES
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_top_cell_name(layouts, name):
+    top_cells = layouts[name].top_cells()
+
+    assert [cell.name for cell in top_cells] == [name]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_port_labels(layouts, name):
+    found = sorted(text for text, _, _ in labels(layouts[name]))
+
+    assert found == sorted(EXPECTED[name]["ports"])
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_labels_on_pin_and_metal(layouts, name):
+    layout = layouts[name]
+    for text, text_layer, point in labels(layout):
+        pin_layer, drawn_layer = METALS[text_layer]
+        assert covers(flat(layout, *pin_layer), point), f"{text} is off its pin shape"
+        assert covers(flat(layout, *drawn_layer), point), f"{text} is off drawn metal"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_gate_count(layouts, name):
+    expected = EXPECTED[name]["nmos"] + EXPECTED[name]["pmos"]
+
+    assert gates(layouts[name]).count() == expected
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_thick_oxide_covers_gates(layouts, name):
+    layout = layouts[name]
+
+    assert (gates(layout) - flat(layout, 44, 0)).is_empty()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_well_and_implant_over_gates(layouts, name):
+    layout = layouts[name]
+    nwell = flat(layout, 31, 0)
+    all_gates = gates(layout)
+
+    # split gates by the well
+    nmos_gates = all_gates.outside(nwell)
+    pmos_gates = all_gates.inside(nwell)
+
+    assert nmos_gates.count() == EXPECTED[name]["nmos"]
+    assert pmos_gates.count() == EXPECTED[name]["pmos"]
+    assert (pmos_gates - flat(layout, 14, 0)).is_empty()

@@ -25,7 +25,7 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 
 | function | parameters | minimums |
 |---|---|---|
-| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.35 um per finger (0.85 um with both straps on Metal2) |
+| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.39 um per finger (0.84 um with both straps on Metal2) |
 | `transmission_gate` | total w_n and w_p, fingers, both lengths | as `hv_mos`, per finger |
 | `substrate_ring` | inner box, ring width, contact pitch | width 0.30 um, pitch 0.34 um |
 | `nwell_ring` | inner box, ring width, contact pitch | as `substrate_ring` |
@@ -54,6 +54,11 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `tgate_16u` | transmission gate of the 16-unit group, 16 fingers of the 1-unit gate | A B EN ENB VDDH VSS |
 | `nmos_hv_ring` | `nmos_hv_f4` device inside a substrate ring | D G S B |
 | `pmos_hv_ring` | `pmos_hv_f4` device inside an n-well ring | D G S B |
+| `nmos_hv_min`, `pmos_hv_min` | one finger at the smallest width and length that the parameter checks accept, with a tie | D G S B |
+| `nmos_hv_m2m2` | hv NMOS with both diffusion straps on Metal2, at their smallest width | D G S B |
+| `nmos_hv_ring_min`, `pmos_hv_ring_min` | the smallest devices inside rings of the smallest width | D G S B |
+
+The smallest cells hold the parameter checks to the kit's rules, because `signoff run` checks them like every other cell.
 
 The tracking bench (benches/tgate_tracking.spice) measures the time for each gate to reach 63.2 % of a 1 V step into its share of the unit array.
 
