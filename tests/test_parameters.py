@@ -27,6 +27,8 @@ LIMITS = [
     ("hv_mos-pmos-w_um", hv_mos, PMOS, "w_um", 0.385, 0.39, "M1.d"),
     ("hv_mos-two_m2-w_um", hv_mos, TWO_M2, "w_um", 0.835, 0.84, "M2.b"),
     ("hv_mos-fingers", hv_mos, NMOS, "fingers", 0, 1, "fingers"),
+    ("hv_mos-nmos-w_um-max", hv_mos, NMOS, "w_um", 19.005, 19.0, "LU.b"),
+    ("hv_mos-pmos-w_um-max", hv_mos, PMOS, "w_um", 19.005, 19.0, "LU.a"),
     ("hv_mos-drain_y_um-low", hv_mos, NMOS, "drain_y_um", 0.160, 0.165, "V1.c1"),
     ("hv_mos-drain_y_um-high", hv_mos, NMOS, "drain_y_um", 0.840, 0.835, "V1.c1"),
     ("tgate-w_n_um", transmission_gate, TGATE, "w_n_um", 0.385, 0.39, "M1.d"),
@@ -41,8 +43,9 @@ for ring_name, ring in RINGS:
     LIMITS += [
         (f"{ring_name}-width_um", ring, RING, "width_um", 0.295, 0.30, "Cnt.a, Cnt.c"),
         (f"{ring_name}-contact_pitch_um", ring, RING, "contact_pitch_um", 0.335, 0.34, "Cnt.a, Cnt.b"),
-        (f"{ring_name}-inner_box-width", ring, RING, "inner_box", db.DBox(0, 0, 0.495, 1.0), db.DBox(0, 0, 0.5, 1.0), "inner_box"),
-        (f"{ring_name}-inner_box-height", ring, RING, "inner_box", db.DBox(0, 0, 1.0, 0.495), db.DBox(0, 0, 1.0, 0.5), "inner_box"),
+        (f"{ring_name}-contact_pitch_um-max", ring, RING, "contact_pitch_um", 6.005, 6.0, "LU.d1"),
+        (f"{ring_name}-inner_box-width", ring, RING, "inner_box", db.DBox(0, 0, 0.695, 1.0), db.DBox(0, 0, 0.7, 1.0), "pSD.l"),
+        (f"{ring_name}-inner_box-height", ring, RING, "inner_box", db.DBox(0, 0, 1.0, 0.695), db.DBox(0, 0, 1.0, 0.7), "pSD.l"),
     ]
 
 # garbled values of every checked parameter

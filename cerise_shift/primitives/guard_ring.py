@@ -7,6 +7,13 @@ from cerise_shift.tech import RULES
 
 MIN_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 MIN_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
+IMPLANT_OVERLAP = 0.1
+
+# keep every point of the tap within 6 um of a contact (LU.d, LU.d1)
+MAX_PITCH = 6.0
+
+# the implant hole of a substrate ring must be 0.5 um square (pSD.l) and wider than pSD.b
+MIN_INNER = 2 * IMPLANT_OVERLAP + max(RULES["pSD.b"], RULES["pSD.l"] ** 0.5)
 
 
 def substrate_ring(layout, inner_box, width_um=0.4, contact_pitch_um=0.34, pins=True, name=None):
@@ -24,11 +31,13 @@ def _ring(layout, kind, inner_box, width_um, contact_pitch_um, pins, name):
         raise ParameterError(f"inner_box must be a non-empty klayout.db.DBox in um, not {inner_box!r}")
     width_um = at_least("width_um", width_um, MIN_WIDTH, "Cnt.a, Cnt.c")
     contact_pitch_um = at_least("contact_pitch_um", contact_pitch_um, MIN_PITCH, "Cnt.a, Cnt.b")
+    if contact_pitch_um > MAX_PITCH + 1e-9:
+        raise ParameterError(f"contact_pitch_um {contact_pitch_um:g} um is above {MAX_PITCH:g} um (LU.d, LU.d1)")
     edges = [on_grid(f"inner_box {side}", value) for side, value in
              (("left", inner_box.left), ("bottom", inner_box.bottom), ("right", inner_box.right), ("top", inner_box.top))]
     inner = db.DBox(*edges)
-    if min(inner.width(), inner.height()) < 0.5:
-        raise ParameterError("inner_box must be at least 0.5 um on each side")
+    if min(inner.width(), inner.height()) < MIN_INNER - 1e-9:
+        raise ParameterError(f"inner_box must be at least {MIN_INNER:g} um on each side (pSD.b, pSD.l of the implant hole)")
     name = name or cell_name(f"{kind}_ring", x=inner.left, y=inner.bottom, w=inner.width(), h=inner.height(),
                              r=width_um, p=contact_pitch_um, pins=int(bool(pins)))
     if layout.has_cell(name):
@@ -59,7 +68,7 @@ def _ring(layout, kind, inner_box, width_um, contact_pitch_um, pins, name):
 
     # implant or well, and thick oxide over all
     if kind == "sub":
-        implant = 0.1
+        implant = IMPLANT_OVERLAP
         box(cell, "pSD", outer.left - implant, outer.bottom - implant, outer.right + implant, inner.bottom + implant)
         box(cell, "pSD", outer.left - implant, inner.top - implant, outer.right + implant, outer.top + implant)
         box(cell, "pSD", outer.left - implant, inner.bottom + implant, inner.left + implant, inner.top - implant)

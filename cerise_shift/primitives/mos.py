@@ -26,6 +26,9 @@ VIA_MARGIN = 0.02 + RULES["M1.c1"] + RULES["V1.a"] / 2
 MIN_WIDTH_ONE_M2 = snap_up(max(2 * VIA_MARGIN, RULES["M1.d"] / STRIPE + 0.04))
 MIN_WIDTH_TWO_M2 = snap_up(2 * VIA_MARGIN + M2_BAR + RULES["M2.b"])
 
+# the far end of a finger must stay within 20 um of the tie strip (LU.a, LU.b)
+MAX_WIDTH_TIED = 19.0
+
 
 def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2",
            tie=True, drain_y_um=None, pins=True, name=None):
@@ -44,6 +47,8 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
         w_um = at_least("w_um", w_um, MIN_WIDTH_TWO_M2, "M2.b between two Metal2 straps, V1.c1")
     else:
         w_um = at_least("w_um", w_um, MIN_WIDTH_ONE_M2, "M1.d and V1.c1 in a diffusion stripe")
+    if tie and w_um > MAX_WIDTH_TIED + 1e-9:
+        raise ParameterError(f"w_um {w_um:g} um is above {MAX_WIDTH_TIED:g} um with a tie strip (LU.a, LU.b)")
     if drain_y_um is not None:
         drain_y_um = on_grid("drain_y_um", drain_y_um)
         if drain_layer != "Metal2" or source_layer == "Metal2":

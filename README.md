@@ -25,9 +25,9 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 
 | function | parameters | minimums |
 |---|---|---|
-| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.39 um per finger (0.84 um with both straps on Metal2) |
+| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
 | `transmission_gate` | total w_n and w_p, fingers, both lengths | as `hv_mos`, per finger |
-| `substrate_ring` | inner box, ring width, contact pitch | width 0.30 um, pitch 0.34 um |
+| `substrate_ring` | inner box, ring width, contact pitch | inner box 0.70 um a side, width 0.30 um, pitch 0.34 um (at most 6.0 um) |
 | `nwell_ring` | inner box, ring width, contact pitch | as `substrate_ring` |
 
 The MOS cell has its gate strap (GatPoly and Metal1) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`.
