@@ -39,6 +39,7 @@ CELLS = {
     "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),
     "pmos_hv_min": lambda layout: hv_mos(layout, "pmos", 0.39, 0.40, 1, source_layer="Metal2",
                                          drain_layer="Metal1", name="pmos_hv_min"),
+    "pmos_hv_g2": lambda layout: hv_mos(layout, "pmos", 0.39, 0.40, 1, gate_layer="Metal2", name="pmos_hv_g2"),
     "nmos_hv_m2m2": lambda layout: hv_mos(layout, "nmos", 0.84, 0.45, 2, source_layer="Metal2",
                                           drain_layer="Metal2", name="nmos_hv_m2m2"),
     "nmos_hv_ring_min": lambda layout: ringed_mos(layout, "nmos_hv_ring_min", "nmos", 0.39, 0.45, 1, 0.30),

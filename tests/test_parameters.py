@@ -71,6 +71,8 @@ GARBLED = [
     ("hv_mos-drain_layer-unknown", hv_mos, NMOS, "drain_layer", "Via1"),
     ("hv_mos-drain_layer-lower_case", hv_mos, NMOS, "drain_layer", "metal2"),
     ("hv_mos-drain_layer-none", hv_mos, NMOS, "drain_layer", None),
+    ("hv_mos-gate_layer-unknown", hv_mos, NMOS, "gate_layer", "GatPoly"),
+    ("hv_mos-gate_layer-none", hv_mos, NMOS, "gate_layer", None),
     ("hv_mos-both_metal1", hv_mos, {**NMOS, "source_layer": "Metal1"}, "drain_layer", "Metal1"),
     ("hv_mos-drain_y_um-metal1_drain", hv_mos, ONE_M2_SOURCE, "drain_y_um", 0.5),
     ("hv_mos-drain_y_um-two_m2", hv_mos, TWO_M2, "drain_y_um", 0.5),

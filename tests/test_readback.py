@@ -21,6 +21,7 @@ EXPECTED = {
     "nmos_hv_min": {"ports": MOS_PORTS, "nmos": 1, "pmos": 0},
     "pmos_hv_min": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
     "nmos_hv_m2m2": {"ports": MOS_PORTS, "nmos": 2, "pmos": 0},
+    "pmos_hv_g2": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
     "nmos_hv_ring_min": {"ports": MOS_PORTS, "nmos": 1, "pmos": 0},
     "pmos_hv_ring_min": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
 }

@@ -30,7 +30,7 @@ MIN_WIDTH_TWO_M2 = snap_up(2 * VIA_MARGIN + M2_BAR + RULES["M2.b"])
 MAX_WIDTH_TIED = 19.0
 
 
-def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2",
+def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2", gate_layer="Metal1",
            tie=True, drain_y_um=None, pins=True, name=None):
     """sg13_hv_nmos or sg13_hv_pmos with w_um per finger, gate strap on top and an optional body tie below"""
     if not isinstance(kind, str) or kind not in MIN_LENGTH:
@@ -38,7 +38,7 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
     fingers = count("fingers", fingers)
     rule, min_length = MIN_LENGTH[kind]
     l_um = at_least("l_um", l_um, min_length, rule)
-    for label, value in (("source_layer", source_layer), ("drain_layer", drain_layer)):
+    for label, value in (("source_layer", source_layer), ("drain_layer", drain_layer), ("gate_layer", gate_layer)):
         if value not in STRAP_LAYERS:
             raise ParameterError(f"{label} must be Metal1 or Metal2, not {value!r}")
     if source_layer == drain_layer == "Metal1":
@@ -55,7 +55,7 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
             raise ParameterError("drain_y_um applies only to a Metal2 drain beside a Metal1 source")
         if not VIA_MARGIN - 1e-9 <= drain_y_um <= w_um - VIA_MARGIN + 1e-9:
             raise ParameterError(f"drain_y_um {drain_y_um:g} um leaves the drain stripe (V1.c1)")
-    name = name or cell_name(f"{kind}_hv", w=w_um, l=l_um, f=fingers, s=source_layer[-1], d=drain_layer[-1],
+    name = name or cell_name(f"{kind}_hv", w=w_um, l=l_um, f=fingers, s=source_layer[-1], d=drain_layer[-1], g=gate_layer[-1],
                              t=int(bool(tie)), y=drain_y_um if drain_y_um is not None else "c", pins=int(bool(pins)))
     if layout.has_cell(name):
         return layout.cell(name)
@@ -78,7 +78,14 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
     box(cell, "GatPoly", gate_left, bar_bottom, gate_right, bar_bottom + GATE_BAR)
     contact_row(cell, gate_left + RULES["Cnt.d"], gate_right - RULES["Cnt.d"], bar_bottom + GATE_BAR / 2)
     gate = box(cell, "Metal1", gate_left, bar_bottom + 0.02, gate_right, bar_bottom + GATE_BAR - 0.02)
-    ports["G"] = ("Metal1", gate)
+    if gate_layer == "Metal2":
+        centre = bar_bottom + GATE_BAR / 2
+        via1_row(cell, gate_left + RULES["V1.c1"], gate_right - RULES["V1.c1"], centre)
+
+        # widen a short bar to the Metal2 area rule
+        overhang = max(0.0, snap_up((RULES["M2.d"] / M2_BAR - (gate_right - gate_left)) / 2))
+        gate = box(cell, "Metal2", gate_left - overhang, centre - M2_BAR / 2, gate_right + overhang, centre + M2_BAR / 2)
+    ports["G"] = (gate_layer, gate)
 
     # diffusion stripes, sources even and drains odd
     centres = [snap(END_DIFFUSION - RULES["Cnt.f"] - RULES["Cnt.a"] / 2 + j * pitch) for j in range(fingers + 1)]

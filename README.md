@@ -25,12 +25,12 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 
 | function | parameters | minimums |
 |---|---|---|
-| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
+| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
 | `transmission_gate` | total w_n and w_p, fingers, both lengths | as `hv_mos`, per finger |
 | `substrate_ring` | inner box, ring width, contact pitch | inner box 0.70 um a side, width 0.30 um, pitch 0.34 um (at most 6.0 um) |
 | `nwell_ring` | inner box, ring width, contact pitch | as `substrate_ring` |
 
-The MOS cell has its gate strap (GatPoly and Metal1) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`.
+The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`.
 
 ```python
 import klayout.db as db
@@ -56,6 +56,7 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `pmos_hv_ring` | `pmos_hv_f4` device inside an n-well ring | D G S B |
 | `nmos_hv_min`, `pmos_hv_min` | one finger at the smallest width and length that the parameter checks accept, with a tie | D G S B |
 | `nmos_hv_m2m2` | hv NMOS with both diffusion straps on Metal2, at their smallest width | D G S B |
+| `pmos_hv_g2` | one-finger hv PMOS of the smallest size with its gate strap on Metal2 | D G S B |
 | `nmos_hv_ring_min`, `pmos_hv_ring_min` | the smallest devices inside rings of the smallest width | D G S B |
 
 The smallest cells hold the parameter checks to the kit's rules, because `signoff run` checks them like every other cell.
