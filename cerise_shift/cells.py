@@ -18,7 +18,7 @@ def ringed_mos(layout, name, kind, w_um, l_um, fingers, ring_width_um=0.4):
     ring = make_ring(layout, inner, width_um=ring_width_um, pins=False)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
     cell.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
-    port_map = {key: value for key, value in ports(device).items()}
+    port_map = dict(ports(device))
     port_map["B"] = ports(ring)["B"]
     set_ports(cell, port_map)
     draw_ports(cell, port_map)

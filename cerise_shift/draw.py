@@ -47,6 +47,13 @@ def at_least(name, value, minimum, rule):
     return on_grid(name, value)
 
 
+def at_most(name, value, maximum, rule):
+    value = number(name, value)
+    if value > maximum + 1e-9:
+        raise ParameterError(f"{name} {value:g} um is above {maximum:g} um ({rule})")
+    return value
+
+
 def count(name, value, minimum=1):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ParameterError(f"{name} must be a whole number, not {value!r}")

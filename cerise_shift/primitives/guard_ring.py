@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from cerise_shift.draw import ParameterError, at_least, box, cell_name, contact_row, draw_ports, on_grid, set_ports
+from cerise_shift.draw import ParameterError, at_least, at_most, box, cell_name, contact_row, draw_ports, on_grid, set_ports
 from cerise_shift.tech import RULES
 
 MIN_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
@@ -31,8 +31,7 @@ def _ring(layout, kind, inner_box, width_um, contact_pitch_um, pins, name):
         raise ParameterError(f"inner_box must be a non-empty klayout.db.DBox in um, not {inner_box!r}")
     width_um = at_least("width_um", width_um, MIN_WIDTH, "Cnt.a, Cnt.c")
     contact_pitch_um = at_least("contact_pitch_um", contact_pitch_um, MIN_PITCH, "Cnt.a, Cnt.b")
-    if contact_pitch_um > MAX_PITCH + 1e-9:
-        raise ParameterError(f"contact_pitch_um {contact_pitch_um:g} um is above {MAX_PITCH:g} um (LU.d, LU.d1)")
+    at_most("contact_pitch_um", contact_pitch_um, MAX_PITCH, "LU.d, LU.d1")
     edges = [on_grid(f"inner_box {side}", value) for side, value in
              (("left", inner_box.left), ("bottom", inner_box.bottom), ("right", inner_box.right), ("top", inner_box.top))]
     inner = db.DBox(*edges)

@@ -1,7 +1,7 @@
 """Multi-finger hv MOS"""
 
 from cerise_shift.draw import (
-    ParameterError, at_least, box, cell_name, contact_row, count, draw_ports, on_grid, set_ports, snap, snap_up,
+    ParameterError, at_least, at_most, box, cell_name, contact_row, count, draw_ports, on_grid, set_ports, snap, snap_up,
     via1_row,
 )
 from cerise_shift.tech import MIN_LENGTH, RULES
@@ -47,8 +47,8 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
         w_um = at_least("w_um", w_um, MIN_WIDTH_TWO_M2, "M2.b between two Metal2 straps, V1.c1")
     else:
         w_um = at_least("w_um", w_um, MIN_WIDTH_ONE_M2, "M1.d and V1.c1 in a diffusion stripe")
-    if tie and w_um > MAX_WIDTH_TIED + 1e-9:
-        raise ParameterError(f"w_um {w_um:g} um is above {MAX_WIDTH_TIED:g} um with a tie strip (LU.a, LU.b)")
+    if tie:
+        at_most("w_um", w_um, MAX_WIDTH_TIED, "LU.a, LU.b with a tie strip")
     if drain_y_um is not None:
         drain_y_um = on_grid("drain_y_um", drain_y_um)
         if drain_layer != "Metal2" or source_layer == "Metal2":

@@ -23,7 +23,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 Each primitive is a function that returns a `klayout.db` cell. Lengths are in um and must lie on the 5 nm grid. A value below the rule minimum is refused with a `ParameterError` that names the rule.
 
-| function | parameters | minimums |
+| function | parameters | limits |
 |---|---|---|
 | `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
 | `transmission_gate` | total w_n and w_p, fingers, both lengths | as `hv_mos`, per finger |
