@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from cerise_shift.draw import core_box, draw_ports, ports, set_ports
-from cerise_shift.primitives import hv_mos, nwell_ring, substrate_ring, transmission_gate
+from cerise_shift.primitives import hv_mos, mos, nwell_ring, substrate_ring, transmission_gate
 
 # clearance from a device's conducting layers to the inner edge of its ring
 RING_CLEARANCE_UM = 0.6
@@ -34,6 +34,8 @@ CELLS = {
     "tgate_16u": lambda layout: transmission_gate(layout, 22.4, 44.8, 16, name="tgate_16u"),
     "nmos_hv_ring": lambda layout: ringed_mos(layout, "nmos_hv_ring", "nmos", 1.0, 0.45, 4),
     "pmos_hv_ring": lambda layout: ringed_mos(layout, "pmos_hv_ring", "pmos", 2.0, 0.40, 4),
+    "nmos_lv_f2": lambda layout: mos(layout, "sg13_lv_nmos", 1.0, 0.13, 2, name="nmos_lv_f2"),
+    "pmos_lv_f2": lambda layout: mos(layout, "sg13_lv_pmos", 2.0, 0.13, 2, name="pmos_lv_f2"),
 
     # smallest sizes that the parameter checks let through
     "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),

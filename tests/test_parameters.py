@@ -6,13 +6,15 @@ import klayout.db as db
 import pytest
 
 from cerise_shift.draw import ParameterError
-from cerise_shift.primitives import hv_mos, nwell_ring, substrate_ring, transmission_gate
+from cerise_shift.primitives import hv_mos, mos, nwell_ring, substrate_ring, transmission_gate
 
 # base arguments of each generator
 NMOS = {"kind": "nmos", "w_um": 1.0, "l_um": 0.45, "fingers": 2}
 PMOS = {**NMOS, "kind": "pmos", "l_um": 0.40}
 ONE_M2_SOURCE = {**NMOS, "source_layer": "Metal2", "drain_layer": "Metal1"}
 TWO_M2 = {**NMOS, "source_layer": "Metal2", "drain_layer": "Metal2"}
+LV_NMOS = {"model": "sg13_lv_nmos", "w_um": 1.0, "l_um": 0.13, "fingers": 2}
+LV_PMOS = {**LV_NMOS, "model": "sg13_lv_pmos"}
 TGATE = {"w_n_um": 1.4, "w_p_um": 2.8, "fingers": 1}
 TGATE_TWO = {**TGATE, "fingers": 2}
 RING = {"inner_box": db.DBox(0, 0, 2.0, 1.0)}
@@ -31,6 +33,14 @@ LIMITS = [
     ("hv_mos-pmos-w_um-max", hv_mos, PMOS, "w_um", 19.005, 19.0, "LU.a"),
     ("hv_mos-drain_y_um-low", hv_mos, NMOS, "drain_y_um", 0.160, 0.165, "V1.c1"),
     ("hv_mos-drain_y_um-high", hv_mos, NMOS, "drain_y_um", 0.840, 0.835, "V1.c1"),
+    ("mos-lv_nmos-l_um", mos, LV_NMOS, "l_um", 0.125, 0.13, "Gat.a1"),
+    ("mos-lv_pmos-l_um", mos, LV_PMOS, "l_um", 0.125, 0.13, "Gat.a2"),
+    ("mos-lv_nmos-w_um", mos, LV_NMOS, "w_um", 0.385, 0.39, "M1.d"),
+    ("mos-lv_pmos-w_um", mos, LV_PMOS, "w_um", 0.385, 0.39, "M1.d"),
+    ("mos-lv_nmos-w_um-max", mos, LV_NMOS, "w_um", 19.005, 19.0, "LU.b"),
+    ("mos-lv_pmos-w_um-max", mos, LV_PMOS, "w_um", 19.005, 19.0, "LU.a"),
+    ("mos-lv_nmos-fingers", mos, LV_NMOS, "fingers", 0, 1, "fingers"),
+    ("mos-hv_nmos-l_um", mos, {**LV_NMOS, "model": "sg13_hv_nmos"}, "l_um", 0.445, 0.45, "Gat.a3"),
     ("tgate-w_n_um", transmission_gate, TGATE, "w_n_um", 0.385, 0.39, "M1.d"),
     ("tgate-w_p_um", transmission_gate, TGATE, "w_p_um", 0.385, 0.39, "M1.d"),
     ("tgate-two_fingers-w_n_um", transmission_gate, TGATE_TWO, "w_n_um", 0.77, 0.78, "M1.d"),
@@ -65,6 +75,14 @@ GARBLED = [
     ("hv_mos-kind-nan", hv_mos, NMOS, "kind", math.nan),
     ("hv_mos-kind-bool", hv_mos, NMOS, "kind", True),
     ("hv_mos-kind-list", hv_mos, NMOS, "kind", ["nmos"]),
+    ("mos-model-unknown", mos, LV_NMOS, "model", "sg13_lv_cmos"),
+    ("mos-model-kind_only", mos, LV_NMOS, "model", "nmos"),
+    ("mos-model-nokit", mos, LV_NMOS, "model", "nokit_lv_nmos"),
+    ("mos-model-none", mos, LV_NMOS, "model", None),
+    ("mos-model-list", mos, LV_NMOS, "model", ["sg13_lv_nmos"]),
+    *((f"mos-lv-w_um-{label}", mos, LV_NMOS, "w_um", value) for label, value in NUMBERS),
+    ("mos-lv-l_um-off_grid", mos, LV_NMOS, "l_um", 0.132),
+    *((f"mos-lv-fingers-{label}", mos, LV_NMOS, "fingers", value) for label, value in COUNTS),
     ("hv_mos-source_layer-unknown", hv_mos, NMOS, "source_layer", "Metal3"),
     ("hv_mos-source_layer-none", hv_mos, NMOS, "source_layer", None),
     ("hv_mos-source_layer-bool", hv_mos, NMOS, "source_layer", True),

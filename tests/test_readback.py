@@ -24,6 +24,8 @@ EXPECTED = {
     "pmos_hv_g2": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
     "nmos_hv_ring_min": {"ports": MOS_PORTS, "nmos": 1, "pmos": 0},
     "pmos_hv_ring_min": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
+    "nmos_lv_f2": {"ports": MOS_PORTS, "nmos": 2, "pmos": 0, "thin": 2},
+    "pmos_lv_f2": {"ports": MOS_PORTS, "nmos": 0, "pmos": 2, "thin": 2},
 }
 
 # label layer and the pin and drawn layers under it
@@ -99,10 +101,11 @@ def test_gate_count(layouts, name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_thick_oxide_covers_gates(layouts, name):
+def test_thick_oxide_covers_hv_gates(layouts, name):
     layout = layouts[name]
+    thin = gates(layout).outside(flat(layout, 44, 0))
 
-    assert (gates(layout) - flat(layout, 44, 0)).is_empty()
+    assert thin.count() == EXPECTED[name].get("thin", 0)
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -1,7 +1,7 @@
 """Layout primitives"""
 
 from cerise_shift.primitives.guard_ring import nwell_ring, substrate_ring
-from cerise_shift.primitives.mos import hv_mos
+from cerise_shift.primitives.mos import hv_mos, mos
 from cerise_shift.primitives.tgate import transmission_gate
 
-__all__ = ["hv_mos", "nwell_ring", "substrate_ring", "transmission_gate"]
+__all__ = ["hv_mos", "mos", "nwell_ring", "substrate_ring", "transmission_gate"]

@@ -1,10 +1,10 @@
-"""Multi-finger hv MOS"""
+"""Multi-finger MOS"""
 
 from cerise_shift.draw import (
     ParameterError, at_least, at_most, box, cell_name, contact_row, count, draw_ports, on_grid, set_ports, snap, snap_up,
     via1_row,
 )
-from cerise_shift.tech import MIN_LENGTH, RULES
+from cerise_shift.tech import MIN_LENGTH, MODELS, OXIDE_RULES, RULES
 
 STRAP_LAYERS = ("Metal1", "Metal2")
 
@@ -33,10 +33,20 @@ MAX_WIDTH_TIED = 19.0
 def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2", gate_layer="Metal1",
            tie=True, drain_y_um=None, pins=True, name=None):
     """sg13_hv_nmos or sg13_hv_pmos with w_um per finger, gate strap on top and an optional body tie below"""
-    if not isinstance(kind, str) or kind not in MIN_LENGTH:
+    if not isinstance(kind, str) or kind not in ("nmos", "pmos"):
         raise ParameterError(f"kind must be nmos or pmos, not {kind!r}")
+    return mos(layout, f"sg13_hv_{kind}", w_um, l_um, fingers, source_layer, drain_layer, gate_layer, tie, drain_y_um,
+               pins, name)
+
+
+def mos(layout, model, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2", gate_layer="Metal1",
+        tie=True, drain_y_um=None, pins=True, name=None):
+    """Any of the kit's four MOS models with w_um per finger, gate strap on top and an optional body tie below"""
+    if not isinstance(model, str) or model not in MODELS:
+        raise ParameterError(f"model must be one of {', '.join(MODELS)}, not {model!r}")
+    kind, oxide = MODELS[model]
     fingers = count("fingers", fingers)
-    rule, min_length = MIN_LENGTH[kind]
+    rule, min_length = MIN_LENGTH[model]
     l_um = at_least("l_um", l_um, min_length, rule)
     for label, value in (("source_layer", source_layer), ("drain_layer", drain_layer), ("gate_layer", gate_layer)):
         if value not in STRAP_LAYERS:
@@ -55,7 +65,7 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
             raise ParameterError("drain_y_um applies only to a Metal2 drain beside a Metal1 source")
         if not VIA_MARGIN - 1e-9 <= drain_y_um <= w_um - VIA_MARGIN + 1e-9:
             raise ParameterError(f"drain_y_um {drain_y_um:g} um leaves the drain stripe (V1.c1)")
-    name = name or cell_name(f"{kind}_hv", w=w_um, l=l_um, f=fingers, s=source_layer[-1], d=drain_layer[-1], g=gate_layer[-1],
+    name = name or cell_name(f"{kind}_{oxide}", w=w_um, l=l_um, f=fingers, s=source_layer[-1], d=drain_layer[-1], g=gate_layer[-1],
                              t=int(bool(tie)), y=drain_y_um if drain_y_um is not None else "c", pins=int(bool(pins)))
     if layout.has_cell(name):
         return layout.cell(name)
@@ -122,14 +132,19 @@ def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer
         if kind == "nmos":
             box(cell, "pSD", -0.1, TIE_BOTTOM - 0.1, length + 0.1, tie_top + 0.1)
 
-    # implant, well and thick oxide
+    # implant and well
     active_bottom = TIE_BOTTOM if tie else 0.0
+    oxide_rules = OXIDE_RULES[oxide]
     if kind == "pmos":
-        box(cell, "pSD", -0.2, -RULES["pSD.i1"] - 0.02, length + 0.2, w_um + RULES["pSD.i1"] + 0.02)
-        well = RULES["NW.c1"]
+        implant = RULES[oxide_rules["gate_implant"]] + 0.02
+        box(cell, "pSD", -0.2, -implant, length + 0.2, w_um + implant)
+        well = RULES[oxide_rules["well"]]
         box(cell, "NWell", -well, active_bottom - well, length + well, w_um + well)
-    oxide = RULES["TGO.c"]
-    box(cell, "ThickGateOx", -oxide, active_bottom - oxide, length + oxide, bar_bottom + GATE_BAR + oxide)
+
+    # thick oxide over the whole device
+    if oxide == "hv":
+        margin = RULES["TGO.c"]
+        box(cell, "ThickGateOx", -margin, active_bottom - margin, length + margin, bar_bottom + GATE_BAR + margin)
 
     set_ports(cell, ports)
     if pins:
