@@ -5,32 +5,51 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+DECKS := $(patsubst %,build/bench/%.spice,$(BENCHES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard cerise_shift/*.py cerise_shift/primitives/*.py)
+SYMBOLS := $(wildcard xschem/*.sym xschem/*.sch)
+INSTALLED := build/installed.stamp
 
 # xschem keeps its state under HOME, so give it a folder of its own in build/
 XSCHEM_HOME := $(CURDIR)/build/home
-XSCHEM := HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	--tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM := HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all layout netlists check test signoff clean
+.PHONY: all install layout netlists benches check test signoff clean
 
-all: layout netlists
+all: layout netlists benches
+
+install: $(INSTALLED)
 
 layout: $(GDS)
 
 netlists: $(NETLISTS)
 
-build/gds/%.gds: $(SOURCES)
+benches: $(DECKS)
+
+# install what the project imports, once for each change of pyproject.toml
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@mkdir -p $(@D)
+	touch $@
+
+build/gds/%.gds: $(SOURCES) | $(INSTALLED)
 	@mkdir -p $(@D)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.build $(@D) $*
 
 build/netlist/%.spice: xschem/%.sch | $(XSCHEM_HOME)/.xschem
 	@mkdir -p $(@D)
-	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* in the netlist"; rm -f $@; exit 1; }
+
+# testbenches find the project's symbols from the project's root
+build/bench/%.spice: benches/%.sch $(SYMBOLS) | $(XSCHEM_HOME)/.xschem
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.control' $@ || { echo "$@: no .control section in the deck"; rm -f $@; exit 1; }
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@

@@ -4,20 +4,27 @@ cerise-shift is a library of layout primitives for the IHP SG13G2 process and, b
 
 ## Setting up
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, ngspice and KLayout on the path, and the sign-off command `signoff`, which the project needs as a tool. Install the Python package and its test dependency:
-
-```
-python3 -m pip install -e '.[test]'
-```
-
-Then two commands are all the set-up on a fresh machine:
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, ngspice and KLayout on the path, Python 3.10 or newer with pip, and the sign-off command `signoff`, which the project needs as a tool. Two commands are then all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout (build/gds/) and every schematic netlist (build/netlist/) from source |
-| `make check` | runs pytest, then `signoff run` on every configuration in signoff/ |
+| `make` | installs the Python packages that the project imports (once, with `pip install -e '.[test]'`), then builds every layout (build/gds/), every cell netlist (build/netlist/) and every testbench deck (build/bench/) from source |
+| `make check` | does what `make` does, runs pytest, then `signoff run` on every configuration in signoff/ |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
+
+## Testbenches
+
+Every testbench is an xschem schematic in benches/, which `make` netlists into an ngspice deck in build/bench/. `signoff run` simulates the decks on the extracted cells at every corner of the specification. A deck also runs by hand on the schematic netlists, with the kit's `.spiceinit` and its corner libraries:
+
+```
+make build/bench/tgate_tracking.spice
+cd build/bench
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+PDK=ihp-sg13g2 ngspice -b tgate_tracking.spice
+```
+
+The deck loads the typical sections (`mos_tt` of cornerMOSlv.lib and cornerMOShv.lib). For another corner, change the section names (`mos_ss`, `mos_ff`, `mos_sf`) and add `.temp` with its temperature. `signoff sim signoff/primitives.toml tracking --corner ss_hot` runs the same deck on the extracted cells at one corner of the specification.
 
 ## Primitives
 
@@ -61,7 +68,7 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 
 The smallest cells hold the parameter checks to the kit's rules, because `signoff run` checks them like every other cell.
 
-The tracking bench (benches/tgate_tracking.spice) measures the time for each gate to reach 63.2 % of a 1 V step into its share of the unit array.
+The tracking testbench (benches/tgate_tracking.sch) measures the time for each gate to reach 63.2 % of a 1 V step into its share of the unit array.
 
 ## Open items
 
