@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from cerise_shift.draw import core_box, draw_ports, ports, set_ports
-from cerise_shift.primitives import hv_mos, mos, nwell_ring, substrate_ring, transmission_gate
+from cerise_shift.primitives import hv_mos, matched_pair, mos, nwell_ring, substrate_ring, transmission_gate
 
 # clearance from a device's conducting layers to the inner edge of its ring
 RING_CLEARANCE_UM = 0.6
@@ -11,8 +11,12 @@ RING_CLEARANCE_UM = 0.6
 
 def ringed_mos(layout, name, kind, w_um, l_um, fingers, ring_width_um=0.4):
     """hv MOS without its own tie, inside a substrate ring (nmos) or an n-well ring (pmos)"""
+    return ringed(layout, name, kind, hv_mos(layout, kind, w_um, l_um, fingers, tie=False, pins=False), ring_width_um)
+
+
+def ringed(layout, name, kind, device, ring_width_um=0.4):
+    """Device cell drawn without its own tie or pins, inside a substrate ring (nmos) or an n-well ring (pmos)"""
     cell = layout.create_cell(name)
-    device = hv_mos(layout, kind, w_um, l_um, fingers, tie=False, pins=False)
     inner = core_box(device).enlarged(RING_CLEARANCE_UM, RING_CLEARANCE_UM)
     make_ring = substrate_ring if kind == "nmos" else nwell_ring
     ring = make_ring(layout, inner, width_um=ring_width_um, pins=False)
@@ -36,6 +40,10 @@ CELLS = {
     "pmos_hv_ring": lambda layout: ringed_mos(layout, "pmos_hv_ring", "pmos", 2.0, 0.40, 4),
     "nmos_lv_f2": lambda layout: mos(layout, "sg13_lv_nmos", 1.0, 0.13, 2, name="nmos_lv_f2"),
     "pmos_lv_f2": lambda layout: mos(layout, "sg13_lv_pmos", 2.0, 0.13, 2, name="pmos_lv_f2"),
+    "nmos_hv_pair": lambda layout: ringed(layout, "nmos_hv_pair", "nmos", matched_pair(
+        layout, "sg13_hv_nmos", 4.0, 0.45, 4, pattern="AABBBBAA", pins=False)),
+    "pmos_hv_pair": lambda layout: ringed(layout, "pmos_hv_pair", "pmos", matched_pair(
+        layout, "sg13_hv_pmos", 0.39, 0.80, 2, pattern="ABBA", pins=False)),
 
     # smallest sizes that the parameter checks let through
     "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),

@@ -26,6 +26,8 @@ EXPECTED = {
     "pmos_hv_ring_min": {"ports": MOS_PORTS, "nmos": 0, "pmos": 1},
     "nmos_lv_f2": {"ports": MOS_PORTS, "nmos": 2, "pmos": 0, "thin": 2},
     "pmos_lv_f2": {"ports": MOS_PORTS, "nmos": 0, "pmos": 2, "thin": 2},
+    "nmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 10, "pmos": 0},
+    "pmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 0, "pmos": 6},
 }
 
 # label layer and the pin and drawn layers under it
