@@ -14,6 +14,9 @@ INNER_DIFFUSION = RULES["Cnt.a"] + 2 * RULES["Cnt.f"]
 STRIPE = 0.26
 GATE_BAR_GAP = 0.25
 GATE_BAR = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
+
+# a gate strap shorter than this is widened about the fingers, for one contact and the Metal1 area
+MIN_GATE_STRAP = snap_up(max(RULES["Cnt.a"] + 2 * RULES["Cnt.d"], RULES["M1.d"] / (GATE_BAR - 0.04)) + 0.05)
 BOTTOM_BAR = (-0.55, -0.25)
 M2_BAR = 0.30
 TIE_BOTTOM = -1.05
@@ -75,6 +78,8 @@ def mos(layout, model, w_um, l_um, fingers, source_layer="Metal1", drain_layer="
     length = snap(2 * END_DIFFUSION + fingers * l_um + (fingers - 1) * INNER_DIFFUSION)
     gate_left = END_DIFFUSION
     gate_right = snap(END_DIFFUSION + (fingers - 1) * pitch + l_um)
+    widen = max(0.0, snap_up((MIN_GATE_STRAP - (gate_right - gate_left)) / 2))
+    gate_left, gate_right = gate_left - widen, gate_right + widen
     bar_bottom = snap(w_um + GATE_BAR_GAP)
     ports = {}
 
