@@ -2,7 +2,9 @@
 
 import klayout.db as db
 
+from cerise_shift.blocks import clock_path, ls_code
 from cerise_shift.draw import core_box, draw_ports, ports, set_ports
+from cerise_shift.primitives.level_shifter import level_shifter
 from cerise_shift.primitives import hv_mos, matched_pair, mos, nwell_ring, substrate_ring, transmission_gate
 
 # clearance from a device's conducting layers to the inner edge of its ring
@@ -44,6 +46,9 @@ CELLS = {
         layout, "sg13_hv_nmos", 4.0, 0.45, 4, pattern="AABBBBAA", pins=False)),
     "pmos_hv_pair": lambda layout: ringed(layout, "pmos_hv_pair", "pmos", matched_pair(
         layout, "sg13_hv_pmos", 0.39, 0.80, 2, pattern="ABBA", pins=False)),
+    "level_shifter": lambda layout: level_shifter(layout, name="level_shifter"),
+    "clock_path": clock_path,
+    "ls_code": ls_code,
 
     # smallest sizes that the parameter checks let through
     "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),

@@ -1,5 +1,6 @@
 """Drawing helpers"""
 
+import functools
 import json
 import math
 
@@ -10,6 +11,20 @@ from cerise_shift.tech import GRID_UM, LAYERS, RULES
 
 class ParameterError(ValueError):
     """A generator parameter is garbled or breaks a layout rule"""
+
+
+def atomic(generator):
+    """Delete every cell that a refused generator call created, so that a ParameterError leaves the layout as it was"""
+    @functools.wraps(generator)
+    def wrapper(layout, *args, **kwargs):
+        before = {cell.cell_index() for cell in layout.each_cell()}
+        try:
+            return generator(layout, *args, **kwargs)
+        except ParameterError:
+            created = [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before]
+            layout.delete_cells(created)
+            raise
+    return wrapper
 
 
 def snap(value_um):

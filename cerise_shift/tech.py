@@ -23,6 +23,8 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
 }
 
 # rule values in um, named as in the kit's design rule deck

@@ -28,10 +28,13 @@ EXPECTED = {
     "pmos_lv_f2": {"ports": MOS_PORTS, "nmos": 0, "pmos": 2, "thin": 2},
     "nmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 10, "pmos": 0},
     "pmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 0, "pmos": 6},
+    "level_shifter": {"ports": ("IN", "OUT", "OUTB", "VDDL", "VDDH", "VSS"), "nmos": 11, "pmos": 7, "thin": 2},
+    "clock_path": {"ports": ("CLK", "P1T", "P1B", "P2", "VDDL", "VDDH", "VSS"), "nmos": 27, "pmos": 27, "thin": 2},
+    "ls_code": {"ports": ("D", "Q", "QB", "VDDL", "VDDH", "VSS"), "nmos": 9, "pmos": 9, "thin": 2},
 }
 
 # label layer and the pin and drawn layers under it
-METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0))}
+METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0)), (50, 25): ((50, 2), (50, 0))}
 
 NAMES = sorted(EXPECTED)
 

@@ -1,0 +1,325 @@
+"""Ringed device strip with a routing channel"""
+
+import klayout.db as db
+
+from cerise_shift.draw import box, core_box, draw_ports, layer, ports, set_ports, snap, snap_up
+from cerise_shift.primitives.guard_ring import nwell_ring, substrate_ring
+from cerise_shift.tech import RULES
+
+# placement, in um
+DEVICE_GAP = 1.0
+RING_CLEARANCE = 0.6
+RING_WIDTH = 0.4
+CHANNEL_MARGIN = 0.8
+TRACK_PITCH = 0.6
+
+# a thin device keeps TGO.b from the ring's thick oxide (TGO.c past the ring), and a thin PMOS well keeps NW.b1
+# from the ring's well (NW.e1 past the ring) with its own NW.c
+THIN_GAP = {
+    "nmos": snap_up(RULES["TGO.c"] + RULES["TGO.b"] + 0.1),
+    "pmos": snap_up(RULES["NW.e1"] + RULES["NW.b1"] + RULES["NW.c"] + 0.1),
+}
+
+# wires and vias
+WIRE = 0.30
+VIA = RULES["Vn.a"]
+PAD_LENGTH = 0.50
+MIN_TRACK = 0.60
+SPACE = RULES["Mn.b"]
+STEP = 0.05
+VIA_INSET = VIA / 2 + RULES["Vn.c1"]
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+STUB_LAYER = {"nmos": "Metal3", "pmos": "Metal5"}
+
+
+
+def reach(gap_um):
+    """How far a port may be extended past its device into a gap, keeping SPACE to a neighbour's extension"""
+    return snap((gap_um - SPACE) / 2 - 0.05)
+
+
+class RoutingError(RuntimeError):
+    """The strip found no legal place for a connection"""
+
+
+class Strip:
+    """hv devices in two ringed rows, NMOS below and PMOS mirrored above, with a Metal4 track for each net between them.
+
+    Every terminal reaches its track on a Metal3 stub. A rail terminal is strapped to its row's ring instead. A thin
+    device with its own tie sits outside the ring of its row.
+    """
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.entries = []
+
+    def add(self, row, device, nets, rail=None, gap_um=DEVICE_GAP):
+        """Place device next in the row ("nmos" or "pmos"); nets maps its ports to nets, and the rail port joins the ring"""
+        self.entries.append({"row": row, "cell": device, "nets": dict(nets), "rail": rail, "gap": gap_um, "thin": False})
+
+    def add_thin(self, row, device, nets, rail="S"):
+        """Place a tied thin-oxide device left of the ring of the row; its rail port joins its tie"""
+        self.entries.append({"row": row, "cell": device, "nets": dict(nets), "rail": rail, "gap": 0, "thin": True})
+
+    def build(self, name, supplies, port_nets, pins=True):
+        """Draw the strip as a new cell.
+
+        supplies names the nets of the substrate ring ("nmos"), the n-well ring ("pmos") and a thin PMOS tie ("thin").
+        port_nets lists the nets that become ports, besides the supplies.
+        """
+        self._place()
+        cell = self.layout.create_cell(name)
+        for entry in self.entries:
+            cell.insert(db.DCellInstArray(entry["cell"].cell_index(), entry["trans"]))
+        port_map = {}
+
+        # rings
+        for row, make_ring in (("nmos", substrate_ring), ("pmos", nwell_ring)):
+            ring = make_ring(self.layout, self.inner[row], width_um=RING_WIDTH, pins=False)
+            cell.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
+            port_map[supplies[row]] = ports(ring)["B"]
+
+        # obstacles on every metal, and straps to rings and ties
+        self.metal = {name: db.Region() for name in METALS}
+        for entry in self.entries:
+            for name in ("Metal1", "Metal2"):
+                self.metal[name] += self._flat(entry, name)
+        for entry in self.entries:
+            if entry["thin"]:
+                self._thin_straps(cell, entry, port_map, supplies)
+            elif entry["rail"] is not None:
+                self._rail_strap(cell, entry)
+
+        # terminals to tracks
+        stubs = {net: [] for net in self.tracks}
+        for entry in self.entries:
+            for port_name, net in entry["nets"].items():
+                stubs[net].append(self._connect(cell, entry, port_name, self.tracks[net]))
+        for net, y in self.tracks.items():
+            left = min(stubs[net]) - WIRE / 2 - STEP
+            right = max(max(stubs[net]) + WIRE / 2 + STEP, left + MIN_TRACK)
+            port_map[net] = ("Metal4", box(cell, "Metal4", left, y - WIRE / 2, right, y + WIRE / 2))
+
+        labelled = [net for net in port_map if net in port_nets or net in supplies.values()]
+        set_ports(cell, {net: port_map[net] for net in labelled})
+        if pins:
+            draw_ports(cell, {net: port_map[net] for net in labelled})
+        return cell
+
+    # placement
+
+    def _place(self):
+        hv = {row: [entry for entry in self.entries if entry["row"] == row and not entry["thin"]] for row in ("nmos", "pmos")}
+
+        # rows left to right, the ring clearance counting as the gap at either end
+        for row, entries in hv.items():
+            right = None
+            for k, entry in enumerate(entries):
+                entry["core"] = core_box(entry["cell"])
+                left = -entry["core"].left if right is None else right + entry["gap"] - entry["core"].left
+                entry["dx"] = snap(left)
+                right = entry["dx"] + entry["core"].right
+                entry["reach"] = (reach(entry["gap"] if k else RING_CLEARANCE),
+                                  reach(entries[k + 1]["gap"] if k + 1 < len(entries) else RING_CLEARANCE))
+
+        # channel tracks, one a net in order of first use
+        nets = []
+        for entry in self.entries:
+            nets += [net for net in entry["nets"].values() if net not in nets]
+        nmos_top = max(entry["core"].top for entry in hv["nmos"])
+        ring_span = RING_CLEARANCE + RING_WIDTH
+        first_track = snap(nmos_top + ring_span + CHANNEL_MARGIN)
+        self.tracks = {net: snap(first_track + k * TRACK_PITCH) for k, net in enumerate(nets)}
+
+        # mirror the PMOS row so that its lowest shape clears the last track
+        pmos_bottom = first_track + (len(nets) - 1) * TRACK_PITCH + CHANNEL_MARGIN + ring_span
+        lift = snap_up(pmos_bottom + max(entry["core"].top for entry in hv["pmos"]))
+        for row, entries in hv.items():
+            for entry in entries:
+                entry["dy"] = lift if row == "pmos" else 0.0
+                entry["trans"] = self._trans(entry)
+
+        # ring boxes
+        self.inner = {}
+        for row, entries in hv.items():
+            found = db.DBox()
+            for entry in entries:
+                found += entry["core"].transformed(entry["trans"])
+            inner = found.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+            self.inner[row] = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+        self.outer = {row: inner.enlarged(RING_WIDTH, RING_WIDTH) for row, inner in self.inner.items()}
+
+        # thin devices outside the left ring sides
+        for entry in self.entries:
+            if entry["thin"]:
+                entry["core"] = core_box(entry["cell"])
+                entry["reach"] = (reach(DEVICE_GAP), reach(DEVICE_GAP))
+                entry["dx"] = snap(self.outer[entry["row"]].left - THIN_GAP[entry["row"]] - entry["core"].right)
+                entry["dy"] = lift if entry["row"] == "pmos" else 0.0
+                entry["trans"] = self._trans(entry)
+
+    def _trans(self, entry):
+        if entry["row"] == "pmos":
+            return db.DTrans(db.DTrans.M0, db.DVector(entry["dx"], entry["dy"]))
+        return db.DTrans(db.DVector(entry["dx"], entry["dy"]))
+
+    def _port(self, entry, port_name):
+        layer_name, port_box = ports(entry["cell"])[port_name]
+        return layer_name, port_box.transformed(entry["trans"])
+
+    def _flat(self, entry, layer_name):
+        region = db.Region(entry["cell"].begin_shapes_rec(layer(self.layout, layer_name)))
+        return region.transformed(entry["trans"].to_itype(self.layout.dbu))
+
+    # straps
+
+    def _ring_side(self, row):
+        """The ring side away from the channel, as a Metal1 box"""
+        outer, inner = self.outer[row], self.inner[row]
+        if row == "pmos":
+            return db.DBox(outer.left, inner.top, outer.right, outer.top)
+        return db.DBox(outer.left, outer.bottom, outer.right, inner.bottom)
+
+    def _rail_strap(self, cell, entry):
+        layer_name, port_box = self._port(entry, entry["rail"])
+        side = self._ring_side(entry["row"])
+
+        # strap a Metal1 rail straight to the ring, a Metal2 rail through a Metal3 stub
+        if layer_name == "Metal1":
+            if entry["row"] == "pmos":
+                strap = db.DBox(port_box.left, port_box.top, port_box.right, side.bottom)
+            else:
+                strap = db.DBox(port_box.left, side.top, port_box.right, port_box.bottom)
+            self._draw("Metal1", cell, strap)
+            return
+        y = port_box.center().y
+        for x in self._candidates(port_box):
+            stub = self._stub_box(x, y, side.center().y)
+            pad_toward = self._pad_direction(x, side.center().y, "Metal1", "Metal3", y)
+            if self._free("Metal3", stub) and pad_toward is not None:
+                self._stack(cell, x, y, layer_name, "Metal3", side.center().y)
+                self._stack(cell, x, side.center().y, "Metal1", "Metal3", pad_toward)
+                self._draw("Metal3", cell, stub)
+                return
+        raise RoutingError(f"no free place to strap {entry['rail']} of {entry['cell'].name} to its ring")
+
+    def _thin_straps(self, cell, entry, port_map, supplies):
+        body = self._port(entry, "B")[1]
+        rail = self._port(entry, entry["rail"])[1]
+
+        # join the rail port to the tie
+        if entry["row"] == "pmos":
+            self._draw("Metal1", cell, db.DBox(rail.left, rail.top, rail.right, body.bottom))
+        else:
+            self._draw("Metal1", cell, db.DBox(rail.left, body.top, rail.right, rail.bottom))
+
+        # an NMOS tie joins the substrate ring, a PMOS tie is a supply of its own
+        if entry["row"] == "nmos":
+            self._draw("Metal1", cell, db.DBox(body.right, body.bottom, self.inner["nmos"].left, body.top))
+        else:
+            port_map[supplies["thin"]] = ("Metal1", body)
+
+    # stubs
+
+    def _connect(self, cell, entry, port_name, track_y):
+        """Take one port to its track, NMOS on a Metal3 stub and PMOS on a Metal5 stub, and return the stub's x"""
+        layer_name, port_box = self._port(entry, port_name)
+        stub_layer = STUB_LAYER[entry["row"]]
+        y = port_box.center().y
+        device = entry["core"].transformed(entry["trans"])
+        for x in self._candidates(port_box) + self._reaches(port_box, device, entry["reach"]):
+            stub = self._stub_box(x, y, track_y)
+            if not self._free(stub_layer, stub):
+                continue
+            pad_toward = self._pad_direction(x, y, layer_name, stub_layer, track_y)
+            if pad_toward is None:
+                continue
+            extension = self._extension(x, port_box)
+            if extension is not None and not self._extension_free(extension, port_box, layer_name):
+                continue
+
+            # extend the port if needed, stack from it to the stub, then the via to the track
+            if extension is not None:
+                self._draw(layer_name, cell, extension)
+            self._stack(cell, x, y, layer_name, stub_layer, pad_toward)
+            self._draw(stub_layer, cell, stub)
+            via = "Via3" if stub_layer == "Metal3" else "Via4"
+            box(cell, via, x - VIA / 2, track_y - VIA / 2, x + VIA / 2, track_y + VIA / 2)
+            return x
+        raise RoutingError(f"no free place for {port_name} of {entry['cell'].name}")
+
+    def _stack(self, cell, x, y, bottom, top, toward_y):
+        """Vias from metal bottom to metal top at (x, y), with a pad on each metal between"""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for k in range(first, last):
+            box(cell, f"Via{k + 1}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            if k + 1 < last:
+                self._draw(METALS[k + 1], cell, self._pad_box(x, y, toward_y))
+
+    def _pad_direction(self, x, y, bottom, top, track_y):
+        """The way the pads of a via stack can run, along the stub first and then away from it, or None"""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for toward_y in (track_y, 2 * y - track_y):
+            pad = self._pad_box(x, y, toward_y)
+            if all(self._free(METALS[k], pad) for k in range(first + 1, last)):
+                return toward_y
+        return None
+
+    def _draw(self, layer_name, cell, shape):
+        drawn = box(cell, layer_name, shape.left, shape.bottom, shape.right, shape.top)
+        self.metal[layer_name].insert(drawn.to_itype(self.layout.dbu))
+        return drawn
+
+    def _free(self, layer_name, shape):
+        grown = db.Region(shape.enlarged(SPACE - 1e-6, SPACE - 1e-6).to_itype(self.layout.dbu))
+        return (grown & self.metal[layer_name]).is_empty()
+
+    def _candidates(self, port_box):
+        """Stub positions inside the port, nearest its centre first"""
+        low = snap_up(port_box.left + VIA_INSET)
+        high = port_box.right - VIA_INSET
+        if high < low - 1e-9:
+            return [snap(port_box.center().x)]
+        steps = int(round((high - low) / STEP + 1e-6)) + 1
+        centre = (low + high) / 2
+        return sorted((snap(low + k * STEP) for k in range(steps)), key=lambda x: (abs(x - centre), x))
+
+    def _reaches(self, port_box, device, reaches):
+        """Stub positions past the device's sides, on an extension of the port, nearest the port first"""
+        left_reach, right_reach = reaches
+        lefts = [snap(device.left - left_reach + VIA_INSET + k * STEP)
+                 for k in range(int(round((left_reach + device.width()) / STEP)) + 1)]
+        rights = [snap(device.right + right_reach - VIA_INSET - k * STEP)
+                  for k in range(int(round((right_reach + device.width()) / STEP)) + 1)]
+        outside = [x for x in lefts + rights
+                   if x < port_box.left + VIA_INSET - 1e-9 or x > port_box.right - VIA_INSET + 1e-9]
+        return sorted(set(outside), key=lambda x: (min(abs(x - port_box.left), abs(x - port_box.right)), x))
+
+    def _extension(self, x, port_box):
+        """The box that widens the port to enclose a via at x, or None if it already does"""
+        left = min(port_box.left, x - VIA_INSET)
+        right = max(port_box.right, x + VIA_INSET)
+        if left > port_box.left - 1e-9 and right < port_box.right + 1e-9:
+            return None
+        return db.DBox(left, port_box.bottom, right, port_box.top)
+
+    def _extension_free(self, extension, port_box, layer_name):
+        dbu = self.layout.dbu
+        grown = db.Region(extension.enlarged(SPACE - 1e-6, SPACE - 1e-6).to_itype(dbu))
+
+        # shapes joined to the port are its own net
+        merged = self.metal[layer_name].merged()
+        others = merged - merged.interacting(db.Region(port_box.to_itype(dbu)))
+        return (grown & others).is_empty()
+
+    def _stub_box(self, x, y, track_y):
+        low, high = sorted((y, track_y))
+        return db.DBox(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+
+    def _pad_box(self, x, y, toward_y):
+        """Metal2 pad of a via stack, running from the via along its stub, with the narrow enclosure behind the via"""
+        behind = VIA / 2 + 0.005
+        if toward_y >= y:
+            return db.DBox(x - WIRE / 2, y - behind, x + WIRE / 2, y - behind + PAD_LENGTH)
+        return db.DBox(x - WIRE / 2, y + behind - PAD_LENGTH, x + WIRE / 2, y + behind)
+
