@@ -14,15 +14,16 @@ class ParameterError(ValueError):
 
 
 def atomic(generator):
-    """Delete every cell that a refused generator call created, so that a ParameterError leaves the layout as it was"""
+    """Delete every cell that a failed generator call created, so that a refused call leaves the layout as it was"""
     @functools.wraps(generator)
     def wrapper(layout, *args, **kwargs):
         before = {cell.cell_index() for cell in layout.each_cell()}
         try:
             return generator(layout, *args, **kwargs)
-        except ParameterError:
+        except Exception:
             created = [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before]
-            layout.delete_cells(created)
+            for index in created:
+                layout.delete_cell(index)
             raise
     return wrapper
 

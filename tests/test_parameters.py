@@ -183,3 +183,15 @@ def test_tgate_devices_carry_no_labels(layout):
 
     for child in cell.each_child_cell():
         assert texts(layout, layout.cell(child)) == 0
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_one_finger_lv_gate_is_contacted(layout, model):
+    cell = mos(layout, model, 0.39, 0.13, 1)
+    flat = lambda number: db.Region(cell.begin_shapes_rec(layout.layer(number, 0)))
+
+    # contacts on poly, and the Metal1 strap over them large enough for M1.d
+    poly_contacts = flat(6) & (flat(5) - flat(1))
+    strap = flat(8).interacting(poly_contacts).merged()
+    assert poly_contacts.count() >= 1
+    assert strap.area() * 1e-6 >= 0.09
