@@ -21,13 +21,12 @@ def _inverter(strip, input_net, output_net, n_um, p_um, n_fingers=1, p_fingers=1
     strip.add("pmos", _pmos(strip.layout, p_um, p_fingers), {"G": input_net, "D": output_net}, rail="S")
 
 
-def _nand(strip, top_input, bottom_input, output_net, middle_net, n_um, p_top_um, p_bottom_um, fingers=1):
+def _nand(strip, top_input, bottom_input, output_net, middle_net, n_um, p_top_um, p_bottom_um, p_top_fingers=1):
     """Two-input NAND, top_input on the NMOS next to the output"""
     layout = strip.layout
-    strip.add("nmos", _nmos(layout, n_um, fingers), {"G": top_input, "D": output_net, "S": middle_net},
-              gap_um=NAND_GAP)
-    strip.add("nmos", _nmos(layout, n_um, fingers), {"G": bottom_input, "D": middle_net}, rail="S")
-    strip.add("pmos", _pmos(layout, p_top_um, fingers), {"G": top_input, "D": output_net}, rail="S")
+    strip.add("nmos", _nmos(layout, n_um), {"G": top_input, "D": output_net, "S": middle_net}, gap_um=NAND_GAP)
+    strip.add("nmos", _nmos(layout, n_um), {"G": bottom_input, "D": middle_net}, rail="S")
+    strip.add("pmos", _pmos(layout, p_top_um, p_top_fingers), {"G": top_input, "D": output_net}, rail="S")
     strip.add("pmos", _pmos(layout, p_bottom_um), {"G": bottom_input, "D": output_net}, rail="S")
 
 
@@ -37,26 +36,26 @@ def clock_path(layout, name="clock_path"):
 
     # level shifter, CLK on the sampling-edge pull-down
     add_level_shifter(strip, {"IN": "CLK", "INB": "CLKB", "OUT": "Y", "OUTB": "X"},
-                      pull_down=(4.0, 0.45, 4, "AABBBBAA"), pull_up=(0.39, 0.80, 2, "BAAB"),
+                      pull_down=(4.0, 0.45, 4, "AABBBBAA"), pull_up=(0.39, 0.60, 2, "BAAB"),
                       inverter_n_um=1.0, inverter_p_um=2.0)
 
-    # P1T = X and not P2
-    _inverter(strip, "P2", "P2N", 0.5, 1.0)
-    _nand(strip, "X", "P2N", "N1", "M1", 2.0, 2.0, 2.0, fingers=2)
+    # NAND gates on X and Y next to the level shifter, which keeps its outputs short
+    _nand(strip, "X", "P2N", "N1", "M1", 2.0, 2.0, 2.0, p_top_fingers=2)
+    _nand(strip, "Y", "P1BN", "N2", "M2", 2.0, 2.0, 2.0)
+
+    # P1T = X and not P2, P2 = Y and not P1B
     _inverter(strip, "N1", "P1T", 2.0, 2.0, n_fingers=2, p_fingers=4)
+    _inverter(strip, "P2", "P2N", 0.5, 1.0)
+    _inverter(strip, "N2", "P2", 1.0, 2.0)
+    _inverter(strip, "P1B", "P1BN", 0.5, 1.0)
 
     # P1B follows P1T through a delay
     _inverter(strip, "P1T", "A1", 0.5, 1.0)
     _inverter(strip, "A1", "A2", 0.5, 1.0)
     _inverter(strip, "A2", "A3", 1.0, 2.0)
-    _inverter(strip, "A3", "P1B", 2.0, 2.0, n_fingers=2, p_fingers=4)
+    _inverter(strip, "A3", "P1B", 2.0, 2.0, p_fingers=2)
 
-    # P2 = Y and not P1B
-    _inverter(strip, "P1B", "P1BN", 0.5, 1.0)
-    _nand(strip, "Y", "P1BN", "N2", "M2", 2.0, 2.0, 2.0)
-    _inverter(strip, "N2", "P2", 2.0, 2.0, p_fingers=2)
-
-    return strip.build(name, SUPPLIES, ["CLK", "P1T", "P1B", "P2"])
+    return strip.build(name, SUPPLIES, ["CLK", "P1T", "P1B", "P2"], first=["X"], last=["Y"])
 
 
 def ls_code(layout, name="ls_code"):

@@ -11,7 +11,7 @@ DEVICE_GAP = 1.0
 RING_CLEARANCE = 0.6
 RING_WIDTH = 0.4
 CHANNEL_MARGIN = 0.8
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.9
 
 # a thin device keeps TGO.b from the ring's thick oxide (TGO.c past the ring), and a thin PMOS well keeps NW.b1
 # from the ring's well (NW.e1 past the ring) with its own NW.c
@@ -61,13 +61,14 @@ class Strip:
         """Place a tied thin-oxide device left of the ring of the row; its rail port joins its tie"""
         self.entries.append({"row": row, "cell": device, "nets": dict(nets), "rail": rail, "gap": 0, "thin": True})
 
-    def build(self, name, supplies, port_nets, pins=True):
+    def build(self, name, supplies, port_nets, pins=True, first=(), last=()):
         """Draw the strip as a new cell.
 
         supplies names the nets of the substrate ring ("nmos"), the n-well ring ("pmos") and a thin PMOS tie ("thin").
-        port_nets lists the nets that become ports, besides the supplies.
+        port_nets lists the nets that become ports, besides the supplies. The tracks of the nets in first lie next
+        to the NMOS row, those in last next to the PMOS row, and the rest between in order of first use.
         """
-        self._place()
+        self._place(first, last)
         cell = self.layout.create_cell(name)
         for entry in self.entries:
             cell.insert(db.DCellInstArray(entry["cell"].cell_index(), entry["trans"]))
@@ -108,7 +109,7 @@ class Strip:
 
     # placement
 
-    def _place(self):
+    def _place(self, first, last):
         hv = {row: [entry for entry in self.entries if entry["row"] == row and not entry["thin"]] for row in ("nmos", "pmos")}
 
         # rows left to right, the ring clearance counting as the gap at either end
@@ -123,9 +124,10 @@ class Strip:
                                   reach(entries[k + 1]["gap"] if k + 1 < len(entries) else RING_CLEARANCE))
 
         # channel tracks, one a net in order of first use
-        nets = []
+        nets = list(first)
         for entry in self.entries:
-            nets += [net for net in entry["nets"].values() if net not in nets]
+            nets += [net for net in entry["nets"].values() if net not in nets and net not in last]
+        nets += list(last)
         nmos_top = max(entry["core"].top for entry in hv["nmos"])
         ring_span = RING_CLEARANCE + RING_WIDTH
         first_track = snap(nmos_top + ring_span + CHANNEL_MARGIN)

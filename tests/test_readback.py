@@ -29,7 +29,7 @@ EXPECTED = {
     "nmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 10, "pmos": 0},
     "pmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 0, "pmos": 6},
     "level_shifter": {"ports": ("IN", "OUT", "OUTB", "VDDL", "VDDH", "VSS"), "nmos": 11, "pmos": 7, "thin": 2},
-    "clock_path": {"ports": ("CLK", "P1T", "P1B", "P2", "VDDL", "VDDH", "VSS"), "nmos": 27, "pmos": 27, "thin": 2},
+    "clock_path": {"ports": ("CLK", "P1T", "P1B", "P2", "VDDL", "VDDH", "VSS"), "nmos": 24, "pmos": 24, "thin": 2},
     "ls_code": {"ports": ("D", "Q", "QB", "VDDL", "VDDH", "VSS"), "nmos": 9, "pmos": 9, "thin": 2},
 }
 

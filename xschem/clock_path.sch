@@ -25,17 +25,17 @@ C {devices/lab_pin.sym} -360 200 0 0 {name=l6 lab=CLK}
 C {devices/lab_pin.sym} -320 230 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -320 200 0 1 {name=l8 lab=VSS}
 T {level-shifter core: matched pairs} -200 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -180 0 0 0 {name=M2A l=0.80u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 0 0 0 {name=M2A l=0.60u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -160 -30 0 1 {name=l9 lab=VDDH}
 C {devices/lab_pin.sym} -200 0 0 0 {name=l10 lab=Y}
 C {devices/lab_pin.sym} -160 30 0 1 {name=l11 lab=X}
 C {devices/lab_pin.sym} -160 0 0 1 {name=l12 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} -80 0 0 0 {name=M2B l=0.80u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -80 0 0 0 {name=M2B l=0.60u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 -30 0 1 {name=l13 lab=VDDH}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l14 lab=X}
 C {devices/lab_pin.sym} -60 30 0 1 {name=l15 lab=Y}
 C {devices/lab_pin.sym} -60 0 0 1 {name=l16 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 0 0 0 {name=M2D l=0.80u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 0 0 0 {name=M2D l=0.60u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 -30 0 1 {name=l17 lab=VDDH}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l18 lab=VDDH}
 C {devices/lab_pin.sym} 40 30 0 1 {name=l19 lab=Y}
@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 360 -30 0 1 {name=l41 lab=VDDH}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l42 lab=P2N}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l43 lab=N1}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l44 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=M4N l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=M4N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 170 0 1 {name=l45 lab=N1}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l46 lab=X}
 C {devices/lab_pin.sym} 260 230 0 1 {name=l47 lab=M1}
 C {devices/lab_pin.sym} 260 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 300 0 0 {name=M5N l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 300 0 0 {name=M5N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 270 0 1 {name=l49 lab=M1}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l50 lab=P2N}
 C {devices/lab_pin.sym} 260 330 0 1 {name=l51 lab=VSS}
@@ -125,12 +125,12 @@ C {devices/lab_pin.sym} 800 170 0 1 {name=l81 lab=A3}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l82 lab=A2}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 0 0 0 {name=M10P l=0.40u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 0 0 0 {name=M10P l=0.40u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l85 lab=VDDH}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l86 lab=A3}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l87 lab=P1B}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l88 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 200 0 0 {name=M10N l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 200 0 0 {name=M10N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l89 lab=P1B}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l90 lab=A3}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l91 lab=VSS}
@@ -168,12 +168,12 @@ C {devices/lab_pin.sym} 1100 300 0 0 {name=l114 lab=P1BN}
 C {devices/lab_pin.sym} 1140 330 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1140 300 0 1 {name=l116 lab=VSS}
 T {P2 driver} 1320 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 0 0 0 {name=M14P l=0.40u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 0 0 0 {name=M14P l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -30 0 1 {name=l117 lab=VDDH}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l118 lab=N2}
 C {devices/lab_pin.sym} 1360 30 0 1 {name=l119 lab=P2}
 C {devices/lab_pin.sym} 1360 0 0 1 {name=l120 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 200 0 0 {name=M14N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 200 0 0 {name=M14N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1360 170 0 1 {name=l121 lab=P2}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l122 lab=N2}
 C {devices/lab_pin.sym} 1360 230 0 1 {name=l123 lab=VSS}

@@ -24,17 +24,17 @@ C {devices/lab_pin.sym} -360 200 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} -320 230 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -320 200 0 1 {name=l8 lab=VSS}
 T {level-shifter core: matched pairs} -200 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -180 0 0 0 {name=M2A l=0.80u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 0 0 0 {name=M2A l=0.60u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -160 -30 0 1 {name=l9 lab=VDDH}
 C {devices/lab_pin.sym} -200 0 0 0 {name=l10 lab=OUT}
 C {devices/lab_pin.sym} -160 30 0 1 {name=l11 lab=OUTB}
 C {devices/lab_pin.sym} -160 0 0 1 {name=l12 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} -80 0 0 0 {name=M2B l=0.80u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -80 0 0 0 {name=M2B l=0.60u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 -30 0 1 {name=l13 lab=VDDH}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l14 lab=OUTB}
 C {devices/lab_pin.sym} -60 30 0 1 {name=l15 lab=OUT}
 C {devices/lab_pin.sym} -60 0 0 1 {name=l16 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 0 0 0 {name=M2D l=0.80u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 0 0 0 {name=M2D l=0.60u w=0.78u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 -30 0 1 {name=l17 lab=VDDH}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l18 lab=VDDH}
 C {devices/lab_pin.sym} 40 30 0 1 {name=l19 lab=OUT}

@@ -8,7 +8,7 @@ from cerise_shift.strip import Strip
 SUPPLIES = {"nmos": "VSS", "pmos": "VDDH", "thin": "VDDL"}
 
 
-def add_level_shifter(strip, nets, pull_down=(4.0, 0.45, 4, "AABBBBAA"), pull_up=(0.39, 0.80, 2, "BAAB"),
+def add_level_shifter(strip, nets, pull_down=(4.0, 0.45, 4, "AABBBBAA"), pull_up=(0.39, 0.60, 2, "BAAB"),
                       inverter_n_um=1.0, inverter_p_um=2.0):
     """Place the level shifter's devices in a strip.
 
@@ -37,7 +37,7 @@ def add_level_shifter(strip, nets, pull_down=(4.0, 0.45, 4, "AABBBBAA"), pull_up
 
 
 @atomic
-def level_shifter(layout, pull_down=(4.0, 0.45, 4, "AABBBBAA"), pull_up=(0.39, 0.80, 2, "BAAB"), inverter_n_um=1.0,
+def level_shifter(layout, pull_down=(4.0, 0.45, 4, "AABBBBAA"), pull_up=(0.39, 0.60, 2, "BAAB"), inverter_n_um=1.0,
                   inverter_p_um=2.0, pins=True, name="level_shifter"):
     """Level shifter alone, ports IN, OUT, OUTB, VDDL, VDDH, VSS (OUT follows IN at 3.3 V)"""
     strip = Strip(layout)

@@ -32,20 +32,30 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 
 | function | parameters | limits |
 |---|---|---|
-| `hv_mos` | kind (`nmos`, `pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3) or 0.40 um (Gat.a4), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
+| `mos` | model (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3), 0.40 um (Gat.a4) or 0.13 um (Gat.a1, Gat.a2), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
+| `hv_mos` | kind (`nmos`, `pmos`) and the rest as `mos` | as `mos` |
+| `matched_pair` | model, width and length per finger, fingers of each device, pattern (one period of A and B letters, `ABBA` by default) | w 0.39 um (M1.d), l as `mos`, fingers a whole number of periods, a pattern with equal A and B counts, one centroid and a source/drain assignment |
+| `level_shifter` | pull-down and pull-up pairs (w per finger, l, fingers of each device, pattern), lv input inverter widths | as `matched_pair` and `mos` |
 | `transmission_gate` | total w_n and w_p, fingers, both lengths | as `hv_mos`, per finger |
 | `substrate_ring` | inner box, ring width, contact pitch | inner box 0.70 um a side, width 0.30 um, pitch 0.34 um (at most 6.0 um) |
 | `nwell_ring` | inner box, ring width, contact pitch | as `substrate_ring` |
 
-The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`.
+The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`. An sg13_hv device is covered by ThickGateOx, an sg13_lv device is not, and the rings are drawn for hv devices only.
+
+The matched pair places devices A and B on one diffusion strip in a common-centroid pattern, with a dummy finger at each end whose gate and outer diffusion are on the common source S. A gates join on a poly bar above the strip and B gates on a poly bar below it, each brought out on a Metal2 strap (GA, GB) of the same length, and the drains join on Metal1 straps above (DA) and below (DB) the strip. With a drain at the ends of the pattern (`ABBA`) each dummy is an off device on that drain, which the schematic must hold. With a source at the ends (`AABBBBAA`) the dummies are shorted and LVS drops them.
+
+The level shifter is a cross-coupled hv NMOS pair under an hv PMOS load pair, each in its own guard ring, with an lv inverter on VDDL outside the rings. IN drives pull-down A, whose drain is OUTB, directly, so the IN rise reaches OUTB through no VDDL stage. Its ports are IN, OUT, OUTB, VDDL, VDDH and VSS. The same devices, placed by `add_level_shifter`, begin the clock path and the code shifter, which are strips of ringed rows with a Metal4 track for each net in the channel between the rows (cerise_shift/strip.py).
 
 ```python
 import klayout.db as db
-from cerise_shift.primitives import hv_mos, transmission_gate
+from cerise_shift.primitives import hv_mos, matched_pair, transmission_gate
+from cerise_shift.primitives.level_shifter import level_shifter
 
 layout = db.Layout()
 switch = hv_mos(layout, "nmos", w_um=1.0, l_um=0.45, fingers=4)
 gate = transmission_gate(layout, w_n_um=1.4, w_p_um=2.8, fingers=1)
+pair = matched_pair(layout, "sg13_hv_nmos", w_um=2.0, l_um=0.45, fingers=2)
+shifter = level_shifter(layout, pull_down=(2.0, 0.45, 2, "ABBA"), name="my_shifter")
 layout.write("cells.gds")
 ```
 
@@ -65,6 +75,12 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `nmos_hv_m2m2` | hv NMOS with both diffusion straps on Metal2, at their smallest width | D G S B |
 | `pmos_hv_g2` | one-finger hv PMOS of the smallest size with its gate strap on Metal2 | D G S B |
 | `nmos_hv_ring_min`, `pmos_hv_ring_min` | the smallest devices inside rings of the smallest width | D G S B |
+| `nmos_lv_f2`, `pmos_lv_f2` | lv NMOS 1.0/0.13 um and lv PMOS 2.0/0.13 um per finger, 2 fingers, with ties | D G S B |
+| `nmos_hv_pair` | hv NMOS matched pair, 4 fingers of 4.0/0.45 um per device in the pattern AABBBBAA, inside a substrate ring | DA DB GA GB S B |
+| `pmos_hv_pair` | hv PMOS matched pair, 2 fingers of 0.39/0.80 um per device in the pattern ABBA, inside an n-well ring | DA DB GA GB S B |
+| `level_shifter` | the clock level shifter alone: pull-downs of 4 fingers of 4.0/0.45 um, loads of 2 fingers of 0.39/0.60 um (pattern BAAB), lv inverter 1.0 and 2.0 um | IN OUT OUTB VDDL VDDH VSS |
+| `clock_path` | the channel's clock path: the clock level shifter and the non-overlapping generator of P1T, P1B and P2 at 3.3 V | CLK P1T P1B P2 VDDL VDDH VSS |
+| `ls_code` | the static code-bit shifter: pull-downs of 2 fingers of 2.0/0.45 um, loads of 2 fingers of 0.39/0.80 um, output inverters | D Q QB VDDL VDDH VSS |
 
 The smallest cells hold the parameter checks to the kit's rules, because `signoff run` checks them like every other cell.
 
