@@ -25,7 +25,7 @@ Findings on the plan
      - A clock path of CLK, lv buffer and plain shifter moved the sampling edge by 0.6 ps/mV at tt and 1.8 ps/mV at ss_cold, of which the lv inverters alone took 0.19 to 0.29 ps/mV. With 100 mV on VDDL and a 23.4 MHz tone the spur was -47 dBFS at tt and -38 dBFS at ss_cold.
      - Blocks the ripple row
      - CLK drives the sampling-edge pull-down directly and no VDDL stage sits in that path. A CLK-driven pull-down moved the edge by less than 0.01 ps/mV at every corner.
-     - Clock-path sweep on the schematic at VDDL 1.1, 1.2 and 1.3 V at all five corners, then the ripple row
+     - Clock-path sweep on the schematic at VDDL 1.1, 1.2 and 1.3 V at all five corners, and the clock_sample_supply row on the extracted clock path (see `Results of build step 2`_), then the ripple row
      - 2, 5
    * - R2
      - The gain budget gave C_p the whole 2.9 % of the typical 1.6 pF. At ff_cold the MIM is 0.9 of typical while wiring, junctions and the 10 fF load are not, so 46 fF of C_p gives -0.274 dB.
@@ -49,13 +49,13 @@ Findings on the plan
      - The Q channel is a mirrored instance of the shared channel cell, so a patch to it weakens both channels and moves no skew. With kit-style pull-ups a minimum-width pull-down never flips the latch, and the void run catches nothing.
      - Breaks a named fault
      - The fault gives Q its own copy of the channel. Pull-ups are long and weak so that a minimum pull-down still flips the latch. The bench prints a failing skew when an edge is missing. A 0.3 um pull-down still failed to flip at ss_cold and sf_cold, so the loads must be weaker still or the printed skew carries the fault.
-     - Schematic run of the cut device at all corners, then the weak-shifter fault entry
+     - Ratio margin of the sampling-edge pull-down on the schematic at all corners (see `Results of build step 2`_), then the weak-shifter fault entry
      - 2, 6
    * - R6
      - A plain shifter with 4 um pull-downs and its lv input inverter had 7 to 8 ps sigma per path. Runs with two such paths gave 3 and 14 of 40 samples past 15 ps, and a difference sigma of 6 ps gives only a 61 % chance that all 40 samples pass.
      - Blocks the skew mismatch row
      - Sigma per path is held to 3.3 ps by device area in the shifter core, and the lv inverter leaves the sampling-edge path (R1).
-     - A 40-sample Monte Carlo of one clock path on the schematic, then both skew rows
+     - The 40-sample Monte Carlo of the extracted clock path, row clock_sample_sigma (see `Results of build step 2`_), then both skew rows
      - 2, 6
    * - R7
      - Skew taken as the signed difference t_Q - t_I was negative in about half of 40 samples. A negative figure meets a lone maximum without meaning anything, and signoff fails it.
@@ -91,8 +91,71 @@ Findings on the plan
      - At VDDL 1.0 V the level shifter is slowest at sf_cold (6.2 ns against 5.2 ns at ss_cold), yet the 1.0 V stretch row left sf_cold out.
      - Stretch row too narrow
      - sf_cold added
-     - The 1.0 V logic stretch row
-     - 5
+     - The clock_low_supply stretch row of the clock path (see `Results of build step 2`_), then the 1.0 V logic stretch row of the channel
+     - 2, 5
+
+Findings on the work items
+==========================
+
+D1 and D4 come from the review of the work items for build steps 2 to 4. D2,
+D3 and D5 concern the unit array, the ripple benches and the block bench, and
+are taken up in those steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 25 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - D1
+     - A missing edge printed as the run length passes a row with a minimum: a P1T that never closes reads about 100,000 ps of order, and a latch that never flips gives 0 ps/mV of supply sensitivity.
+     - A dead clock path passes a row
+     - A missing edge prints the run length for a row with a maximum or a difference of two edges, and minus the run length for a row with a minimum.
+     - The clock and code figures (cerise_shift/figures.py), with a trace that lacks the closing edge for each figure in tests/test_measure.py
+     - 2
+   * - D4
+     - A clock path with only P1T out leaves the generator to derive P2 from the rising edge of P1T, so P2 opens after P1T closes.
+     - Rows signed off on a path that the channel would not use
+     - ``clock_path`` holds the whole generator, CLK in and P1T, P1B and P2 out, and its order is a row of its own.
+     - The clock_order row on the extracted clock path (see `Results of build step 2`_)
+     - 2
+
+Results of build step 2
+=======================
+
+Each figure names the run that made it. "Extracted" figures come from
+``signoff run signoff/primitives.toml``, and doc/level_shifter.rst holds them
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Id
+     - Run
+     - Result
+   * - R1
+     - ``python3 study/supply_sweep.py`` (schematic, VDDL 1.1, 1.2 and 1.3 V, CLK held at 0 to 1.2 V, five corners) and the clock_sample_supply row (extracted, five corners)
+     - The sampling edge moves by at most 0.0023 ps/mV on the schematic (sf_cold) and 0.0011 ps/mV after extraction (sf_cold), against 0.27 ps/mV. The fix holds.
+   * - R5
+     - ``python3 study/ratio_margin.py`` (schematic, the sampling-edge pull-down M1A narrowed alone, five corners, VDDL 1.2 and 1.0 V)
+     - The narrowest M1A that still flips the latch is 1.32 to 1.87 um at 1.2 V and 2.36 to 4.21 um at 1.0 V, against 16 um, so the margin is 3.8 at worst (ss_cold and sf_cold at 1.0 V). A single finger of 0.39 um flips the latch at no corner. This contradicts the fix in the plan, which expects a minimum pull-down to flip slowly. To flip at 0.39 um the loads would have to be about ten times weaker (reasoned from the margin, not simulated), and the loads also set the tracking edge, which already takes 1.8 ns of its 2.5 ns at ss_hot. The weak-shifter fault therefore removes the sampling edge, and it can be caught only through the failing figure that the bench prints for a missing edge (D1).
+   * - R6
+     - The clock_sample_sigma row (extracted, tt, 40 samples, seeds 1 to 40), summarized by ``python3 study/samples.py``
+     - Sigma 1.47 ps against 3.3 ps, mean 289.0 ps, samples from 286.0 to 292.1 ps. The fix holds.
+   * - R12
+     - The clock_low_supply stretch row (extracted, VDDL and CLK at 1.0 V, ss_hot, ss_cold, sf_cold) and ``python3 study/supply_sweep.py`` (schematic)
+     - The slowest of the three corners is ss_hot (2224 ps), ahead of ss_cold (1789 ps) and sf_cold (1415 ps), and the schematic tracking edges at 1.0 V order the same way (1369, 1099 and 886 ps). This contradicts the finding for this clock path, whose slowest 1.0 V corner is ss_hot, not sf_cold. The plain shifter of the finding differs from this one. The stretch rows keep sf_cold, as the finding asks, and also hold ss_hot.
+   * - D1
+     - ``python3 -m pytest tests/test_measure.py``
+     - Every clock and code figure prints its failing value when its trace lacks an edge.
+   * - D4
+     - The clock_order row (extracted, five corners)
+     - The least margin is 204 ps at ff_cold against 50 ps.
 
 Cases on the shipped block
 ==========================
@@ -193,7 +256,7 @@ Where each finding lands
 ==============================================  ==========================================================
 Build step                                      Findings
 ==============================================  ==========================================================
-2, level-shifter core and matched pair          R1 (clock-path sweep), R5 (cut-device run), R6 (one path)
+2, level-shifter core and matched pair          R1 (clock-path sweep), R5 (ratio margin), R6 (one path), R12, D1, D4
 4, channel schematic and benches                R3, R4, R8 (codes bench), R9, C2, C3 (benches and models)
 5, channel layout and sign-off                  R1 (ripple row), R2, R10, R12
 6, iq_sampler layout, timing bench and faults   R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports)

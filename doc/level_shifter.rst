@@ -2,6 +2,215 @@
 Clock path and level shifters
 =============================
 
+The clock path turns the 1.2 V sampling clock CLK into the three 3.3 V phases
+of a channel: P1T for the top-plate switches, P1B for the bottom-plate selects
+and P2 for the hold switches. Each phase is high while its switches conduct.
+``clock_path`` holds the level shifter and the whole non-overlapping generator,
+so its order and its sampling edge are signed off in the form that the channel
+uses. ``ls_code`` moves one static code bit to 3.3 V for the select logic.
+
+Circuit
+=======
+
+The CLK rise is the sampling instant. It turns on the pull-down M1A, which
+pulls X low against the weak load M2A, and X reaches P1T through a NAND and an
+inverter on VDDH. No stage powered from VDDL lies in this path (design review
+R1). The lv inverter on VDDL drives only the other pull-down M1B, whose edge
+starts tracking.
+
+At sampling, P1T falls first. P1B follows P1T through three inverters and its
+driver, and P2 rises only when P1B is off, because the NAND that makes P2 waits
+for P1BN. At tracking, Y falls first through M1B and turns P2 off. P1T rises
+only when P2 is off and X is high, because the NAND that makes P1T waits for
+P2N, and P1B then follows P1T. P2 therefore opens before P1T and P1B close, and
+it is not derived from the rising edge of P1T (design review D4). No output
+needs a complement, because the top-plate and hold switches are single hv NMOS
+and each select driver makes its own complement from P1B.
+
+.. list-table:: Ports of ``clock_path`` and ``ls_code``
+   :header-rows: 1
+
+   * - Port
+     - Level
+     - Function
+   * - CLK
+     - 0 to 1.2 V, clean
+     - low: track, rising edge: sampling instant
+   * - P1T, P1B, P2
+     - 0 to 3.3 V
+     - phases, high while their switches conduct
+   * - D
+     - 0 to 1.2 V, static
+     - code bit of ``ls_code``
+   * - Q, QB
+     - 0 to 3.3 V
+     - the code bit and its complement
+   * - VDDL, VDDH, VSS
+     - 1.2 V, 3.3 V, 0 V
+     - supplies, VSS also ties the substrate
+
+.. list-table:: Stages of ``clock_path`` (xschem/clock_path.sch), w/l in um per finger
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Task
+   * - lv input inverter
+     - ML1 1.0/0.13, ML2 2.0/0.13, on VDDL
+     - drives M1B from CLK
+   * - pull-down pair
+     - M1A, M1B: 4 fingers of 4.0/0.45 each, pattern AABBBBAA
+     - M1A on CLK sets the sampling edge at X
+   * - load pair
+     - M2A, M2B: 2 fingers of 0.39/0.60 each, pattern BAAB
+     - weak cross-coupled loads, the dummies on Y
+   * - N1 = X nand P2N
+     - M4N, M5N 2.0/0.45, M4P 2 fingers of 2.0/0.40, M5P 2.0/0.40
+     - keeps P1T off until P2 is off
+   * - P1T driver
+     - M6N 2 fingers of 2.0/0.45, M6P 4 fingers of 2.0/0.40
+     - drives the top-plate switches (40 fF)
+   * - P1T to P1B delay
+     - three inverters, NMOS 0.5, 0.5 and 1.0 um, PMOS twice as wide
+     - sets the order of P1B after P1T
+   * - P1B driver
+     - M10N 2.0/0.45, M10P 2 fingers of 2.0/0.40
+     - drives 24 select inputs (48 fF)
+   * - N2 = Y nand P1BN
+     - M12N, M13N 2.0/0.45, M12P, M13P 2.0/0.40
+     - keeps P2 off until P1B is off
+   * - P2 driver
+     - M14N 1.0/0.45, M14P 2.0/0.40
+     - drives the hold switches (20 fF)
+   * - P1BN, P2N
+     - inverters of 0.5/0.45 and 1.0/0.40
+     - feed P1B and P2 back to the NAND gates
+
+The loads that the testbench hangs on the outputs are those of the plan: 40 fF
+on P1T for the two top-plate switches, 48 fF on P1B for 24 select inputs of
+about 2 fF, and 20 fF on P2 for the hold switches.
+
+Sizes
+-----
+
+The pull-downs are 16 um wide, so that device area holds the sampling edge to
+3.3 ps sigma (design review R6). The loads are the weakest that still bring
+the tracking edge, which a load sets, to P1T within 2.5 ns after extraction at
+every corner. In the first layout, with loads of 0.39/0.80 um, ``signoff run
+signoff/primitives.toml`` gave an extracted tracking edge of 2.34 ns at ss_hot
+and 2.84 ns at ss_hot with VDDL 1.0 V, so the loads were shortened to 0.60 um. Weaker loads would widen the ratio margin below, but the tracking edge
+leaves no room for them.
+
+The extracted wiring of the first layout (123 fF in all, 23 fF on X and 28 fF
+on Y) raised the power at tt from 202 uW on the schematic (``signoff sim`` of
+the clock testbench with ``--schematic``) to 325 uW in the same run of
+``signoff run signoff/primitives.toml``, past the 300 uW row. Three changes brought it back: the P1B driver, the P2 driver and the NAND
+NMOS were halved, the X and Y tracks were moved to the two edges of the channel
+so that they no longer couple to each other, and the track pitch was widened
+from 0.6 to 0.9 um. P1T keeps its full driver, and its sampling edge became
+faster (289 ps against 315 ps at tt in the two runs) because X carries less.
+
+``ls_code`` uses the same shifter with pull-downs of 2 fingers of 2.0/0.45 um
+(pattern ABBA), loads of 2 fingers of 0.39/0.80 um, an lv inverter of 0.5 and
+1.0 um and output inverters of 0.5/0.45 and 1.0/0.40 um. Its outputs drive
+5 fF each, two select-gate inputs.
+
+Layout
+======
+
+Both cells are strips (cerise_shift/strip.py). The hv NMOS sit in one row
+inside a substrate ring, the hv PMOS in a mirrored row inside an n-well ring
+above it, and the lv inverter sits outside the rings on the left, its PMOS in an
+n-well of its own on VDDL. Every net has a Metal4 track in the channel between
+the rings. NMOS terminals reach their tracks on Metal3 and PMOS terminals on
+Metal5, so the two rows never compete for a column. ``clock_path`` is
+44.1 x 30.1 um and ``ls_code`` 18.4 x 18.1 um. Both pass DRC, LVS and
+extraction in ``signoff run signoff/primitives.toml``.
+
+Results after extraction
+========================
+
+Every figure below comes from ``signoff run signoff/primitives.toml`` on the
+extracted cells (capacitance only), the whole run that CI makes, and each
+corner's figures are in build/signoff/primitives/spec/clock/CORNER/post.log.
+The sampling edge runs from the CLK rise to the P1T fall and the tracking edge
+from the CLK fall to the P1T rise, each at half swing. The clock_delay row takes
+the later of the two, which is the tracking edge at every corner.
+
+.. list-table:: Rows at every corner, extracted, ``signoff run signoff/primitives.toml``
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+   * - sampling edge (ps)
+     - 288.8
+     - 413.8
+     - 313.4
+     - 212.8
+     - 268.2
+   * - clock_delay, tracking edge (at most 2500 ps)
+     - 1239
+     - 1797
+     - 1263
+     - 894
+     - 1034
+   * - clock_sample_supply (at most 0.27 ps/mV)
+     - 0.0004
+     - 0.0007
+     - 0.0003
+     - 0.0001
+     - 0.0011
+   * - clock_order (at least 50 ps)
+     - 272
+     - 387
+     - 290
+     - 204
+     - 227
+   * - clock_power (at most 300 uW)
+     - 270.2
+     - 270.8
+     - 264.8
+     - 271.6
+     - 268.7
+   * - clock_low_supply, stretch, VDDL and CLK at 1.0 V (at most 2500 ps)
+     -
+     - 2224
+     - 1789
+     -
+     - 1415
+   * - ls_code_delay (at most 2500 ps)
+     - 1299
+     - 1968
+     - 1382
+     - 871
+     - 1198
+
+Every row is met. The closest are the tracking edge at ss_hot (72 % of its
+limit) and the stretch row at ss_hot (89 %).
+
+Mismatch
+--------
+
+The clock_sample_sigma row runs the clock testbench 40 times at tt with the
+kit's mismatch sections and seeds 1 to 40, and takes the sample sigma of the
+sampling edge: 1.47 ps against 3.3 ps. ``python3 study/samples.py`` reads the 40
+samples that the run left and gives their summary::
+
+   sample_ps over 40 samples
+   mean 288.99, sigma 1.470, least 286.02, greatest 292.10
+      286.02 to    286.78    1  #
+      286.78 to    287.54    5  #####
+      287.54 to    288.30   10  ##########
+      288.30 to    289.06    4  ####
+      289.06 to    289.82    8  ########
+      289.82 to    290.58    5  #####
+      290.58 to    291.34    6  ######
+      291.34 to    292.10    1  #
+
 Ratio margin
 ============
 
@@ -212,3 +421,12 @@ These are schematic runs. The extracted cell, mismatch, ripple on VDDL at the
 frequency of the ripple bench, a change of the CLK swing itself, VDDH other
 than 3.3 V, and the tracking edge at the other corners or at VDDL 1.2 V were
 not run.
+
+What was not run
+================
+
+Wire resistance was not extracted, because the rows run on the capacitance-only
+extraction that signoff makes by default. The Monte Carlo ran at tt only, as the
+row asks. The ratio margin and the VDDL sweep ran on the schematic. No VDDH
+other than 3.3 V, no ripple on VDDL at the frequency of the ripple testbench and
+no change of the CLK edge rate was simulated.

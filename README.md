@@ -24,6 +24,14 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
 PDK=ihp-sg13g2 ngspice -b tgate_tracking.spice
 ```
 
+| testbench | cell | figures | rows |
+|---|---|---|---|
+| benches/tgate_tracking.sch | `tgate_1u`, `tgate_16u` | time to 63.2 % of a 1 V step | tgate_1u_tracking, tgate_16u_tracking |
+| benches/clock_timing.sch | `clock_path` | sampling and tracking edges, sampling-edge shift between VDDL 1.1 and 1.3 V, order margin, power | clock_sample_sigma, clock_sample_supply, clock_delay, clock_order, clock_low_supply, clock_power |
+| benches/ls_code_delay.sch | `ls_code` | worst edge from D to Q or QB | ls_code_delay |
+
+The clock and code testbenches write their waveforms with `wrdata`, and `python3 -m cerise_shift.figures clock` (or `code`) turns them into figures in the run folder. A missing edge gives a figure that fails its row: the run length for a maximum or a difference of two edges, and minus the run length for a minimum. By hand, run the command in build/bench after ngspice.
+
 The deck loads the typical sections (`mos_tt` of cornerMOSlv.lib and cornerMOShv.lib). For another corner, change the section names (`mos_ss`, `mos_ff`, `mos_sf`) and add `.temp` with its temperature. `signoff sim signoff/primitives.toml tracking --corner ss_hot` runs the same deck on the extracted cells at one corner of the specification.
 
 ## Primitives
