@@ -81,12 +81,15 @@ def report_missing(time, trace, nodes, level_v):
     print(f"missing edge, crossings of {level_v:g} V: {', '.join(counts)}")
 
 
+def run_levels(trace):
+    """Time axis, run length in ps, and the VDDL and VDDH levels of a trace"""
+    time = trace["time"]
+    return time, (time[-1] - time[0]) * 1e12, level(trace, "v(vddl)"), level(trace, "v(vddh)")
+
+
 def clock_figures(trace):
     """sample_ps, delay_ps, supply_ps_per_mv, order_ps and power_uw of the clock bench"""
-    time = trace["time"]
-    run_ps = (time[-1] - time[0]) * 1e12
-    vdd = level(trace, "v(vddl)")
-    vddh = level(trace, "v(vddh)")
+    time, run_ps, vdd, vddh = run_levels(trace)
 
     # find the measured cycle, the last CLK rise that a fall follows
     rises = measure.crossings(time, trace["v(clk)"], vdd / 2, "rise")
@@ -149,10 +152,7 @@ def clock_figures(trace):
 
 def code_figures(trace):
     """delay_ps of the code bench, the worst of the four output edges"""
-    time = trace["time"]
-    run_ps = (time[-1] - time[0]) * 1e12
-    vdd = level(trace, "v(vddl)")
-    vddh = level(trace, "v(vddh)")
+    time, run_ps, vdd, vddh = run_levels(trace)
 
     # find the D step up and back
     rise = measure.crossing(time, trace["v(d)"], vdd / 2, "rise")
