@@ -17,6 +17,7 @@ COLUMNS = {
     "code": ("time", "v(d)", "v(q)", "v(qb)", "v(vddl)", "v(vddh)"),
 }
 
+
 class DataError(Exception):
     pass
 

@@ -15,7 +15,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 ## Testbenches
 
-Every testbench is an xschem schematic in benches/, which `make` netlists into an ngspice deck in build/bench/. `signoff run` simulates the decks on the extracted cells at every corner of the specification. A deck also runs by hand on the schematic netlists, with the kit's `.spiceinit` and its corner libraries:
+Every testbench is an xschem schematic in benches/, which `make` netlists into an ngspice deck in build/bench/. `signoff run` simulates the decks on the extracted cells at the corners of each row. A deck also runs by hand on the schematic netlists, with the kit's `.spiceinit` and its corner libraries:
 
 ```
 make build/bench/tgate_tracking.spice
