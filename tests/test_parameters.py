@@ -195,3 +195,12 @@ def test_one_finger_lv_gate_is_contacted(layout, model):
     strap = flat(8).interacting(poly_contacts).merged()
     assert poly_contacts.count() >= 1
     assert strap.area() * 1e-6 >= 0.09
+
+
+@pytest.mark.parametrize("kwargs", [{**TGATE, "l_p_um": 0.395}, {**TGATE, "l_n_um": 0.445}, {**TGATE, "w_p_um": 0.385}],
+                         ids=["l_p_um", "l_n_um", "w_p_um"])
+def test_refused_tgate_leaves_no_cell(layout, kwargs):
+    with pytest.raises(ParameterError):
+        transmission_gate(layout, **kwargs)
+
+    assert sum(1 for _ in layout.each_cell()) == 0

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from cerise_shift.draw import (
-    ParameterError, at_least, box, cell_name, count, draw_ports, layer, number, ports, set_ports, snap,
+    ParameterError, at_least, atomic, box, cell_name, count, draw_ports, layer, number, ports, set_ports, snap,
 )
 from cerise_shift.primitives.mos import MIN_WIDTH_ONE_M2, hv_mos
 
@@ -11,6 +11,7 @@ from cerise_shift.primitives.mos import MIN_WIDTH_ONE_M2, hv_mos
 DEVICE_GAP = 1.3
 
 
+@atomic
 def transmission_gate(layout, w_n_um=1.4, w_p_um=2.8, fingers=1, l_n_um=0.45, l_p_um=0.40, pins=True, name=None):
     """hv NMOS and hv PMOS side by side, sources joined on Metal1 (A) and drains on Metal2 (B)"""
     fingers = count("fingers", fingers)
