@@ -4,11 +4,9 @@ import klayout.db as db
 
 from cerise_shift.blocks import clock_path, ls_code
 from cerise_shift.draw import core_box, draw_ports, ports, set_ports
+from cerise_shift.primitives.guard_ring import RING_CLEARANCE
 from cerise_shift.primitives.level_shifter import level_shifter
 from cerise_shift.primitives import hv_mos, matched_pair, mos, nwell_ring, substrate_ring, transmission_gate
-
-# clearance from a device's conducting layers to the inner edge of its ring
-RING_CLEARANCE_UM = 0.6
 
 
 def ringed_mos(layout, name, kind, w_um, l_um, fingers, ring_width_um=0.4):
@@ -19,7 +17,7 @@ def ringed_mos(layout, name, kind, w_um, l_um, fingers, ring_width_um=0.4):
 def ringed(layout, name, kind, device, ring_width_um=0.4):
     """Device cell drawn without its own tie or pins, inside a substrate ring (nmos) or an n-well ring (pmos)"""
     cell = layout.create_cell(name)
-    inner = core_box(device).enlarged(RING_CLEARANCE_UM, RING_CLEARANCE_UM)
+    inner = core_box(device).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     make_ring = substrate_ring if kind == "nmos" else nwell_ring
     ring = make_ring(layout, inner, width_um=ring_width_um, pins=False)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))

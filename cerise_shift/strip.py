@@ -3,12 +3,11 @@
 import klayout.db as db
 
 from cerise_shift.draw import box, core_box, draw_ports, layer, ports, set_ports, snap, snap_up
-from cerise_shift.primitives.guard_ring import nwell_ring, substrate_ring
+from cerise_shift.primitives.guard_ring import RING_CLEARANCE, nwell_ring, substrate_ring
 from cerise_shift.tech import RULES
 
 # placement, in um
 DEVICE_GAP = 1.0
-RING_CLEARANCE = 0.6
 RING_WIDTH = 0.4
 CHANNEL_MARGIN = 0.8
 TRACK_PITCH = 0.9

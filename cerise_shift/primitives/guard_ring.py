@@ -9,6 +9,9 @@ MIN_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 MIN_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
 IMPLANT_OVERLAP = 0.1
 
+# clearance from a device's conducting layers to the inner edge of its ring
+RING_CLEARANCE = 0.6
+
 # keep every point of the tap within 6 um of a contact (LU.d, LU.d1)
 MAX_PITCH = 6.0
 
