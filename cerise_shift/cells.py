@@ -6,6 +6,7 @@ from cerise_shift.blocks import clock_path, ls_code
 from cerise_shift.draw import core_box, draw_ports, ports, set_ports
 from cerise_shift.primitives.guard_ring import RING_CLEARANCE
 from cerise_shift.primitives.level_shifter import level_shifter
+from cerise_shift.primitives.mim import mim_array, mim_unit
 from cerise_shift.primitives import hv_mos, matched_pair, mos, nwell_ring, substrate_ring, transmission_gate
 
 
@@ -47,6 +48,8 @@ CELLS = {
     "level_shifter": lambda layout: level_shifter(layout, name="level_shifter"),
     "clock_path": clock_path,
     "ls_code": ls_code,
+    "mim_unit": lambda layout: mim_unit(layout, name="mim_unit"),
+    "mim_array": lambda layout: mim_array(layout, name="mim_array"),
 
     # smallest sizes that the parameter checks let through
     "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),

@@ -25,6 +25,13 @@ LAYERS = {
     "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "MIM": (36, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
 }
 
 # rule values in um, named as in the kit's design rule deck
@@ -81,6 +88,19 @@ RULES = {
     "TGO.b": 0.27,
     "TGO.c": 0.34,
     "TGO.e": 0.86,
+    "MIM.a": 1.14,
+    "MIM.b": 0.60,
+    "MIM.c": 0.60,
+    "MIM.d": 0.36,
+    "MIM.e": 0.60,
+    "MIM.f": 1.30,
+    "MIM.g": 5625.0,
+    "TV1.a": 0.42,
+    "TV1.b": 0.42,
+    "TV1.d": 0.42,
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    "V4.c1": 0.05,
 }
 
 GRID_UM = 0.005

@@ -157,6 +157,36 @@ at every corner.
      - The clock_order row (extracted, five corners)
      - The least margin is 204 ps at ff_cold against 50 ps.
 
+Results of build step 3
+=======================
+
+No row of this step missed. The array figures come from ``signoff run
+signoff/primitives.toml`` on the extracted array, and doc/mim_array.rst holds
+them at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Id
+     - Run
+     - Result
+   * - R2
+     - The array_gain row (extracted, tt, ss_hot, ff_cold) and ``python3 study/array_parasitics.py`` on the extracted array
+     - The array alone puts 11.8 fF of C_p on TOP, inside its 13 fF share of the budget, and gains -0.0703 dB at ff_cold against -0.08 dB. The count of the capacitors on TOP in the extracted netlist gives the same gain within 0.0001 dB. The top switch and the channel wiring are counted in step 5.
+   * - Weights
+     - The array_weight_error row (extracted, tt, ss_hot, ff_cold)
+     - The worst group is B8 with 0.094 % at ff_cold against 0.5 %. Its two units under the TopMetal1 strap that joins the rows couple 0.38 fF a unit to TOP, against 0.32 to 0.34 fF for the other groups.
+   * - Extraction
+     - ``signoff extract signoff/primitives.toml mim_unit``
+     - Magic counts 0.61 fF from TOP to the substrate for the strap of one unit, which lies over its own top plate, against 0.70 fF for the same strap over bare substrate. Most of the array's C_p is this fringe, so the gain row is held on the high side of C_p.
+   * - Table 2.1
+     - ``python3 -m pytest tests/test_ktc.py`` and ``python3 -m cerise_shift.ktc``
+     - At 300 K every row of Table 2.1 is within 1.5 % of equation 2.5, the worst at +1.29 % (C_tot at B = 6), as the note on its temperature expects.
+   * - Appendix A.1
+     - ``python3 -m pytest tests/test_codegen.py``
+     - The generator gives the phases 0, 270, 180 and 90 degrees, the all-C1 and all-C2 assignments and the all-zero and all-one T and R words of Appendix A.1 at 32 units, read from a fixture extracted from the report by ``python3 -m cerise_shift.report``.
+
 Cases on the shipped block
 ==========================
 
@@ -257,6 +287,7 @@ Where each finding lands
 Build step                                      Findings
 ==============================================  ==========================================================
 2, level-shifter core and matched pair          R1 (clock-path sweep), R5 (ratio margin), R6 (one path), R12, D1, D4
+3, unit array, code generator and kT/C table    R2 (the array's share of C_p)
 4, channel schematic and benches                R3, R4, R8 (codes bench), R9, C2, C3 (benches and models)
 5, channel layout and sign-off                  R1 (ripple row), R2, R10, R12
 6, iq_sampler layout, timing bench and faults   R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports)

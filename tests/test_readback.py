@@ -31,10 +31,13 @@ EXPECTED = {
     "level_shifter": {"ports": ("IN", "OUT", "OUTB", "VDDL", "VDDH", "VSS"), "nmos": 11, "pmos": 7, "thin": 2},
     "clock_path": {"ports": ("CLK", "P1T", "P1B", "P2", "VDDL", "VDDH", "VSS"), "nmos": 24, "pmos": 24, "thin": 2},
     "ls_code": {"ports": ("D", "Q", "QB", "VDDL", "VDDH", "VSS"), "nmos": 9, "pmos": 9, "thin": 2},
+    "mim_unit": {"ports": ("BOT", "TOP"), "nmos": 0, "pmos": 0},
+    "mim_array": {"ports": ("B16", "B1A", "B1B", "B2", "B4", "B8", "BD", "TOP", "VSS"), "nmos": 0, "pmos": 0},
 }
 
 # label layer and the pin and drawn layers under it
-METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0)), (50, 25): ((50, 2), (50, 0))}
+METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0)), (50, 25): ((50, 2), (50, 0)),
+          (67, 25): ((67, 2), (67, 0)), (126, 25): ((126, 2), (126, 0))}
 
 NAMES = sorted(EXPECTED)
 

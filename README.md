@@ -29,6 +29,7 @@ PDK=ihp-sg13g2 ngspice -b tgate_tracking.spice
 | benches/tgate_tracking.sch | `tgate_1u`, `tgate_16u` | time to 63.2 % of a 1 V step | tgate_1u_tracking, tgate_16u_tracking |
 | benches/clock_timing.sch | `clock_path` | sampling and tracking edges, sampling-edge shift between VDDL 1.1 and 1.3 V, order margin, power | clock_sample_sigma, clock_sample_supply, clock_delay, clock_order, clock_low_supply, clock_power |
 | benches/ls_code_delay.sch | `ls_code` | worst edge from D to Q or QB | ls_code_delay |
+| benches/mim_array_steps.sch | `mim_array` | top-plate step of each group alone and of all together, with the top plate floating | array_gain, array_weight_error |
 
 The clock and code testbenches write their waveforms with `wrdata`, and `python3 -m cerise_shift.figures clock` (or `code`) turns them into figures in the run folder. A missing edge gives a figure that fails its row: the run length for a maximum or a difference of two edges, and minus the run length for a minimum. By hand, run the command in build/bench after ngspice.
 
@@ -47,6 +48,8 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 | `transmission_gate` | total w_n and w_p, fingers, both lengths | as `hv_mos`, per finger |
 | `substrate_ring` | inner box, ring width, contact pitch | inner box 0.70 um a side, width 0.30 um, pitch 0.34 um (at most 6.0 um) |
 | `nwell_ring` | inner box, ring width, contact pitch | as `substrate_ring` |
+| `mim_unit` | unit side, top-plate contact (left out for a dummy) | side 2.36 um (the TopMetal1 strap inside the MIM) to 75 um (MIM.g) |
+| `mim_array` | unit side, rows, columns, group map, dummy ring | as `mim_unit`, with every group of two or more units centred on the array and at most five groups in a row |
 
 The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`. An sg13_hv device is covered by ThickGateOx, an sg13_lv device is not, and the rings are drawn for hv devices only.
 
@@ -89,10 +92,25 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `level_shifter` | the clock level shifter alone: pull-downs of 4 fingers of 4.0/0.45 um, loads of 2 fingers of 0.39/0.60 um (pattern BAAB), lv inverter 1.0 and 2.0 um | IN OUT OUTB VDDL VDDH VSS |
 | `clock_path` | the channel's clock path: the clock level shifter and the non-overlapping generator of P1T, P1B and P2 at 3.3 V | CLK P1T P1B P2 VDDL VDDH VSS |
 | `ls_code` | the static code-bit shifter: pull-downs of 2 fingers of 2.0/0.45 um, loads of 2 fingers of 0.39/0.80 um, output inverters | D Q QB VDDL VDDH VSS |
+| `mim_unit` | one `cap_cmim` unit of 5.72 um with its plate straps | TOP BOT |
+| `mim_array` | one side of a channel: 32 units in groups of 16, 8, 4, 2, 1 and 1, common-centroid, in a ring of 28 dummy units | TOP B16 B8 B4 B2 B1A B1B BD VSS |
+
+The two MIM cells are extracted with capacitance only, because they hold no MOS and Magic's resistance extraction cannot serve such a cell. doc/mim_array.rst describes the array and its results.
 
 The smallest cells hold the parameter checks to the kit's rules, because `signoff run` checks them like every other cell.
 
 The tracking testbench (benches/tgate_tracking.sch) measures the time for each gate to reach 63.2 % of a 1 V step into its share of the unit array.
+
+## Codes and noise
+
+| command | what it prints |
+|---|---|
+| `python3 -m cerise_shift.codegen --angle 30 --elements 4 --spacing 0.5` | the T and R words of every element for an angle of arrival, in the layout of Appendix A.1 of *A Data Converter Assisted Beamforming Technique* at 32 units; `--json` prints a list, `--all` the 128 codes of a full turn |
+| `python3 -m cerise_shift.ktc` | Table 2.1 of the same report recomputed from its equation 2.5 at 300 K beside the report's values, and the kT/C noise of the array |
+| `python3 -m cerise_shift.report appendix-a1 REPORT` | the fixture text of Appendix A.1 (or `table-2-1` for Table 2.1) from the text copy of the report, as in tests/fixtures/ |
+| `python3 study/array_parasitics.py` | the capacitance on TOP, counted from the extracted netlist of the array, and the gain and weight errors that it gives at tt, ss_hot and ff_cold |
+
+A bad input to the code generator exits with code 2 and prints nothing on standard output.
 
 ## Open items
 
