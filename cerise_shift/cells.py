@@ -30,13 +30,28 @@ def ringed(layout, name, kind, device, ring_width_um=0.4):
     return cell
 
 
+# transmission gate of one capacitor unit
+TGATE_W_N = 1.85
+TGATE_W_P = 3.7
+
+
+def group_tgate(layout, units):
+    """Transmission gate of a group of capacitor units, one finger of the 1-unit gate for each unit"""
+    w_n_um = round(units * TGATE_W_N, 3)
+    w_p_um = round(units * TGATE_W_P, 3)
+    return transmission_gate(layout, w_n_um, w_p_um, units, name=f"tgate_{units}u")
+
+
 CELLS = {
     "nmos_hv_f4": lambda layout: hv_mos(layout, "nmos", 1.0, 0.45, 4, name="nmos_hv_f4"),
     "pmos_hv_f4": lambda layout: hv_mos(layout, "pmos", 2.0, 0.40, 4, name="pmos_hv_f4"),
     "nmos_hv_f10": lambda layout: hv_mos(layout, "nmos", 1.0, 0.45, 10, name="nmos_hv_f10"),
     "pmos_hv_f10": lambda layout: hv_mos(layout, "pmos", 2.0, 0.40, 10, name="pmos_hv_f10"),
-    "tgate_1u": lambda layout: transmission_gate(layout, 1.4, 2.8, 1, name="tgate_1u"),
-    "tgate_16u": lambda layout: transmission_gate(layout, 22.4, 44.8, 16, name="tgate_16u"),
+    "tgate_1u": lambda layout: group_tgate(layout, 1),
+    "tgate_2u": lambda layout: group_tgate(layout, 2),
+    "tgate_4u": lambda layout: group_tgate(layout, 4),
+    "tgate_8u": lambda layout: group_tgate(layout, 8),
+    "tgate_16u": lambda layout: group_tgate(layout, 16),
     "nmos_hv_ring": lambda layout: ringed_mos(layout, "nmos_hv_ring", "nmos", 1.0, 0.45, 4),
     "pmos_hv_ring": lambda layout: ringed_mos(layout, "pmos_hv_ring", "pmos", 2.0, 0.40, 4),
     "nmos_lv_f2": lambda layout: mos(layout, "sg13_lv_nmos", 1.0, 0.13, 2, name="nmos_lv_f2"),

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M2 l=0.40u w=2.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=1.85u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M2 l=0.40u w=3.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=B}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=A}

@@ -78,8 +78,8 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 |---|---|---|
 | `nmos_hv_f4`, `nmos_hv_f10` | hv NMOS, 1.0/0.45 um per finger, 4 or 10 fingers, p+ tie | D G S B |
 | `pmos_hv_f4`, `pmos_hv_f10` | hv PMOS, 2.0/0.40 um per finger, 4 or 10 fingers, n+ tie | D G S B |
-| `tgate_1u` | transmission gate of one capacitor unit, w_n 1.4 um, w_p 2.8 um | A B EN ENB VDDH VSS |
-| `tgate_16u` | transmission gate of the 16-unit group, 16 fingers of the 1-unit gate | A B EN ENB VDDH VSS |
+| `tgate_1u` | transmission gate of one capacitor unit, w_n 1.85 um, w_p 3.7 um | A B EN ENB VDDH VSS |
+| `tgate_2u`, `tgate_4u`, `tgate_8u`, `tgate_16u` | transmission gates of the 2-, 4-, 8- and 16-unit groups, 2, 4, 8 or 16 fingers of the 1-unit gate | A B EN ENB VDDH VSS |
 | `nmos_hv_ring` | `nmos_hv_f4` device inside a substrate ring | D G S B |
 | `pmos_hv_ring` | `pmos_hv_f4` device inside an n-well ring | D G S B |
 | `nmos_hv_min`, `pmos_hv_min` | one finger at the smallest width and length that the parameter checks accept, with a tie | D G S B |
