@@ -6,7 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
-GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+
+# cells drawn as schematics only, until their layout exists
+SCHEMATIC_ONLY := iq_channel select_l select_s
+GDS := $(patsubst %,build/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 DECKS := $(patsubst %,build/bench/%.spice,$(BENCHES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

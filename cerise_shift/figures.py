@@ -177,29 +177,34 @@ def code_figures(trace):
 FIGURES = {"clock": clock_figures, "code": code_figures}
 
 
-def default_path(bench):
+def default_path(file_name):
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    return pathlib.Path(folder) / DATA_FILES[bench]
+    return pathlib.Path(folder) / file_name
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cerise_shift.figures",
-                                     description="Print the figures of a testbench from its wrdata file.")
-    parser.add_argument("bench", choices=sorted(FIGURES))
+def run_command(prog, description, figures, columns, data_files, argv=None):
+    """Parse the command line, read the bench's wrdata file and print its figures as name = value"""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("bench", choices=sorted(figures))
     parser.add_argument("file", nargs="?", type=pathlib.Path,
                         help="wrdata file, by default in $SIGNOFF_DIR or else the current folder")
     args = parser.parse_args(argv)
-    path = args.file or default_path(args.bench)
+    path = args.file or default_path(data_files[args.bench])
 
     try:
-        trace = read_wrdata(path, COLUMNS[args.bench])
-        figures = FIGURES[args.bench](trace)
+        trace = read_wrdata(path, columns[args.bench])
+        values = figures[args.bench](trace)
     except DataError as error:
-        print(f"figures {args.bench}: {error}", file=sys.stderr)
+        print(f"{prog.split('.')[-1]} {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run_command("python3 -m cerise_shift.figures", "Print the figures of a testbench from its wrdata file.",
+                       FIGURES, COLUMNS, DATA_FILES, argv)
 
 
 if __name__ == "__main__":

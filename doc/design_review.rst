@@ -187,12 +187,51 @@ them at every corner.
      - ``python3 -m pytest tests/test_codegen.py``
      - The generator gives the phases 0, 270, 180 and 90 degrees, the all-C1 and all-C2 assignments and the all-zero and all-one T and R words of Appendix A.1 at 32 units, read from a fixture extracted from the report by ``python3 -m cerise_shift.report``.
 
+Results of build step 4
+=======================
+
+The channel and its codes and order testbenches run on the schematic of
+``iq_channel`` at the corners of their rows (``signoff run
+signoff/iq_sampler.toml``), and doc/iq_channel.rst holds the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Id
+     - Run
+     - Result
+   * - R3
+     - The plate_order row (schematic, five corners) on benches/iq_order.sch
+     - In every cycle P1T opens first, the selects follow and HOLD closes last, and HOLD opens before P1T and the selects close. The least interval is 110.7 ps at ff_cold, from HOLD fully off to P1T starting to turn on. The order figure fails when any of these edges is missing (tests/test_channel.py).
+   * - R4
+     - The plate_order row
+     - The 0, 90, 180 and 270 degree codes turn on each of the 24 selects in one of the four measured cycles, and every select is timed in its cycle.
+   * - R8
+     - The shorted_c2_unit_schematic fault (``signoff run``, codes testbench at tt, ss_hot and ff_cold)
+     - With the B1A unit of the N-side array shorted, the phase error reads 24.9, 23.1 and 28.3 degrees at tt, ss_hot and ff_cold through the single-ended OP, so the fault fails the phase row. The differential phase error alone reads 8.2, 9.2 and 6.7 degrees, not the 0.05 degrees that the finding expects. The short pins OP only through the 0.5 um hold switch of that one unit, whose time constant on the whole 1.6 pF plate is about 13 ns (estimated from 3.8 k-ohm um, not simulated), longer than the hold, so OP keeps part of its signal. The differential reading therefore catches this fault too.
+   * - R9
+     - ``python3 -m pytest tests/test_channel.py``
+     - Each gate edge is timed at 10 % or 90 % of VDDH by the event that it marks, for NMOS and PMOS gates alike, and the order of a select counts its worse gate.
+   * - C2
+     - ``python3 -m pytest tests/test_channel.py``
+     - The edge pair of the finding (a select's NMOS gate through 90 % at 0 ps and 10 % at 200 ps, HOLD through 10 % at 60 ps) reads -140 ps.
+   * - C3
+     - ``python3 -m pytest tests/test_channel.py`` and the phase_error row
+     - OP is the N-side top plate of ``iq_channel``. The codes figure also holds the 0 degree code to 0 degrees on its own, so a swapped output pair reads 180 degrees of phase error in the test.
+   * - D1
+     - ``python3 -m pytest tests/test_channel.py``
+     - A missing cycle prints the run length for the phase and gain errors, and a missing edge prints minus the run length for the order margin.
+   * - D2
+     - The shorted_c2_unit_schematic fault entry
+     - The patch ties only the N-side array's unit to its bottom plate and leaves the shared ``mim_array`` cell alone. See R8 above for what it reads.
+
 Cases on the shipped block
 ==========================
 
-C1, C2 and C3 are cases 1, 2 and 3 of the second review. The plan still has
-each fault, and each fix is a rule under `Rules for the later build`_. The
-iq_sampler, its benches and the order bench are not built yet.
+C1, C2 and C3 are cases 1, 2 and 3 of the second review. Each fix is a rule
+under `Rules for the later build`_. C2 and C3 are covered in build step 4 (see
+`Results of build step 4`_). The iq_sampler and its benches are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -214,13 +253,13 @@ iq_sampler, its benches and the order bench are not built yet.
      - The plan times every select at 90 % (NMOS gate) and 10 % (PMOS gate), which is right only where a select starts to turn off. With 200 ps select edges, an NMOS gate through 90 % at 0 ps and 10 % at 200 ps and P2 through 10 % at 60 ps give +60 ps, while the true margin is -140 ps with the input tied to VCM through two conducting switches.
      - Order row passes with overlap
      - `Order thresholds`_
-     - Order row, and a unit test of the order post-processing with this edge pair. Not built yet; listed as pending.
+     - Order row, and a unit test of the order post-processing with this edge pair (see `Results of build step 4`_)
      - 4
    * - C3
      - The Ports table names no side for OIP and OIN, and the benches compute V_topN - V_topP, so they pass either way. With VIP - VIN = +1 V at the 0 degree code the P-side plate goes to 0.5 V and the N-side plate to 1.5 V, so OIP on the P side gives -1 V (180 degrees).
      - Output inverted
      - `Output polarity`_
-     - Every bench and model, and the port labels of iq_sampler. Not built yet; listed as pending.
+     - The codes bench of iq_channel (see `Results of build step 4`_), then every model and the port labels of iq_sampler
      - 4, 6
 
 Rules for the later build
@@ -288,7 +327,7 @@ Build step                                      Findings
 ==============================================  ==========================================================
 2, level-shifter core and matched pair          R1 (clock-path sweep), R5 (ratio margin), R6 (one path), R12, D1, D4
 3, unit array, code generator and kT/C table    R2 (the array's share of C_p)
-4, channel schematic and benches                R3, R4, R8 (codes bench), R9, C2, C3 (benches and models)
+4, channel schematic and benches                R3, R4, R8, R9, C2, C3, D1, D2
 5, channel layout and sign-off                  R1 (ripple row), R2, R10, R12
 6, iq_sampler layout, timing bench and faults   R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports)
 7, charge-sharing model and binding rows        R11

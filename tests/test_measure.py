@@ -5,7 +5,6 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,6 +12,8 @@ import numpy as np
 import pytest
 
 from cerise_shift import figures, measure
+
+from conftest import run_module, waveform, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_SPICEINIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -26,21 +27,6 @@ ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/primitives.to
 
 
 # synthetic traces
-
-def waveform(time, high, start_high, edges, transition=100 * PS):
-    """Piecewise-linear trace between 0 and high, each edge given by its 50 % time and 10-90 % transition"""
-    span = transition / 0.8
-    corner_times, corner_values = [time[0]], [high if start_high else 0.0]
-    level = corner_values[0]
-    for middle in edges:
-        target = 0.0 if level else high
-        corner_times += [middle - span / 2, middle + span / 2]
-        corner_values += [level, target]
-        level = target
-    corner_times.append(time[-1])
-    corner_values.append(level)
-    return np.interp(time, corner_times, corner_values)
-
 
 def triangles(time, pulses, width=200 * PS):
     """Current made of triangular pulses, each given by its start time and charge"""
@@ -117,15 +103,6 @@ def code_columns(q_rise=500 * PS, qb_fall=450 * PS, q_fall=480 * PS, qb_rise=520
         "v(vddl)": np.full_like(time, vdd),
         "v(vddh)": np.full_like(time, vddh),
     }
-
-
-def write_wrdata(path, columns):
-    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames"""
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    header = " ".join(f"{name:<19}" for name in names)
-    np.savetxt(path, data, fmt="% .12e", header=header, comments=" ")
-    return path
 
 
 def run(bench, path, capsys):
@@ -437,12 +414,7 @@ def test_code_without_a_d_step_fails(tmp_path, capsys):
 
 
 def command(args, folder, signoff_dir=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    if signoff_dir:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "cerise_shift.figures", *args], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return run_module("cerise_shift.figures", args, folder, signoff_dir)
 
 
 def test_command_fails_without_its_data_file(tmp_path):

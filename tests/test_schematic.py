@@ -1,0 +1,47 @@
+"""Drawn schematics against their generator"""
+
+import pathlib
+
+import pytest
+
+from cerise_shift import schematic
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+DRAWN = ["xschem/select_l.sch", "xschem/select_l.sym", "xschem/select_s.sch", "xschem/select_s.sym",
+         "xschem/iq_channel.sch", "xschem/iq_channel.sym", "benches/iq_codes.sch", "benches/iq_codes_direct.sch",
+         "benches/iq_order.sch"]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drawn")
+    (folder / "xschem").mkdir()
+    (folder / "benches").mkdir()
+    schematic.write_all(folder)
+    schematic.write_benches(folder)
+    return folder
+
+
+@pytest.mark.parametrize("path", DRAWN)
+def test_committed_file_is_the_generator_output(drawn, path):
+    print(f"comparing {path}")
+    assert (ROOT / path).read_text() == (drawn / path).read_text(), f"run python3 -m cerise_shift.schematic: {path}"
+
+
+def test_symbol_pins_follow_the_schematic_ports():
+    pins = [name for name, _, _ in schematic.symbol_pins("xschem/iq_channel.sym")]
+    assert pins == [port for port, _ in schematic.CHANNEL_PORTS]
+
+
+def test_unconnected_pin_is_refused():
+    sheet = schematic.Sheet("test")
+    with pytest.raises(ValueError, match="unconnected"):
+        sheet.place("xschem/tgate_1u.sym", "X1", {"A": "a", "B": "b", "EN": "en", "ENB": "enb", "VDDH": "vddh"})
+
+
+def test_pwl_changes_only_during_hold():
+    # cycle k holds its value from the hold of cycle k - 1, 12 ns into that period
+    text = schematic.pwl(["0", "0", "1.2", "1.2", "0"])
+    print(text)
+    assert text == "PWL(0 0 32n 0 32.1n 1.2 72n 1.2 72.1n 0)"

@@ -30,6 +30,9 @@ PDK=ihp-sg13g2 ngspice -b tgate_tracking.spice
 | benches/clock_timing.sch | `clock_path` | sampling and tracking edges, sampling-edge shift between VDDL 1.1 and 1.3 V, order margin, power | clock_sample_sigma, clock_sample_supply, clock_delay, clock_order, clock_low_supply, clock_power |
 | benches/ls_code_delay.sch | `ls_code` | worst edge from D to Q or QB | ls_code_delay |
 | benches/mim_array_steps.sch | `mim_array` | top-plate step of each group alone and of all together, with the top plate floating | array_gain, array_weight_error |
+| benches/iq_codes.sch | `iq_channel` | phase and gain error of all 128 codes in both channel roles, by superposition over 19 configurations | phase_error, gain_error |
+| benches/iq_order.sch | `iq_channel` | least interval between one switch fully off and the next starting to move, over all 24 selects | plate_order, low_logic_supply |
+| benches/iq_codes_direct.sch | `iq_channel` | four codes run directly in both roles, which tests/test_channel_sim.py compares with the superposition | none |
 
 The clock and code testbenches write their waveforms with `wrdata`, and `python3 -m cerise_shift.figures clock` (or `code`) turns them into figures in the run folder. A missing edge gives a figure that fails its row: the run length for a maximum or a difference of two edges, and minus the run length for a minimum. By hand, run the command in build/bench after ngspice.
 
@@ -100,6 +103,10 @@ The two MIM cells are extracted with capacitance only, because they hold no MOS 
 The smallest cells hold the parameter checks to the kit's rules, because `signoff run` checks them like every other cell.
 
 The tracking testbench (benches/tgate_tracking.sch) measures the time for each gate to reach 63.2 % of a 1 V step into its share of the unit array.
+
+## The channel
+
+`iq_channel` is one channel of the sampler, drawn as a schematic from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its schematic, the select drivers and the three channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) prints the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors.
 
 ## Codes and noise
 
