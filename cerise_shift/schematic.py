@@ -304,8 +304,13 @@ def pwl(values, first_switch=SWITCH_AT):
     return "PWL(" + " ".join(points) + ")"
 
 
-def bench_sheet(title, note, words, inputs, control):
-    """The channel under test with its supplies, CLK, code and input sources, and 10 fF on each output"""
+def bench_sheet(title, note, words, inputs, control, supplies=None):
+    """The channel under test with its supplies, CLK, code and input sources, and 10 fF on each output
+
+    inputs is one dict of AP, AN, BP and BN levels a cycle, or one dict of source values for the whole run;
+    supplies may replace the value of vddl or vddh.
+    """
+    supplies = {"vddl": "dc \\{vdd\\}", "vddh": "dc \\{vddh\\}"} | (supplies or {})
     sheet = Sheet(title, note)
     sheet.place("xschem/iq_channel.sym", "Xdut", CHANNEL_NETS)
 
@@ -313,8 +318,8 @@ def bench_sheet(title, note, words, inputs, control):
         sheet.place("devices/vsource.sym", name, {"p": net, "m": "0"}, f'value="{value}"')
 
     # supplies and references
-    source("Vddl", "vddl", "dc \\{vdd\\}")
-    source("Vddh", "vddh", "dc \\{vddh\\}")
+    source("Vddl", "vddl", supplies["vddl"])
+    source("Vddh", "vddh", supplies["vddh"])
     source("Vvss", "vss", "0")
     source("Vvcm", "vcm", "1.65")
     source("Vvcmt", "vcmt", "1.0")
@@ -322,7 +327,10 @@ def bench_sheet(title, note, words, inputs, control):
 
     # inputs and code bits, one value a cycle
     for net in ("ap", "an", "bp", "bn"):
-        source(f"V{net}", net, pwl([f"{level[net]:g}" for level in inputs]))
+        if isinstance(inputs, dict):
+            source(f"V{net}", net, inputs[net])
+        else:
+            source(f"V{net}", net, pwl([f"{level[net]:g}" for level in inputs]))
     for word in ("t", "r"):
         for bit in range(5, -1, -1):
             position = 5 - bit
@@ -412,7 +420,46 @@ def order_bench():
                        words, [INPUTS["own"]] * len(words), ORDER_CONTROL.format(gates=gates))
 
 
-BENCHES = {"iq_codes": codes_bench, "iq_codes_direct": codes_direct_bench, "iq_order": order_bench}
+SAMPLE_RATE = 1 / PERIOD
+# ripple of 100 mV on one supply, 3/32 of the sample rate
+RIPPLE = "SIN(\\{{{supply}\\}} 0.1 {frequency:.10g})"
+
+
+def quadrature_inputs(tone_hz):
+    """Q role: the own input is VQ = sin, the other input VI = cos, each 0.5 V a side about 1.65 V"""
+    def sine(phase_deg):
+        return f"SIN(1.65 0.5 {tone_hz:.10g} 0 0 {phase_deg:g})"
+
+    return {"ap": sine(0), "an": sine(180), "bp": sine(90), "bn": sine(270)}
+
+
+def tone_bench(title, note, phase_deg, tone_bin, samples, data, supplies=None):
+    entry = codegen.code(phase_deg)
+    word = Word(entry.t, entry.r_q)
+    tone = tone_bin / samples * SAMPLE_RATE
+    stop = (samples + 1) * PERIOD * 1e9 + 2
+    control = CODES_CONTROL.format(stop=f"{stop:g}", data=data)
+    return bench_sheet(title, note, [word], quadrature_inputs(tone), control, supplies)
+
+
+def sfdr_bench():
+    return tone_bench("Channel SFDR testbench",
+                      "The Q role at the 135 degree code, quadrature tones at 29/64 of the sample rate, a warm-up "
+                      "cycle and 64 samples.", 135.0, 29, 64, "sfdr.txt")
+
+
+def ripple_bench(supply):
+    note = (f"The Q role at the 0 degree code, tones at 15/32 of the sample rate and 100 mV of ripple at 3/32 "
+            f"on {supply.upper()}, a warm-up cycle and 32 samples.")
+    parameter = {"vddl": "vdd", "vddh": "vddh"}[supply]
+    ripple = RIPPLE.format(supply=parameter, frequency=3 / 32 * SAMPLE_RATE)
+    data = "ripple.txt" if supply == "vddl" else "ripple_hv.txt"
+    return tone_bench(f"Channel {supply.upper()} ripple testbench", note, 0.0, 15, 32, data, {supply: ripple})
+
+
+BENCHES = {"iq_codes": codes_bench, "iq_codes_direct": codes_direct_bench, "iq_order": order_bench,
+           "iq_sfdr": sfdr_bench, "iq_ripple": lambda: ripple_bench("vddl"),
+           "iq_ripple_hv": lambda: ripple_bench("vddh")}
 
 
 def write_benches(root=ROOT):

@@ -97,9 +97,8 @@ Findings on the plan
 Findings on the work items
 ==========================
 
-D1 and D4 come from the review of the work items for build steps 2 to 4. D2,
-D3 and D5 concern the unit array, the ripple benches and the block bench, and
-are taken up in those steps.
+D1 to D4 come from the review of the work items for build steps 2 to 4. D5
+concerns the block bench and is taken up in build step 6.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +116,18 @@ are taken up in those steps.
      - A missing edge prints the run length for a row with a maximum or a difference of two edges, and minus the run length for a row with a minimum.
      - The clock and code figures (cerise_shift/figures.py), with a trace that lacks the closing edge for each figure in tests/test_measure.py
      - 2
+   * - D2
+     - The shorted-unit fault patched into the shared array schematic shorts both sides, so OP - ON collapses and the phase row fails without ever using the single-ended reading that it exists to prove.
+     - A named fault proves nothing
+     - The short goes on one array instance only, the N side of the channel.
+     - The shorted_c2_unit_schematic fault entry (see `Results of build step 4`_)
+     - 4
+   * - D3
+     - At 135 degrees the output is 0.707 of full scale, so a timing spur reads 3 dB low: a clock path at 0.36 ps/mV gives -51.5 dBFS at full scale but -54.5 dBFS at 135 degrees and passes. A dead output shows no spur and passes too.
+     - Ripple row passes a failing clock path
+     - The ripple benches run the 0 degree code in the Q role, whose output is full scale, and a fundamental more than 1 dB low prints a failing spur.
+     - The ripple_spur and ripple_hv_spur rows and tests/test_spectrum.py (see `Results of build step 4`_)
+     - 4
    * - D4
      - A clock path with only P1T out leaves the generator to derive P2 from the rising edge of P1T, so P2 opens after P1T closes.
      - Rows signed off on a path that the channel would not use
@@ -190,8 +201,8 @@ them at every corner.
 Results of build step 4
 =======================
 
-The channel and its codes and order testbenches run on the schematic of
-``iq_channel`` at the corners of their rows (``signoff run
+The channel and its codes, order, SFDR and ripple testbenches run on the
+schematic of ``iq_channel`` at the corners of their rows (``signoff run
 signoff/iq_sampler.toml``), and doc/iq_channel.rst holds the figures.
 
 .. list-table::
@@ -225,6 +236,12 @@ signoff/iq_sampler.toml``), and doc/iq_channel.rst holds the figures.
    * - D2
      - The shorted_c2_unit_schematic fault entry
      - The patch ties only the N-side array's unit to its bottom plate and leaves the shared ``mim_array`` cell alone. See R8 above for what it reads.
+   * - Drive order
+     - The drive_order_reversed and drive_order_reversed_order fault entries, and ``signoff sim signoff/iq_sampler.toml sfdr`` on a copy with the patch applied
+     - With the selects falling before the top-plate switch the SFDR reads 75.2, 72.6 and 74.0 dB at tt, ss_hot and ff_cold. This contradicts the first review, which found about 49 dB, so the SFDR row of the specification does not catch this fault in this channel, and the fault stays open in signoff/pending. The order row catches it (-146 ps at ff_cold).
+   * - D3
+     - The ripple_spur row (schematic, five corners), the ripple_hv_spur stretch row (schematic, tt) and ``python3 -m pytest tests/test_spectrum.py``
+     - Both ripple benches run the 0 degree code in the Q role. Its fundamental reads -0.09 to -0.12 dBFS, so the spur is read against a full-scale output. The worst spur is -94.0 dBFS at ss_hot with the ripple on VDDL and -56.1 dBFS at tt with the ripple on VDDH. In the tests, a fundamental 1.1 or 2 dB low prints a failing spur and one 0.9 dB low does not.
 
 Cases on the shipped block
 ==========================
@@ -327,7 +344,7 @@ Build step                                      Findings
 ==============================================  ==========================================================
 2, level-shifter core and matched pair          R1 (clock-path sweep), R5 (ratio margin), R6 (one path), R12, D1, D4
 3, unit array, code generator and kT/C table    R2 (the array's share of C_p)
-4, channel schematic and benches                R3, R4, R8, R9, C2, C3, D1, D2
+4, channel schematic and benches                R3, R4, R8, R9, C2, C3, D1, D2, D3
 5, channel layout and sign-off                  R1 (ripple row), R2, R10, R12
 6, iq_sampler layout, timing bench and faults   R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports)
 7, charge-sharing model and binding rows        R11

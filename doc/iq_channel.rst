@@ -140,6 +140,33 @@ fully off to HOLD starting to turn on, and HOLD fully off to P1T and to each
 select starting to turn on. It also prints the least time that P1T stays fully
 on in a cycle (track_ps).
 
+SFDR and ripple
+---------------
+
+These testbenches run the channel in the Q role, with the own input VQ a sine
+and the other input VI a cosine of 0.5 V amplitude a side about 1.65 V (2 Vpp
+differential), and read the held OP - ON once a cycle after a warm-up cycle.
+``python3 -m cerise_shift.spectrum`` takes the FFT of the record.
+
+=============================  ==========  =============  ======  =======================================
+Testbench                      Code        Tone           Record  Ripple
+=============================  ==========  =============  ======  =======================================
+benches/iq_sfdr.sch            135 deg     29/64 of fs    64      none
+benches/iq_ripple.sch          0 deg       15/32 of fs    32      100 mV on VDDL at 3/32 of fs
+benches/iq_ripple_hv.sch       0 deg       15/32 of fs    32      100 mV on VDDH at 3/32 of fs
+=============================  ==========  =============  ======  =======================================
+
+SFDR is the fundamental over the largest other bin, DC left out. The ripple
+spur is the larger of the bins at f_in + f_ripple and f_in - f_ripple (bins
+14 and 12 after aliasing) in dBFS, against a 1 V amplitude output. The
+ripple testbenches use the 0 degree code because its output is full scale,
+and a timing spur scales with the output (design review D3). A fundamental
+more than 1 dB below 0 dBFS prints a spur of 0 dBFS, which fails, so a dead
+output cannot pass. A record whose tone is not coherent is refused. The
+ripple figures also give the sampling-edge shift per mV of supply that the
+spur implies, taking the whole spur as timing: each sideband of a tone A sin
+(w t) sampled k v(t) late is A w k V / 2 for a ripple of amplitude V.
+
 Results on the schematic
 ========================
 
@@ -194,14 +221,76 @@ through the single-ended OP. The differential phase error alone is 8.2, 9.2
 and 6.7 degrees, not inside 1 degree as design review R8 expects, because the
 one-unit hold switch cannot pin the whole N-side plate during the hold.
 
+.. list-table:: SFDR and ripple on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - sfdr (at least 54 dB)
+     - ripple_spur, VDDL (at most -54 dBFS)
+     - edge shift per mV of VDDL
+     - ripple_hv_spur, VDDH (stretch, at most -54 dBFS)
+   * - tt
+     - 73.0 dB
+     - -99.6 dBFS
+     - 0.0014 ps/mV
+     - -56.1 dBFS (0.21 ps/mV)
+   * - ss_hot
+     - 73.5 dB
+     - -94.0 dBFS
+     - 0.0027 ps/mV
+     -
+   * - ss_cold
+     -
+     - -95.0 dBFS
+     - 0.0024 ps/mV
+     -
+   * - ff_cold
+     - 75.3 dB
+     - -98.9 dBFS
+     - 0.0016 ps/mV
+     -
+   * - sf_cold
+     -
+     - -96.5 dBFS
+     - 0.0021 ps/mV
+     -
+
+The figures come from ``signoff sim signoff/iq_sampler.toml sfdr`` (and
+``ripple``, ``ripple_hv``) on the schematic. The fundamental of the ripple
+testbenches reads -0.09 to -0.12 dBFS, and that of the SFDR testbench 0.6997 V
+at tt, the 135 degree code's ideal gain of 0.707 less C_p. The largest SFDR
+spur is at bin 23 at tt. The edge shift that the VDDL spur implies (at most
+0.0027 ps/mV) is far inside the plan's 0.27 ps/mV, because CLK drives the
+sampling-edge pull-down directly. VDDH moves the edge about 0.21 ps/mV, because
+the whole phase generator runs on it, and the stretch row passes with 2 dB to
+spare.
+
+A second simulation checks the SFDR figure: the same tt deck with a maximum
+time step of 0.05 ns instead of 0.2 ns gives 72.8 dB against 73.0 dB, with the
+same largest spur (bin 23) and the same fundamental to six digits. The sine
+fit of each record gives the same fundamental as the FFT.
+
+With the drive order reversed (tests/faults/drive_order_reversed.patch, which
+swaps the P1T and P1B outputs of the clock path, so that the selects fall
+before the top-plate switch), the SFDR reads 75.2, 72.6 and 74.0 dB at tt,
+ss_hot and ff_cold (``signoff sim signoff/iq_sampler.toml sfdr`` on a copy
+with the patch applied), not the 49 dB that the plan expects, so the SFDR row
+does not catch this fault. The bottom plates then sample on the turn-off of
+their transmission gates, and the likely reason, not simulated apart, is that
+the gates of this channel switch fast enough for the sampling instant to
+depend little on the input at 29/64 of the sample rate. The plate_order row
+catches the same patch: the order margin reads -146 ps at ff_cold, from P1T
+fully off to a select starting to turn off. The fault stays open in signoff/pending.
+
 Budget
 ======
 
 ngspice counts the CPU seconds of each run (``rusage time``, in the run's
-log under build/signoff/iq_sampler/spec/), which one ``signoff run
-signoff/iq_sampler.toml`` on 8 cores gave as follows:
+log under build/signoff/iq_sampler/). One whole ``signoff run
+signoff/iq_sampler.toml`` on 8 cores, with every channel row on the
+schematic, gave these figures:
 
-.. list-table::
+.. list-table:: CPU seconds of each testbench run
    :header-rows: 1
 
    * - Testbench
@@ -213,34 +302,63 @@ signoff/iq_sampler.toml`` on 8 cores gave as follows:
      - sf_cold
    * - codes
      - 39
-     - 333 s
-     - 327 s
+     - 449
+     - 407
      -
-     - 354 s
+     - 443
      -
    * - order
      - 5
-     - 51 s
-     - 49 s
-     - 54 s
-     - 54 s
-     - 61 s
+     - 58
+     - 60
+     - 75
+     - 76
+     - 69
    * - order at VDDL 1.0 V
      - 5
      -
-     - 43 s
-     - 48 s
+     - 59
+     - 61
      -
-     - 50 s
+     - 59
+   * - sfdr
+     - 65
+     - 724
+     - 667
+     -
+     - 732
+     -
+   * - ripple
+     - 33
+     - 366
+     - 361
+     - 359
+     - 349
+     - 348
+   * - ripple_hv
+     - 33
+     - 304
+     -
+     -
+     -
+     -
 
-That is 8.4 to 12 s a channel cycle on the schematic. One run of these rows
-costs 1,014 s of codes and 410 s of order, and the shorted-unit fault runs the
-codes rows again (about 1,000 s): about 40 CPU minutes for 274 channel
-cycles. The plan counts 8.8 s a cycle for the extracted channel, but the
-schematic alone already takes 8.7 s a cycle in the codes testbench, so the
-plan's 1,094 cycles would cost about 159 CPU minutes before extraction, the
-whole of the 160-minute budget. The extracted channel adds the array and
-wiring capacitance to the same nodes and has not been timed yet. Expect the
-budget to be exceeded unless the testbenches get cheaper (a coarser reltol in
-the order testbench, or fewer cycles), and time the extracted run in the
-layout step.
+The faults run their rows again: the shorted C2 unit the codes testbench
+(1,213 s), the reversed drive order the sfdr testbench (1,790 s) and the order
+testbench (286 s). The whole run took 9,316 CPU seconds (155 CPU minutes) and
+34 minutes on 8 cores, 14 minutes of rows and 20 of faults. That is 10 to 15 s
+a channel cycle on the schematic, against the 8.8 s a cycle that the plan
+counts for the extracted channel.
+
+The biggest term is the SFDR testbench: its three corners and the fault that
+reruns them take 3,914 s, 42 % of the run. The codes testbench and its fault
+take 2,512 s and the two ripple testbenches 2,087 s. The plan's 160 CPU minutes are
+already used on the schematic, before the timing and block testbenches and
+the skew Monte Carlo of the later steps. Extraction adds the wiring and array
+capacitance of the layout to the same nodes; if it costs 1.5 to 2 times the
+schematic, as an estimate that has not been run, the same rows take 230 to 310
+CPU minutes, and on 8 cores the CI would approach its 60 minutes. Cheaper
+testbenches and the fault runs are where to look first. A coarser time step
+in the SFDR and ripple runs is one candidate, untried so far, because the 4x
+finer run above moved SFDR by only 0.2 dB. The extracted run must be timed in
+the layout step.

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -68,3 +69,47 @@ def waveform(time, high, start_high, edges, transition=100e-12):
     corner_times.append(time[-1])
     corner_values.append(level)
     return np.interp(time, corner_times, corner_values)
+
+
+def held_trace(held, period=20e-9, stop=None, vdd=1.2, skip_cycles=(), step=0.25e-9):
+    """Columns of a channel run whose cycle k holds OP and ON at held[k], CLK low at 0"""
+    count = len(held)
+    stop = count * period + 2e-9 if stop is None else stop
+    time = np.arange(0.0, stop + step / 2, step)
+
+    # drop the CLK rise and fall of a skipped cycle
+    edges = []
+    for k in range(count):
+        if k not in skip_cycles:
+            edges += [k * period + period / 2, (k + 1) * period]
+    edges = [edge for edge in edges if edge < stop]
+
+    # track away from every held level, and hold from just after sampling to just after the fall
+    op = np.full_like(time, 1.2)
+    on = np.full_like(time, 1.2)
+    for k, (held_op, held_on) in enumerate(held):
+        hold = (time >= k * period + period / 2 + 0.5e-9) & (time < (k + 1) * period + 0.5e-9)
+        op[hold], on[hold] = held_op, held_on
+    return {"time": time, "v(clk)": waveform(time, vdd, False, edges), "v(op)": op, "v(on)": on}
+
+
+def run_main(main, bench, path, capsys):
+    """Exit code, figures, other printed lines and error text of a figures command run in process"""
+    code = main([bench, str(path)])
+    output = capsys.readouterr()
+    values, notes = {}, []
+    for line in output.out.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+        else:
+            notes.append(line)
+    print(output.out, end="")
+    if output.err:
+        print(output.err, end="")
+    return code, values, notes, output.err
+
+
+def within(spec, value):
+    """Whether a value meets a row's bounds"""
+    return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])

@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import re
 import tomllib
 from dataclasses import dataclass
 
@@ -12,7 +11,7 @@ import pytest
 from cerise_shift import channel, codegen
 from cerise_shift.figures import read_wrdata
 
-from conftest import run_module, waveform, write_wrdata
+from conftest import held_trace, run_main, run_module, waveform, within, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -71,24 +70,7 @@ class Array:
 
 def codes_columns(held, stop=None, vdd=1.2, skip_cycles=(), step=0.25 * NS):
     """Columns of a codes bench run whose cycle k holds held[k], CLK low at 0"""
-    count = len(held)
-    stop = count * PERIOD + 2 * NS if stop is None else stop
-    time = np.arange(0.0, stop + step / 2, step)
-
-    # drop the CLK rise and fall of a skipped cycle
-    edges = []
-    for k in range(count):
-        if k not in skip_cycles:
-            edges += [k * PERIOD + PERIOD / 2, (k + 1) * PERIOD]
-    edges = [edge for edge in edges if edge < stop]
-
-    # track away from every held level, and hold from just after sampling to just after the fall
-    op = np.full_like(time, 1.2)
-    on = np.full_like(time, 1.2)
-    for k, (held_op, held_on) in enumerate(held):
-        hold = (time >= k * PERIOD + PERIOD / 2 + 0.5 * NS) & (time < (k + 1) * PERIOD + 0.5 * NS)
-        op[hold], on[hold] = held_op, held_on
-    return {"time": time, "v(clk)": waveform(time, vdd, False, edges), "v(op)": op, "v(on)": on}
+    return held_trace(held, PERIOD, stop, vdd, skip_cycles, step)
 
 
 def codes_held(array):
@@ -97,17 +79,7 @@ def codes_held(array):
 
 def run(bench, path, capsys):
     """Exit code, figures, other printed lines and error text of the channel command"""
-    code = channel.main([bench, str(path)])
-    output = capsys.readouterr()
-    values, notes = {}, []
-    for line in output.out.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            values[match[1]] = float(match[2])
-        else:
-            notes.append(line)
-    print(output.out, end="")
-    return code, values, notes, output.err
+    return run_main(channel.main, bench, path, capsys)
 
 
 @pytest.fixture
@@ -335,8 +307,7 @@ def limit(row):
 
 
 def passes(row, value):
-    spec = ROWS[row]
-    return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])
+    return within(ROWS[row], value)
 
 
 def other_step_phase(step):

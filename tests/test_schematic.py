@@ -1,6 +1,8 @@
 """Drawn schematics against their generator"""
 
 import pathlib
+import shutil
+import subprocess
 
 import pytest
 
@@ -10,7 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 DRAWN = ["xschem/select_l.sch", "xschem/select_l.sym", "xschem/select_s.sch", "xschem/select_s.sym",
          "xschem/iq_channel.sch", "xschem/iq_channel.sym", "benches/iq_codes.sch", "benches/iq_codes_direct.sch",
-         "benches/iq_order.sch"]
+         "benches/iq_order.sch", "benches/iq_sfdr.sch", "benches/iq_ripple.sch", "benches/iq_ripple_hv.sch"]
+FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))
 
 
 @pytest.fixture(scope="module")
@@ -45,3 +48,14 @@ def test_pwl_changes_only_during_hold():
     text = schematic.pwl(["0", "0", "1.2", "1.2", "0"])
     print(text)
     assert text == "PWL(0 0 32n 0 32.1n 1.2 72n 1.2 72.1n 0)"
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
+def test_fault_patch_applies_to_the_drawn_schematic(tmp_path, patch):
+    # A patch that no longer applies would leave signoff's fault run without its fault.
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    print(result.stdout, end="")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")

@@ -33,6 +33,9 @@ PDK=ihp-sg13g2 ngspice -b tgate_tracking.spice
 | benches/iq_codes.sch | `iq_channel` | phase and gain error of all 128 codes in both channel roles, by superposition over 19 configurations | phase_error, gain_error |
 | benches/iq_order.sch | `iq_channel` | least interval between one switch fully off and the next starting to move, over all 24 selects | plate_order, low_logic_supply |
 | benches/iq_codes_direct.sch | `iq_channel` | four codes run directly in both roles, which tests/test_channel_sim.py compares with the superposition | none |
+| benches/iq_sfdr.sch | `iq_channel` | SFDR of the 64-point FFT of the held output, Q role at 135 degrees, tones at 29/64 of the sample rate | sfdr |
+| benches/iq_ripple.sch | `iq_channel` | ripple spur with 100 mV at 3/32 of the sample rate on VDDL, Q role at 0 degrees, tones at 15/32 | ripple_spur |
+| benches/iq_ripple_hv.sch | `iq_channel` | the same with the ripple on VDDH | ripple_hv_spur |
 
 The clock and code testbenches write their waveforms with `wrdata`, and `python3 -m cerise_shift.figures clock` (or `code`) turns them into figures in the run folder. A missing edge gives a figure that fails its row: the run length for a maximum or a difference of two edges, and minus the run length for a minimum. By hand, run the command in build/bench after ngspice.
 
@@ -106,7 +109,7 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 
 ## The channel
 
-`iq_channel` is one channel of the sampler, drawn as a schematic from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its schematic, the select drivers and the three channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) prints the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors.
+`iq_channel` is one channel of the sampler, drawn as a schematic from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors.
 
 ## Codes and noise
 
