@@ -99,11 +99,12 @@ holds the committed files equal to what the command writes.
 Testbenches
 ===========
 
-Both testbenches run CLK at 50 MHz from 0 to the corner's vdd, load each
-output with 10 fF and change codes and inputs 2 ns into the hold phase. A held
-output is read 1 ns before the CLK fall that ends its hold. Both start from
-zero (``uic``), because the operating point of the latches did not converge at
-ff_cold, and the first 10 ns of tracking settle every node.
+Every channel testbench runs CLK at 50 MHz from 0 to the corner's vdd and
+loads each output with 10 fF. The codes and order testbenches change codes
+and inputs 2 ns into the hold phase. A held output is read 1 ns before the CLK
+fall that ends its hold. Every testbench starts from zero (``uic``), because
+the operating point of the latches did not converge at ff_cold and at ss_cold
+with VDDL at 1.0 V, and the first 10 ns of tracking settle every node.
 
 Codes
 -----
