@@ -199,6 +199,74 @@ TOP_SWITCH = (10.0, 4)
 HOLD_PER_UNIT = 0.5
 
 
+# P2 delay, HOLD gate and P1B buffer of the channel
+HOLD_PORTS = [("P1B", "in"), ("P2", "in"), ("P1BD", "out"), ("P1BDB", "out"), ("HOLD", "out"), ("VDDH", "inout"),
+              ("VSS", "inout")]
+
+
+def hold_logic_sheet():
+    sheet = Sheet("hold_logic: P1B buffer for the selects, and HOLD = P2 and a delayed copy of P2",
+                  "HOLD rises only after the delayed copy of P2, so that every select is off before a hold switch closes.")
+    for port, direction in HOLD_PORTS:
+        sheet.port(port, direction)
+
+    # buffer P1B for the 24 selects
+    sheet.inverter("MB1", "P1BDB", "P1B", 8.0, 16.0)
+    sheet.inverter("MB2", "P1BD", "P1BDB", 8.0, 16.0)
+
+    # hold gate behind two long-channel inverters
+    sheet.inverter("MH1", "P2B", "P2", 0.5, 1.0, 2.0, 2.0)
+    sheet.inverter("MH2", "P2D", "P2B", 0.5, 1.0, 2.0, 2.0)
+    sheet.mos("nmos", "MH3N", "HOLDB", "P2", "HN", 2.0, 0.45)
+    sheet.mos("nmos", "MH4N", "HN", "P2D", "VSS", 2.0, 0.45)
+    sheet.mos("pmos", "MH3P", "HOLDB", "P2", "VDDH", 4.0, 0.40)
+    sheet.mos("pmos", "MH4P", "HOLDB", "P2D", "VDDH", 4.0, 0.40)
+    sheet.inverter("MH5", "HOLD", "HOLDB", 6.0, 6.0)
+    return sheet
+
+
+TOP_SWITCH_PORTS = [("TOP", "inout"), ("P1T", "in"), ("VCMT", "inout"), ("VSS", "inout")]
+
+
+def top_switch_sheet():
+    sheet = Sheet("top_switch: the top-plate switch of one side, from the top plate to VCMT while P1T is high")
+    for port, direction in TOP_SWITCH_PORTS:
+        sheet.port(port, direction)
+    width, fingers = TOP_SWITCH
+    sheet.mos("nmos", "MT", "TOP", "P1T", "VCMT", width, 0.45, fingers)
+    return sheet
+
+
+# group slice: the four selects, eight transmission gates and two hold switches of one group
+SLICE_PORTS = ([("P1BD", "in"), ("P1BDB", "in"), ("TQ", "in"), ("TQB", "in"), ("RQ", "in"), ("RQB", "in"),
+                ("AP", "in"), ("AN", "in"), ("BP", "in"), ("BN", "in"), ("HOLD", "in"), ("VCM", "inout"),
+                ("PB", "inout"), ("NB", "inout")]
+               + [(f"{kind}_{source}", "out") for source in ("OD", "OC", "XD", "XC") for kind in ("SEL", "SELB")]
+               + [("VDDH", "inout"), ("VSS", "inout")])
+SLICE_UNITS = (16, 8, 4, 2, 1)
+
+
+def slice_sheet(units):
+    sheet = Sheet(f"slice_{units}: the selects, transmission gates and hold switches of a {units}-unit group",
+                  "Each select drives the P-side and the N-side gate of its source; SEL and SELB of each select are ports, "
+                  "so that the channel can probe them.")
+    for port, direction in SLICE_PORTS:
+        sheet.port(port, direction)
+    cell = "select_l" if units >= 8 else "select_s"
+    for source, (p_input, n_input, x, y) in SOURCES.items():
+        select, complement = f"SEL_{source}", f"SELB_{source}"
+        sheet.place(f"xschem/{cell}.sym", f"XS{source}",
+                    {"P1BD": "P1BD", "P1BDB": "P1BDB", "X": x, "Y": y, "XB": COMPLEMENT[x], "YB": COMPLEMENT[y],
+                     "SEL": select, "SELB": complement, "VDDH": "VDDH", "VSS": "VSS"})
+        for side, source_net in (("P", p_input), ("N", n_input)):
+            sheet.place(f"xschem/tgate_{units}u.sym", f"XG{side}{source}",
+                        {"A": source_net, "B": f"{side}B", "EN": select, "ENB": complement, "VDDH": "VDDH", "VSS": "VSS"})
+    for side in ("P", "N"):
+        sheet.mos("nmos", f"MH{side}", f"{side}B", "HOLD", "VCM", HOLD_PER_UNIT * units, 0.45,
+                  _fingers(HOLD_PER_UNIT * units))
+    return sheet
+
+
 def channel_sheet():
     sheet = Sheet("iq_channel: one channel of the I/Q phase-shifting sampler",
                   "OP is the N-side top plate and ON the P-side one, so OP - ON follows AP - AN at the 0 degree code.")
@@ -212,49 +280,29 @@ def channel_sheet():
         sheet.place("xschem/mim_array.sym", f"XA{side}", nets)
 
     # top-plate switches to VCMT
-    width, fingers = TOP_SWITCH
     for side, top in (("P", "ON"), ("N", "OP")):
-        sheet.mos("nmos", f"MT{side}", top, "P1T", "VCMT", width, 0.45, fingers)
+        sheet.place("xschem/top_switch.sym", f"XT{side}", {"TOP": top, "P1T": "P1T", "VCMT": "VCMT", "VSS": "VSS"})
 
-    # clock path and the code shifters
+    # clock path, hold logic and the code shifters
     sheet.place("xschem/clock_path.sym", "XCLK",
                 {"CLK": "CLK", "P1T": "P1T", "P1B": "P1B", "P2": "P2", "VDDL": "VDDL", "VDDH": "VDDH", "VSS": "VSS"})
+    sheet.place("xschem/hold_logic.sym", "XHOLD",
+                {"P1B": "P1B", "P2": "P2", "P1BD": "P1BD", "P1BDB": "P1BDB", "HOLD": "HOLD", "VDDH": "VDDH",
+                 "VSS": "VSS"})
     for word in ("T", "R"):
         for bit in range(5, -1, -1):
             sheet.place("xschem/ls_code.sym", f"XL{word}{bit}",
                         {"D": f"{word}{bit}", "Q": f"{word}Q{bit}", "QB": f"{word}QB{bit}",
                          "VDDL": "VDDL", "VDDH": "VDDH", "VSS": "VSS"})
 
-    # buffer P1B for the 24 selects
-    sheet.inverter("MB1", "P1BDB", "P1B", 8.0, 16.0)
-    sheet.inverter("MB2", "P1BD", "P1BDB", 8.0, 16.0)
-
-    # hold gate, rising only after a delayed copy of P2 so that every select is off first
-    sheet.inverter("MH1", "P2B", "P2", 0.5, 1.0, 2.0, 2.0)
-    sheet.inverter("MH2", "P2D", "P2B", 0.5, 1.0, 2.0, 2.0)
-    sheet.mos("nmos", "MH3N", "HOLDB", "P2", "HN", 2.0, 0.45)
-    sheet.mos("nmos", "MH4N", "HN", "P2D", "VSS", 2.0, 0.45)
-    sheet.mos("pmos", "MH3P", "HOLDB", "P2", "VDDH", 4.0, 0.40)
-    sheet.mos("pmos", "MH4P", "HOLDB", "P2D", "VDDH", 4.0, 0.40)
-    sheet.inverter("MH5", "HOLD", "HOLDB", 6.0, 6.0)
-
-    # selects and their transmission gates, and the hold switches
+    # group slices, the selects of each brought out for the benches
     for bit, (port, units) in GROUPS.items():
-        cell = "select_l" if units >= 8 else "select_s"
-        gate = f"xschem/tgate_{units}u.sym"
-        for source, (p_input, n_input, x, y) in SOURCES.items():
-            select, complement = f"SEL{bit}_{source}", f"SELB{bit}_{source}"
-            sheet.place(f"xschem/{cell}.sym", f"XS{bit}{source}",
-                        {"P1BD": "P1BD", "P1BDB": "P1BDB", "X": f"{x}{bit}", "Y": f"{y}{bit}",
-                         "XB": f"{COMPLEMENT[x]}{bit}", "YB": f"{COMPLEMENT[y]}{bit}", "SEL": select,
-                         "SELB": complement, "VDDH": "VDDH", "VSS": "VSS"})
-            for side, source_net in (("P", p_input), ("N", n_input)):
-                sheet.place(gate, f"XG{side}{bit}{source}",
-                            {"A": source_net, "B": f"{side}B{bit}", "EN": select, "ENB": complement,
-                             "VDDH": "VDDH", "VSS": "VSS"})
-        for side in ("P", "N"):
-            sheet.mos("nmos", f"MH{side}{bit}", f"{side}B{bit}", "HOLD", "VCM", HOLD_PER_UNIT * units, 0.45,
-                      _fingers(HOLD_PER_UNIT * units))
+        nets = {"P1BD": "P1BD", "P1BDB": "P1BDB", "TQ": f"TQ{bit}", "TQB": f"TQB{bit}", "RQ": f"RQ{bit}",
+                "RQB": f"RQB{bit}", "AP": "AP", "AN": "AN", "BP": "BP", "BN": "BN", "HOLD": "HOLD", "VCM": "VCM",
+                "PB": f"PB{bit}", "NB": f"NB{bit}", "VDDH": "VDDH", "VSS": "VSS"}
+        for source in SOURCES:
+            nets |= {f"SEL_{source}": f"SEL{bit}_{source}", f"SELB_{source}": f"SELB{bit}_{source}"}
+        sheet.place(f"xschem/slice_{units}.sym", f"XS{bit}", nets)
     return sheet
 
 
@@ -276,14 +324,27 @@ def write_all(root=ROOT):
         symbol(folder / f"{name}.sym", [(pin, directions[pin]) for pin in ("P1BD", "P1BDB", "X", "Y", "XB", "YB")],
                [("SEL", "out"), ("SELB", "out")], [("VDDH", "inout")], [("VSS", "inout")])
         print(f"wrote xschem/{name}.sch and .sym")
+
+    # cells of the channel
+    hold_logic_sheet().write(folder / "hold_logic.sch")
+    symbol(folder / "hold_logic.sym", HOLD_PORTS[:2], HOLD_PORTS[2:5], [HOLD_PORTS[5]], [HOLD_PORTS[6]])
+    print("wrote xschem/hold_logic.sch and .sym")
+    top_switch_sheet().write(folder / "top_switch.sch")
+    symbol(folder / "top_switch.sym", TOP_SWITCH_PORTS[1:3], TOP_SWITCH_PORTS[:1], (), [TOP_SWITCH_PORTS[3]],
+           order=[port for port, _ in TOP_SWITCH_PORTS])
+    print("wrote xschem/top_switch.sch and .sym")
+    for units in SLICE_UNITS:
+        slice_sheet(units).write(folder / f"slice_{units}.sch")
+        symbol(folder / f"slice_{units}.sym", SLICE_PORTS[:14], SLICE_PORTS[14:22], [SLICE_PORTS[22]],
+               [SLICE_PORTS[23]])
+        print(f"wrote xschem/slice_{units}.sch and .sym")
+
     channel_sheet().write(folder / "iq_channel.sch")
     directions = dict(CHANNEL_PORTS)
     sides = {side: [(pin, directions[pin]) for pin in pins] for side, pins in CHANNEL_SYMBOL.items()}
     symbol(folder / "iq_channel.sym", sides["left"], sides["right"], sides["top"], sides["bottom"],
            order=[port for port, _ in CHANNEL_PORTS])
     print("wrote xschem/iq_channel.sch and .sym")
-
-
 
 
 # testbenches of the channel

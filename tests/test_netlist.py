@@ -31,13 +31,16 @@ def test_count_through_the_hierarchy():
 
 
 def test_channel_against_its_parts():
-    # 2 top switches, 4 buffer and 10 hold-gate devices, 12 hold switches, 24 selects of 12, 48 gates of 2,
-    # 12 code shifters of 12 and a clock path of 31: 28 + 288 + 96 + 144 + 31 = 587
+    # 2 top switches, 14 hold-logic devices, 12 hold switches, 24 selects of 12, 48 gates of 2,
+    # 12 code shifters of 12 and a clock path of 32 with its shorted dummy: 2 + 14 + 12 + 288 + 96 + 144 + 32 = 588
     bodies = subcircuits((ROOT / "build/netlist/iq_channel.spice").read_text())
-    parts = {name: count(bodies, name) for name in ("select_l", "select_s", "tgate_1u", "ls_code", "clock_path")}
+    names = ("select_l", "select_s", "tgate_1u", "ls_code", "clock_path", "hold_logic", "top_switch", "slice_16",
+             "slice_1")
+    parts = {name: count(bodies, name) for name in names}
     print(f"parts {parts}")
-    assert parts == {"select_l": 12, "select_s": 12, "tgate_1u": 2, "ls_code": 12, "clock_path": 31}
-    assert count(bodies, "iq_channel") == 587
+    assert parts == {"select_l": 12, "select_s": 12, "tgate_1u": 2, "ls_code": 12, "clock_path": 32, "hold_logic": 14,
+                     "top_switch": 1, "slice_16": 4 * 12 + 8 * 2 + 2, "slice_1": 4 * 12 + 8 * 2 + 2}
+    assert count(bodies, "iq_channel") == 588
 
 
 @pytest.mark.parametrize("case, text", [

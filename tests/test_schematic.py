@@ -10,7 +10,8 @@ from cerise_shift import schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-DRAWN = ["xschem/select_l.sch", "xschem/select_l.sym", "xschem/select_s.sch", "xschem/select_s.sym",
+CELLS = ["select_l", "select_s", "hold_logic", "top_switch"] + [f"slice_{units}" for units in (16, 8, 4, 2, 1)]
+DRAWN = [f"xschem/{cell}.{kind}" for cell in CELLS for kind in ("sch", "sym")] + [
          "xschem/iq_channel.sch", "xschem/iq_channel.sym", "benches/iq_codes.sch", "benches/iq_codes_direct.sch",
          "benches/iq_order.sch", "benches/iq_sfdr.sch", "benches/iq_ripple.sch", "benches/iq_ripple_hv.sch"]
 FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))

@@ -178,3 +178,9 @@ C {devices/lab_pin.sym} 1360 170 0 1 {name=l121 lab=P2}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l122 lab=N2}
 C {devices/lab_pin.sym} 1360 230 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1360 200 0 1 {name=l124 lab=VSS}
+T {shorted end dummies of the pull-down pair} 0 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 200 0 0 {name=M1D l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 170 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 0 200 0 0 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 40 230 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 40 200 0 1 {name=l128 lab=VSS}

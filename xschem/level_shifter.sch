@@ -50,3 +50,9 @@ C {devices/lab_pin.sym} -60 170 0 1 {name=l25 lab=OUT}
 C {devices/lab_pin.sym} -100 200 0 0 {name=l26 lab=INB}
 C {devices/lab_pin.sym} -60 230 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -60 200 0 1 {name=l28 lab=VSS}
+T {shorted end dummies of the pull-down pair} 0 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 200 0 0 {name=M1D l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 170 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 0 200 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 40 230 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 40 200 0 1 {name=l32 lab=VSS}
