@@ -5,7 +5,7 @@ Design review findings
 The tables below hold the findings against the plan in the architecture
 document. Each row gives the failing case, its severity, the fix (or the reason
 for none), the test or run that will cover it, and the build step where that
-test lands, numbered 1 to 9 as in the architecture document, section Build
+test lands, numbered 1 to 10 as in the architecture document, section Build
 order. No limit of the specification changes because of a finding.
 
 Findings on the plan
@@ -26,13 +26,13 @@ Findings on the plan
      - Blocks the ripple row
      - CLK drives the sampling-edge pull-down directly and no VDDL stage sits in that path. A CLK-driven pull-down moved the edge by less than 0.01 ps/mV at every corner.
      - Clock-path sweep on the schematic at VDDL 1.1, 1.2 and 1.3 V at all five corners, and the clock_sample_supply row on the extracted clock path (see `Results of build step 2`_), then the ripple row
-     - 2, 5
+     - 2, 6
    * - R2
      - The gain budget gave C_p the whole 2.9 % of the typical 1.6 pF. At ff_cold the MIM is 0.9 of typical while wiring, junctions and the 10 fF load are not, so 46 fF of C_p gives -0.274 dB.
      - Blocks the gain row at ff_cold
      - C_p is held to 37 fF a side with the load, of which the top-switch junction takes at most 14 fF and routing at most 13 fF. Larger units are the fallback.
      - C_p count from the extracted channel at ff_cold, then the gain row
-     - 5
+     - 6
    * - R3
      - The P2 row of the phase table had its open and close columns swapped. The bottom plates were then held at VCM during tracking and the gain was zero.
      - Breaks every signal row
@@ -50,19 +50,19 @@ Findings on the plan
      - Breaks a named fault
      - The fault gives Q its own copy of the channel. Pull-ups are long and weak so that a minimum pull-down still flips the latch. The bench prints a failing skew when an edge is missing. A 0.3 um pull-down still failed to flip at ss_cold and sf_cold, so the loads must be weaker still or the printed skew carries the fault.
      - Ratio margin of the sampling-edge pull-down on the schematic at all corners (see `Results of build step 2`_), then the weak-shifter fault entry
-     - 2, 6
+     - 2, 7
    * - R6
      - A plain shifter with 4 um pull-downs and its lv input inverter had 7 to 8 ps sigma per path. Runs with two such paths gave 3 and 14 of 40 samples past 15 ps, and a difference sigma of 6 ps gives only a 61 % chance that all 40 samples pass.
      - Blocks the skew mismatch row
      - Sigma per path is held to 3.3 ps by device area in the shifter core, and the lv inverter leaves the sampling-edge path (R1).
      - The 40-sample Monte Carlo of the extracted clock path, row clock_sample_sigma (see `Results of build step 2`_), then both skew rows
-     - 2, 6
+     - 2, 7
    * - R7
      - Skew taken as the signed difference t_Q - t_I was negative in about half of 40 samples. A negative figure meets a lone maximum without meaning anything, and signoff fails it.
      - Blocks both skew rows
      - Skew is \|t_I - t_Q\|.
      - Unit test of the skew post-processing with the I edge first and with the Q edge first
-     - 6
+     - 7
    * - R8
      - A C2 unit with its top plate tied to its bottom plate pins one side of the channel at VCM. The offset cycle removes the constant and the differential output keeps its phase at half gain, so the phase error is 0.05 degrees with the short in the MSB group.
      - Breaks a named fault
@@ -80,25 +80,25 @@ Findings on the plan
      - Breaks the CI limit on 2 cores
      - At most 600 transistors a channel, no order Monte Carlo row, a timing bench of 2 cycles and records with one warm-up cycle. The budget is 160 CPU minutes, about 30 minutes on 8 cores. On a 2-core runner the limit is still at risk.
      - Timed sign-off run of iq_channel against the CI budget
-     - 5
+     - 5, 6
    * - R11
      - The plan said the Monte Carlo varies only transistors, but the kit's mismatch section of cap_cmim sets mm_ok=1, so the MIM units vary too.
      - Wrong statement
      - Corrected
      - The matching study of the numpy charge-sharing model, with the same coefficient
-     - 7
+     - 8
    * - R12
      - At VDDL 1.0 V the level shifter is slowest at sf_cold (6.2 ns against 5.2 ns at ss_cold), yet the 1.0 V stretch row left sf_cold out.
      - Stretch row too narrow
      - sf_cold added
      - The clock_low_supply stretch row of the clock path (see `Results of build step 2`_), then the 1.0 V logic stretch row of the channel
-     - 2, 5
+     - 2, 6
 
 Findings on the work items
 ==========================
 
 D1 to D4 come from the review of the work items for build steps 2 to 4. D5
-concerns the block bench and is taken up in build step 6.
+concerns the block bench and is taken up in build step 7.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +134,71 @@ concerns the block bench and is taken up in build step 6.
      - ``clock_path`` holds the whole generator, CLK in and P1T, P1B and P2 out, and its order is a row of its own.
      - The clock_order row on the extracted clock path (see `Results of build step 2`_)
      - 2
+
+Findings after build step 4
+===========================
+
+K1 to K3 come from runs on the project as it stood after build step 4, and E1
+to E5 from a reading of the plan with the work items for build steps 5 to 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 25 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - K1
+     - The kit's KLayout LVS deck, run as a second LVS on every built cell, matched 23 of 26. ``nmos_hv_pair``, ``level_shifter`` and ``clock_path`` differed only by one shorted dummy NMOS (w 8 um, 2 fingers, every terminal on S or VSS), which the layout draws and the kit's deck keeps, while Netgen drops it and the schematic left it out.
+     - A primitive fails the kit's LVS
+     - Every drawn device, shorted dummies included, stands in the schematic. signoff lvs stays the check.
+     - signoff lvs on every cell, and the kit's deck on every built cell (see `Results of build step 5`_)
+     - 5
+   * - K2
+     - The plan put the CI limit at 60 minutes and a channel cycle at 8.8 s of CPU. The limit is 120 minutes, but the schematic channel took 10 to 15 s a cycle at reltol 1e-4, so the schematic rows alone took 155 CPU minutes, 78 minutes of a 2-core runner before extraction and the block benches.
+     - Breaks the CI limit on 2 cores
+     - The whole ``.ci/run`` is held to 200 CPU minutes. The cost per cycle is cut first, each setting proved against the reference settings by a second simulation.
+     - The settings table and the 2-core projection in doc/iq_channel.rst, then the timed run of the extracted channel
+     - 5, 6
+   * - K3
+     - The plan expected the reversed drive order to drop SFDR to about 49 dB. On the schematic it reads 72.6 to 75.2 dB, because the charge injection of the complementary gates is small against 1.6 pF.
+     - A named fault is not caught by its row
+     - The fault stays a listed miss against SFDR, and the same patch fails plate_order at every corner.
+     - The drive_order_reversed fault entries on the extracted channel
+     - 6
+   * - E1
+     - Both fault patches of the channel edit only its schematic. Once the channel has a layout the rows simulate the extracted netlist, so the reversed drive order would read the clean order margin, and a restructured sheet moves the patched lines so that the patches stop applying.
+     - Named faults silently lost
+     - A fault on a laid-out cell patches the layout script as well and builds both. Patches are rebased when the sheet changes, and each fault is run once with its failing figure written down.
+     - tests/test_schematic.py (every patch applies), the rebased patches (see `Results of build step 5`_), then the layout patch reading below 50 ps of order
+     - 5, 6
+   * - E2
+     - Under a layout fault a bench can probe only nets labelled in the top cell. The order bench reads P1T, HOLD and 48 select gates, and the timing bench reads P1T inside each channel, so every layout fault on them would void the run.
+     - Layout faults void their runs
+     - Every inner net that a bench reads is labelled on metal in the top cell. The group slices bring each select and its complement out as ports for that reason.
+     - Each layout fault run once
+     - 6, 7
+   * - E3
+     - The P1B buffer (MB1 and MB2, 8 um hv NMOS and 16 um hv PMOS driving all 24 selects) belonged to no cell, so it would be drawn loose in the top cell of the channel, where a rule that looks only at cells from the driver generators never sees it.
+     - An unringed driver passes
+     - The buffer joins ``hold_logic``, and the guard-ring rule fails every sg13_hv device outside one named list of switch cells.
+     - The guard-ring rule, its tests and its missing-ring fault (see `Results of build step 5`_)
+     - 5
+   * - E4
+     - The block bench takes phase relative to the 0 degree code. OQP and OQN swapped invert every code alike, and exchanging the I and Q outputs gives -j e^(j phi), whose relative phase is exact, so both pass.
+     - A wrong block passes
+     - The block bench also holds the absolute phase of the 0 degree code of each output, from DC steps, and a fault swaps OQP and OQN.
+     - The block bench rows and the swapped-output fault
+     - 7
+   * - E5
+     - The 37 fF C_p budget includes the output wiring of the block, but the channel was held alone to 37 fF. At ff_cold (C_total 1.44 pF) 37 fF gives -0.220 dB and 42 fF -0.250 dB, so a channel signed off at 37 fF would leave the block about 5 fF before its gain row fails.
+     - Gain row fails on the block
+     - The channel takes at most 32 fF with the load, the wiring of the block at most 5 fF, and the block counts C_p at its pins against 37 fF.
+     - The C_p count of the extracted channel, then of the block
+     - 6, 7
 
 Results of build step 2
 =======================
@@ -265,7 +330,7 @@ under `Rules for the later build`_. C2 and C3 are covered in build step 4 (see
      - A wrong block passes every row
      - `Outputs of the shipped block`_
      - Bench on the extracted iq_sampler. Not built yet; listed as pending.
-     - 6
+     - 7
    * - C2
      - The plan times every select at 90 % (NMOS gate) and 10 % (PMOS gate), which is right only where a select starts to turn off. With 200 ps select edges, an NMOS gate through 90 % at 0 ps and 10 % at 200 ps and P2 through 10 % at 60 ps give +60 ps, while the true margin is -140 ps with the input tied to VCM through two conducting switches.
      - Order row passes with overlap
@@ -277,7 +342,7 @@ under `Rules for the later build`_. C2 and C3 are covered in build step 4 (see
      - Output inverted
      - `Output polarity`_
      - The codes bench of iq_channel (see `Results of build step 4`_), then every model and the port labels of iq_sampler
-     - 4, 6
+     - 4, 7
 
 Rules for the later build
 =========================
@@ -339,13 +404,14 @@ name, so a swapped assignment reads as 180 degrees of phase error.
 Where each finding lands
 ========================
 
-==============================================  ==========================================================
-Build step                                      Findings
-==============================================  ==========================================================
-2, level-shifter core and matched pair          R1 (clock-path sweep), R5 (ratio margin), R6 (one path), R12, D1, D4
-3, unit array, code generator and kT/C table    R2 (the array's share of C_p)
-4, channel schematic and benches                R3, R4, R8, R9, C2, C3, D1, D2, D3
-5, channel layout and sign-off                  R1 (ripple row), R2, R10, R12
-6, iq_sampler layout, timing bench and faults   R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports)
-7, charge-sharing model and binding rows        R11
-==============================================  ==========================================================
+==================================================  ==========================================================
+Build step                                          Findings
+==================================================  ==========================================================
+2, level-shifter core and matched pair              R1 (clock-path sweep), R5 (ratio margin), R6 (one path), R12, D1, D4
+3, unit array, code generator and kT/C table        R2 (the array's share of C_p)
+4, channel schematic and benches                    R3, R4, R8, R9, C2, C3, D1, D2, D3
+5, driver cells, group slices and guard-ring rule   K1, K2, E1 (rebased patches), E3, R10 (schematic projection)
+6, channel layout and sign-off                      R1 (ripple row), R2, R10, R12, K3, E1 (layout patch), E2, E5
+7, iq_sampler layout, timing bench and faults       R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports), E2, E4, E5
+8, charge-sharing model and binding rows            R11
+==================================================  ==========================================================
