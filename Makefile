@@ -17,11 +17,16 @@ SOURCES := $(wildcard cerise_shift/*.py cerise_shift/primitives/*.py)
 SYMBOLS := $(wildcard xschem/*.sym xschem/*.sch)
 INSTALLED := build/installed.stamp
 
+# built cells that hold driver devices, which the guard-ring rule checks
+RING_CELLS := level_shifter clock_path ls_code
+RING_CELLS += nmos_hv_ring pmos_hv_ring nmos_hv_ring_min pmos_hv_ring_min
+RING_CELLS += nmos_hv_pair pmos_hv_pair
+
 # xschem keeps its state under HOME, so give it a folder of its own in build/
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all install layout netlists benches check test signoff clean
+.PHONY: all install layout netlists benches rings check test signoff clean
 
 all: layout netlists benches
 
@@ -57,7 +62,11 @@ build/bench/%.spice: benches/%.sch $(SYMBOLS) | $(XSCHEM_HOME)/.xschem
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
-check: all
+# guard-ring rule on every driver cell, stopping at the first failure
+rings: $(patsubst %,build/gds/%.gds,$(RING_CELLS))
+	@for cell in $(RING_CELLS); do echo "guard rings on $$cell"; PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
+
+check: all rings
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
