@@ -51,10 +51,28 @@ def test_pwl_changes_only_during_hold():
     assert text == "PWL(0 0 32n 0 32.1n 1.2 72n 1.2 72.1n 0)"
 
 
+def patched_paths(patch):
+    """Project paths that a patch for patch -p1 touches, read from its +++ lines"""
+    paths = []
+    for line in patch.read_text().splitlines():
+        if line.startswith("+++ "):
+            name = line[4:].split("\t")[0].strip()
+            paths.append(name.split("/", 1)[1])
+    return paths
+
+
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
-def test_fault_patch_applies_to_the_drawn_schematic(tmp_path, patch):
+def test_fault_patch_applies_to_the_project(tmp_path, patch):
     # A patch that no longer applies would leave signoff's fault run without its fault.
-    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    paths = patched_paths(patch)
+    assert paths, f"{patch.name} touches no file"
+    for path in paths:
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+
+        # copy every file that exists, so that a patch that creates one still applies
+        if (ROOT / path).exists():
+            print(f"copying {path}")
+            shutil.copy2(ROOT / path, tmp_path / path)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=60)
     print(result.stdout, end="")
