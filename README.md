@@ -9,7 +9,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magi
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages that the project imports (once, with `pip install -e '.[test]'`), then builds every layout (build/gds/), every cell netlist (build/netlist/) and every testbench deck (build/bench/) from source |
-| `make check` | does what `make` does, runs pytest, then `signoff run` on every configuration in signoff/ |
+| `make check` | does what `make` does, runs the guard-ring rule on the driver cells (`make rings`) and pytest, then `signoff run` on every configuration in signoff/ |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
 
@@ -104,6 +104,8 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 The two MIM cells are extracted with capacitance only, because they hold no MOS and Magic's resistance extraction cannot serve such a cell. doc/mim_array.rst describes the array and its results.
 
 The smallest cells hold the parameter checks to the kit's rules, because `signoff run` checks them like every other cell.
+
+Every sg13_hv device of a driver cell must sit in a guard ring of its type. `python3 -m cerise_shift.guard_rings build/gds/ls_code.gds ls_code` checks one cell and prints each device with its result, and `make rings` checks every cell of the Makefile variable `RING_CELLS`. The devices of the transmission gates, the top-plate switch and the hold switches are exempt. Section "Guard-ring rule" of *Design review findings* describes the rule and what it reports on each cell.
 
 The tracking testbench (benches/tgate_tracking.sch) measures the time for each gate to reach 63.2 % of a 1 V step into its share of the unit array.
 
