@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 
 # cells drawn as schematics only, until their layout exists
-SCHEMATIC_ONLY := iq_channel select_l select_s hold_logic top_switch slice_16 slice_8 slice_4 slice_2 slice_1
+SCHEMATIC_ONLY := iq_channel slice_16 slice_8 slice_4 slice_2 slice_1
 GDS := $(patsubst %,build/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 DECKS := $(patsubst %,build/bench/%.spice,$(BENCHES))

@@ -2,12 +2,13 @@
 
 import klayout.db as db
 
-from cerise_shift.blocks import clock_path, ls_code
-from cerise_shift.draw import core_box, draw_ports, ports, set_ports
+from cerise_shift.blocks import clock_path, hold_logic, ls_code, select
+from cerise_shift.draw import atomic, core_box, count, draw_ports, ports, set_ports
 from cerise_shift.primitives.guard_ring import RING_CLEARANCE
 from cerise_shift.primitives.level_shifter import level_shifter
 from cerise_shift.primitives.mim import mim_array, mim_unit
 from cerise_shift.primitives import hv_mos, matched_pair, mos, nwell_ring, substrate_ring, transmission_gate
+from cerise_shift.schematic import HOLD_PER_UNIT, TOP_SWITCH, _fingers
 
 
 def ringed_mos(layout, name, kind, w_um, l_um, fingers, ring_width_um=0.4):
@@ -42,6 +43,33 @@ def group_tgate(layout, units):
     return transmission_gate(layout, w_n_um, w_p_um, units, name=f"tgate_{units}u")
 
 
+@atomic
+def switch(layout, name, w_um, fingers, port_names):
+    """hv NMOS switch of total width w_um with its own p+ tie, its D, G, S and B ports renamed by port_names"""
+    if layout.has_cell(name):
+        return layout.cell(name)
+    device = hv_mos(layout, "nmos", round(w_um / fingers, 6), 0.45, fingers, pins=False)
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    port_map = {port_names[terminal]: found for terminal, found in ports(device).items()}
+    set_ports(cell, port_map)
+    draw_ports(cell, port_map)
+    return cell
+
+
+def top_switch(layout, name="top_switch"):
+    """Top-plate switch of one side, from TOP to VCMT while P1T is high"""
+    w_um, fingers = TOP_SWITCH
+    return switch(layout, name, w_um, fingers, {"D": "TOP", "G": "P1T", "S": "VCMT", "B": "VSS"})
+
+
+def hold_switch(layout, units):
+    """Hold switch of a group of capacitor units, with the group's width and fingers in the slice schematic"""
+    units = count("units", units)
+    w_um = units * HOLD_PER_UNIT
+    return switch(layout, f"hold_switch_{units}u", w_um, _fingers(w_um), {"D": "D", "G": "G", "S": "S", "B": "B"})
+
+
 CELLS = {
     "nmos_hv_f4": lambda layout: hv_mos(layout, "nmos", 1.0, 0.45, 4, name="nmos_hv_f4"),
     "pmos_hv_f4": lambda layout: hv_mos(layout, "pmos", 2.0, 0.40, 4, name="pmos_hv_f4"),
@@ -63,6 +91,10 @@ CELLS = {
     "level_shifter": lambda layout: level_shifter(layout, name="level_shifter"),
     "clock_path": clock_path,
     "ls_code": ls_code,
+    "select_s": lambda layout: select(layout, "select_s"),
+    "select_l": lambda layout: select(layout, "select_l"),
+    "hold_logic": hold_logic,
+    "top_switch": top_switch,
     "mim_unit": lambda layout: mim_unit(layout, name="mim_unit"),
     "mim_array": lambda layout: mim_array(layout, name="mim_array"),
 

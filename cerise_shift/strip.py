@@ -60,14 +60,15 @@ class Strip:
         """Place a tied thin-oxide device left of the ring of the row; its rail port joins its tie"""
         self.entries.append({"row": row, "cell": device, "nets": dict(nets), "rail": rail, "gap": 0, "thin": True})
 
-    def build(self, name, supplies, port_nets, pins=True, first=(), last=()):
+    def build(self, name, supplies, port_nets, pins=True, first=(), last=(), share=False):
         """Draw the strip as a new cell.
 
         supplies names the nets of the substrate ring ("nmos"), the n-well ring ("pmos") and a thin PMOS tie ("thin").
         port_nets lists the nets that become ports, besides the supplies. The tracks of the nets in first lie next
-        to the NMOS row, those in last next to the PMOS row, and the rest between in order of first use.
+        to the NMOS row, those in last next to the PMOS row, and the rest between in order of first use. With share,
+        nets whose devices lie apart share a track, within each of these three groups.
         """
-        self._place(first, last)
+        self._place(first, last, share)
         cell = self.layout.create_cell(name)
         for entry in self.entries:
             cell.insert(db.DCellInstArray(entry["cell"].cell_index(), entry["trans"]))
@@ -98,7 +99,10 @@ class Strip:
         for net, y in self.tracks.items():
             left = min(stubs[net]) - WIRE / 2 - STEP
             right = max(max(stubs[net]) + WIRE / 2 + STEP, left + MIN_TRACK)
-            port_map[net] = ("Metal4", box(cell, "Metal4", left, y - WIRE / 2, right, y + WIRE / 2))
+            track = db.DBox(left, y - WIRE / 2, right, y + WIRE / 2)
+            if not self._free("Metal4", track):
+                raise RoutingError(f"the track of {net} runs into another track")
+            port_map[net] = ("Metal4", self._draw("Metal4", cell, track))
 
         labelled = [net for net in port_map if net in port_nets or net in supplies.values()]
         set_ports(cell, {net: port_map[net] for net in labelled})
@@ -108,7 +112,7 @@ class Strip:
 
     # placement
 
-    def _place(self, first, last):
+    def _place(self, first, last, share):
         hv = {row: [entry for entry in self.entries if entry["row"] == row and not entry["thin"]] for row in ("nmos", "pmos")}
 
         # rows left to right, the ring clearance counting as the gap at either end
@@ -122,23 +126,35 @@ class Strip:
                 entry["reach"] = (reach(entry["gap"] if k else RING_CLEARANCE),
                                   reach(entries[k + 1]["gap"] if k + 1 < len(entries) else RING_CLEARANCE))
 
-        # channel tracks, one a net in order of first use
-        nets = list(first)
+        # thin devices outside the left ring sides
         for entry in self.entries:
-            nets += [net for net in entry["nets"].values() if net not in nets and net not in last]
-        nets += list(last)
+            if entry["thin"]:
+                row = hv[entry["row"]]
+                ring_left = snap(min(other["dx"] + other["core"].left for other in row) - RING_CLEARANCE) - RING_WIDTH
+                entry["core"] = core_box(entry["cell"])
+                entry["reach"] = (reach(DEVICE_GAP), reach(DEVICE_GAP))
+                entry["dx"] = snap(ring_left - THIN_GAP[entry["row"]] - entry["core"].right)
+
+        # channel tracks, one a net in order of first use, or packed from the left if shared
+        middle = []
+        for entry in self.entries:
+            middle += [net for net in entry["nets"].values() if net not in middle and net not in (*first, *last)]
+        groups = [list(first), middle, list(last)]
+        if share:
+            lanes = [lane for group in groups for lane in self._lanes(group)]
+        else:
+            lanes = [[net] for group in groups for net in group]
         nmos_top = max(entry["core"].top for entry in hv["nmos"])
         ring_span = RING_CLEARANCE + RING_WIDTH
         first_track = snap(nmos_top + ring_span + CHANNEL_MARGIN)
-        self.tracks = {net: snap(first_track + k * TRACK_PITCH) for k, net in enumerate(nets)}
+        self.tracks = {net: snap(first_track + k * TRACK_PITCH) for k, lane in enumerate(lanes) for net in lane}
 
         # mirror the PMOS row so that its lowest shape clears the last track
-        pmos_bottom = first_track + (len(nets) - 1) * TRACK_PITCH + CHANNEL_MARGIN + ring_span
+        pmos_bottom = first_track + (len(lanes) - 1) * TRACK_PITCH + CHANNEL_MARGIN + ring_span
         lift = snap_up(pmos_bottom + max(entry["core"].top for entry in hv["pmos"]))
-        for row, entries in hv.items():
-            for entry in entries:
-                entry["dy"] = lift if row == "pmos" else 0.0
-                entry["trans"] = self._trans(entry)
+        for entry in self.entries:
+            entry["dy"] = lift if entry["row"] == "pmos" else 0.0
+            entry["trans"] = self._trans(entry)
 
         # ring boxes
         self.inner = {}
@@ -150,14 +166,31 @@ class Strip:
             self.inner[row] = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
         self.outer = {row: inner.enlarged(RING_WIDTH, RING_WIDTH) for row, inner in self.inner.items()}
 
-        # thin devices outside the left ring sides
+    def _lanes(self, nets):
+        """Pack nets onto tracks from the left, each on the lowest track where its span keeps SPACE from the others"""
+        spans = self._spans()
+        lanes = []
+        for net in sorted(nets, key=lambda net: spans[net][0]):
+            low, high = spans[net]
+            for lane in lanes:
+                if all(low >= spans[other][1] + SPACE or high <= spans[other][0] - SPACE for other in lane):
+                    lane.append(net)
+                    break
+            else:
+                lanes.append([net])
+        return lanes
+
+    def _spans(self):
+        """The widest x range that the track of each net can take, from its devices and their reaches"""
+        spans = {}
         for entry in self.entries:
-            if entry["thin"]:
-                entry["core"] = core_box(entry["cell"])
-                entry["reach"] = (reach(DEVICE_GAP), reach(DEVICE_GAP))
-                entry["dx"] = snap(self.outer[entry["row"]].left - THIN_GAP[entry["row"]] - entry["core"].right)
-                entry["dy"] = lift if entry["row"] == "pmos" else 0.0
-                entry["trans"] = self._trans(entry)
+            left_reach, right_reach = entry["reach"]
+            low = entry["dx"] + entry["core"].left - left_reach + VIA_INSET - WIRE / 2 - STEP
+            high = max(entry["dx"] + entry["core"].right + right_reach - VIA_INSET + WIRE / 2 + STEP, low + MIN_TRACK)
+            for net in entry["nets"].values():
+                found = spans.get(net, (low, high))
+                spans[net] = (min(found[0], low), max(found[1], high))
+        return spans
 
     def _trans(self, entry):
         if entry["row"] == "pmos":

@@ -7,6 +7,7 @@ from cerise_shift.cells import CELLS
 
 MOS_PORTS = ("B", "D", "G", "S")
 TGATE_PORTS = ("A", "B", "EN", "ENB", "VDDH", "VSS")
+SELECT_PORTS = ("P1BD", "P1BDB", "SEL", "SELB", "VDDH", "VSS", "X", "XB", "Y", "YB")
 
 # expected ports and fingers of every cell
 EXPECTED = {
@@ -34,6 +35,10 @@ EXPECTED = {
     "level_shifter": {"ports": ("IN", "OUT", "OUTB", "VDDL", "VDDH", "VSS"), "nmos": 11, "pmos": 7, "thin": 2},
     "clock_path": {"ports": ("CLK", "P1T", "P1B", "P2", "VDDL", "VDDH", "VSS"), "nmos": 24, "pmos": 24, "thin": 2},
     "ls_code": {"ports": ("D", "Q", "QB", "VDDL", "VDDH", "VSS"), "nmos": 9, "pmos": 9, "thin": 2},
+    "select_s": {"ports": SELECT_PORTS, "nmos": 6, "pmos": 6},
+    "select_l": {"ports": SELECT_PORTS, "nmos": 6, "pmos": 15},
+    "hold_logic": {"ports": ("HOLD", "P1B", "P1BD", "P1BDB", "P2", "VDDH", "VSS"), "nmos": 10, "pmos": 14},
+    "top_switch": {"ports": ("P1T", "TOP", "VCMT", "VSS"), "nmos": 4, "pmos": 0},
     "mim_unit": {"ports": ("BOT", "TOP"), "nmos": 0, "pmos": 0},
     "mim_array": {"ports": ("B16", "B1A", "B1B", "B2", "B4", "B8", "BD", "TOP", "VSS"), "nmos": 0, "pmos": 0},
 }

@@ -61,7 +61,7 @@ The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it i
 
 The matched pair places devices A and B on one diffusion strip in a common-centroid pattern, with a dummy finger at each end whose gate and outer diffusion are on the common source S. A gates join on a poly bar above the strip and B gates on a poly bar below it, each brought out on a Metal2 strap (GA, GB) of the same length, and the drains join on Metal1 straps above (DA) and below (DB) the strip. With a drain at the ends of the pattern (`ABBA`) each dummy is an off device on that drain, which the schematic must hold. With a source at the ends (`AABBBBAA`) the dummies are shorted and LVS drops them.
 
-The level shifter is a cross-coupled hv NMOS pair under an hv PMOS load pair, each in its own guard ring, with an lv inverter on VDDL outside the rings. IN drives pull-down A, whose drain is OUTB, directly, so the IN rise reaches OUTB through no VDDL stage. Its ports are IN, OUT, OUTB, VDDL, VDDH and VSS. The same devices, placed by `add_level_shifter`, begin the clock path and the code shifter, which are strips of ringed rows with a Metal4 track for each net in the channel between the rows (cerise_shift/strip.py).
+The level shifter is a cross-coupled hv NMOS pair under an hv PMOS load pair, each in its own guard ring, with an lv inverter on VDDL outside the rings. IN drives pull-down A, whose drain is OUTB, directly, so the IN rise reaches OUTB through no VDDL stage. Its ports are IN, OUT, OUTB, VDDL, VDDH and VSS. The same devices, placed by `add_level_shifter`, begin the clock path and the code shifter, which are strips of ringed rows with a Metal4 track for each net in the channel between the rows (cerise_shift/strip.py). The select drivers and the hold logic are strips too, in which nets whose devices lie apart share a track.
 
 ```python
 import klayout.db as db
@@ -98,8 +98,13 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `level_shifter` | the clock level shifter alone: pull-downs of 4 fingers of 4.0/0.45 um, loads of 2 fingers of 0.39/0.60 um (pattern BAAB), lv inverter 1.0 and 2.0 um | IN OUT OUTB VDDL VDDH VSS |
 | `clock_path` | the channel's clock path: the clock level shifter and the non-overlapping generator of P1T, P1B and P2 at 3.3 V | CLK P1T P1B P2 VDDL VDDH VSS |
 | `ls_code` | the static code-bit shifter: pull-downs of 2 fingers of 2.0/0.45 um, loads of 2 fingers of 0.39/0.80 um, output inverters | D Q QB VDDL VDDH VSS |
+| `select_s`, `select_l` | gated select driver: a three-input NAND to SELB and a three-input NOR to SEL, with NAND NMOS, NAND PMOS, NOR NMOS and NOR PMOS of 1, 3, 1 and 2 um (`select_s`) or 4, 12 (3 fingers), 4 and 6 (2 fingers) um (`select_l`) | P1BD P1BDB X Y XB YB SEL SELB VDDH VSS |
+| `hold_logic` | the P1B buffer (two inverters of 8/16 um), the P2 delay (two inverters with l 2 um), the NAND of P2 and its delayed copy, and the HOLD inverter of 6/6 um | P1B P2 P1BD P1BDB HOLD VDDH VSS |
+| `top_switch` | the top-plate switch of one side, an hv NMOS of 10/0.45 um in 4 fingers with its own p+ tie and no ring | TOP P1T VCMT VSS |
 | `mim_unit` | one `cap_cmim` unit of 5.72 um with its plate straps | TOP BOT |
 | `mim_array` | one side of a channel: 32 units in groups of 16, 8, 4, 2, 1 and 1, common-centroid, in a ring of 28 dummy units | TOP B16 B8 B4 B2 B1A B1B BD VSS |
+
+The hold switch of an N-unit group is drawn by `hold_switch(layout, N)` in cerise_shift/cells.py as a cell named `hold_switch_Nu`, an hv NMOS of 0.5 um a unit with its own p+ tie, in fingers of at most 4 um as in the slice schematics. It is not signed off on its own.
 
 The two MIM cells are extracted with capacitance only, because they hold no MOS and Magic's resistance extraction cannot serve such a cell. doc/mim_array.rst describes the array and its results.
 
