@@ -21,6 +21,7 @@ INSTALLED := build/installed.stamp
 RING_CELLS := level_shifter clock_path ls_code
 RING_CELLS += nmos_hv_ring pmos_hv_ring nmos_hv_ring_min pmos_hv_ring_min
 RING_CELLS += nmos_hv_pair pmos_hv_pair
+RING_CELLS += select_s select_l hold_logic
 
 # xschem keeps its state under HOME, so give it a folder of its own in build/
 XSCHEM_HOME := $(CURDIR)/build/home
