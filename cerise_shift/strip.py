@@ -4,6 +4,7 @@ import klayout.db as db
 
 from cerise_shift.draw import box, core_box, draw_ports, layer, ports, set_ports, snap, snap_up
 from cerise_shift.primitives.guard_ring import RING_CLEARANCE, nwell_ring, substrate_ring
+from cerise_shift.route import METALS, SPACE, STEP, VIA, VIA_INSET, WIRE, Router, RoutingError
 from cerise_shift.tech import RULES
 
 # placement, in um
@@ -19,17 +20,9 @@ THIN_GAP = {
     "pmos": snap_up(RULES["NW.e1"] + RULES["NW.b1"] + RULES["NW.c"] + 0.1),
 }
 
-# wires and vias
-WIRE = 0.30
-VIA = RULES["Vn.a"]
-PAD_LENGTH = 0.50
+# tracks and stubs
 MIN_TRACK = 0.60
-SPACE = RULES["Mn.b"]
-STEP = 0.05
-VIA_INSET = VIA / 2 + RULES["Vn.c1"]
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 STUB_LAYER = {"nmos": "Metal3", "pmos": "Metal5"}
-
 
 
 def reach(gap_um):
@@ -37,11 +30,7 @@ def reach(gap_um):
     return snap((gap_um - SPACE) / 2 - 0.05)
 
 
-class RoutingError(RuntimeError):
-    """The strip found no legal place for a connection"""
-
-
-class Strip:
+class Strip(Router):
     """hv devices in two ringed rows, NMOS below and PMOS mirrored above, with a Metal4 track for each net between them.
 
     Every terminal reaches its track on a Metal3 stub. A rail terminal is strapped to its row's ring instead. A thin
@@ -49,7 +38,7 @@ class Strip:
     """
 
     def __init__(self, layout):
-        self.layout = layout
+        super().__init__(layout)
         self.entries = []
 
     def add(self, row, device, nets, rail=None, gap_um=DEVICE_GAP):
@@ -100,9 +89,9 @@ class Strip:
             left = min(stubs[net]) - WIRE / 2 - STEP
             right = max(max(stubs[net]) + WIRE / 2 + STEP, left + MIN_TRACK)
             track = db.DBox(left, y - WIRE / 2, right, y + WIRE / 2)
-            if not self._free("Metal4", track):
+            if not self.free("Metal4", track):
                 raise RoutingError(f"the track of {net} runs into another track")
-            port_map[net] = ("Metal4", self._draw("Metal4", cell, track))
+            port_map[net] = ("Metal4", self.draw("Metal4", cell, track))
 
         labelled = [net for net in port_map if net in port_nets or net in supplies.values()]
         set_ports(cell, {net: port_map[net] for net in labelled})
@@ -224,16 +213,16 @@ class Strip:
                 strap = db.DBox(port_box.left, port_box.top, port_box.right, side.bottom)
             else:
                 strap = db.DBox(port_box.left, side.top, port_box.right, port_box.bottom)
-            self._draw("Metal1", cell, strap)
+            self.draw("Metal1", cell, strap)
             return
         y = port_box.center().y
-        for x in self._candidates(port_box):
-            stub = self._stub_box(x, y, side.center().y)
-            pad_toward = self._pad_direction(x, side.center().y, "Metal1", "Metal3", y)
-            if self._free("Metal3", stub) and pad_toward is not None:
-                self._stack(cell, x, y, layer_name, "Metal3", side.center().y)
-                self._stack(cell, x, side.center().y, "Metal1", "Metal3", pad_toward)
-                self._draw("Metal3", cell, stub)
+        for x in self.candidates(port_box):
+            stub = self.stub_box(x, y, side.center().y)
+            pad_toward = self.pad_direction(x, side.center().y, "Metal1", "Metal3", y)
+            if self.free("Metal3", stub) and pad_toward is not None:
+                self.stack(cell, x, y, layer_name, "Metal3", side.center().y)
+                self.stack(cell, x, side.center().y, "Metal1", "Metal3", pad_toward)
+                self.draw("Metal3", cell, stub)
                 return
         raise RoutingError(f"no free place to strap {entry['rail']} of {entry['cell'].name} to its ring")
 
@@ -243,13 +232,13 @@ class Strip:
 
         # join the rail port to the tie
         if entry["row"] == "pmos":
-            self._draw("Metal1", cell, db.DBox(rail.left, rail.top, rail.right, body.bottom))
+            self.draw("Metal1", cell, db.DBox(rail.left, rail.top, rail.right, body.bottom))
         else:
-            self._draw("Metal1", cell, db.DBox(rail.left, body.top, rail.right, rail.bottom))
+            self.draw("Metal1", cell, db.DBox(rail.left, body.top, rail.right, rail.bottom))
 
         # an NMOS tie joins the substrate ring, a PMOS tie is a supply of its own
         if entry["row"] == "nmos":
-            self._draw("Metal1", cell, db.DBox(body.right, body.bottom, self.inner["nmos"].left, body.top))
+            self.draw("Metal1", cell, db.DBox(body.right, body.bottom, self.inner["nmos"].left, body.top))
         else:
             port_map[supplies["thin"]] = ("Metal1", body)
 
@@ -261,62 +250,26 @@ class Strip:
         stub_layer = STUB_LAYER[entry["row"]]
         y = port_box.center().y
         device = entry["core"].transformed(entry["trans"])
-        for x in self._candidates(port_box) + self._reaches(port_box, device, entry["reach"]):
-            stub = self._stub_box(x, y, track_y)
-            if not self._free(stub_layer, stub):
+        for x in self.candidates(port_box) + self._reaches(port_box, device, entry["reach"]):
+            stub = self.stub_box(x, y, track_y)
+            if not self.free(stub_layer, stub):
                 continue
-            pad_toward = self._pad_direction(x, y, layer_name, stub_layer, track_y)
+            pad_toward = self.pad_direction(x, y, layer_name, stub_layer, track_y)
             if pad_toward is None:
                 continue
-            extension = self._extension(x, port_box)
-            if extension is not None and not self._extension_free(extension, port_box, layer_name):
+            extension = self.extension(x, port_box)
+            if extension is not None and not self.extension_free(extension, port_box, layer_name):
                 continue
 
             # extend the port if needed, stack from it to the stub, then the via to the track
             if extension is not None:
-                self._draw(layer_name, cell, extension)
-            self._stack(cell, x, y, layer_name, stub_layer, pad_toward)
-            self._draw(stub_layer, cell, stub)
+                self.draw(layer_name, cell, extension)
+            self.stack(cell, x, y, layer_name, stub_layer, pad_toward)
+            self.draw(stub_layer, cell, stub)
             via = "Via3" if stub_layer == "Metal3" else "Via4"
             box(cell, via, x - VIA / 2, track_y - VIA / 2, x + VIA / 2, track_y + VIA / 2)
             return x
         raise RoutingError(f"no free place for {port_name} of {entry['cell'].name}")
-
-    def _stack(self, cell, x, y, bottom, top, toward_y):
-        """Vias from metal bottom to metal top at (x, y), with a pad on each metal between"""
-        first, last = METALS.index(bottom), METALS.index(top)
-        for k in range(first, last):
-            box(cell, f"Via{k + 1}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-            if k + 1 < last:
-                self._draw(METALS[k + 1], cell, self._pad_box(x, y, toward_y))
-
-    def _pad_direction(self, x, y, bottom, top, track_y):
-        """The way the pads of a via stack can run, along the stub first and then away from it, or None"""
-        first, last = METALS.index(bottom), METALS.index(top)
-        for toward_y in (track_y, 2 * y - track_y):
-            pad = self._pad_box(x, y, toward_y)
-            if all(self._free(METALS[k], pad) for k in range(first + 1, last)):
-                return toward_y
-        return None
-
-    def _draw(self, layer_name, cell, shape):
-        drawn = box(cell, layer_name, shape.left, shape.bottom, shape.right, shape.top)
-        self.metal[layer_name].insert(drawn.to_itype(self.layout.dbu))
-        return drawn
-
-    def _free(self, layer_name, shape):
-        grown = db.Region(shape.enlarged(SPACE - 1e-6, SPACE - 1e-6).to_itype(self.layout.dbu))
-        return (grown & self.metal[layer_name]).is_empty()
-
-    def _candidates(self, port_box):
-        """Stub positions inside the port, nearest its centre first"""
-        low = snap_up(port_box.left + VIA_INSET)
-        high = port_box.right - VIA_INSET
-        if high < low - 1e-9:
-            return [snap(port_box.center().x)]
-        steps = int(round((high - low) / STEP + 1e-6)) + 1
-        centre = (low + high) / 2
-        return sorted((snap(low + k * STEP) for k in range(steps)), key=lambda x: (abs(x - centre), x))
 
     def _reaches(self, port_box, device, reaches):
         """Stub positions past the device's sides, on an extension of the port, nearest the port first"""
@@ -328,32 +281,3 @@ class Strip:
         outside = [x for x in lefts + rights
                    if x < port_box.left + VIA_INSET - 1e-9 or x > port_box.right - VIA_INSET + 1e-9]
         return sorted(set(outside), key=lambda x: (min(abs(x - port_box.left), abs(x - port_box.right)), x))
-
-    def _extension(self, x, port_box):
-        """The box that widens the port to enclose a via at x, or None if it already does"""
-        left = min(port_box.left, x - VIA_INSET)
-        right = max(port_box.right, x + VIA_INSET)
-        if left > port_box.left - 1e-9 and right < port_box.right + 1e-9:
-            return None
-        return db.DBox(left, port_box.bottom, right, port_box.top)
-
-    def _extension_free(self, extension, port_box, layer_name):
-        dbu = self.layout.dbu
-        grown = db.Region(extension.enlarged(SPACE - 1e-6, SPACE - 1e-6).to_itype(dbu))
-
-        # shapes joined to the port are its own net
-        merged = self.metal[layer_name].merged()
-        others = merged - merged.interacting(db.Region(port_box.to_itype(dbu)))
-        return (grown & others).is_empty()
-
-    def _stub_box(self, x, y, track_y):
-        low, high = sorted((y, track_y))
-        return db.DBox(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
-
-    def _pad_box(self, x, y, toward_y):
-        """Metal2 pad of a via stack, running from the via along its stub, with the narrow enclosure behind the via"""
-        behind = VIA / 2 + 0.005
-        if toward_y >= y:
-            return db.DBox(x - WIRE / 2, y - behind, x + WIRE / 2, y - behind + PAD_LENGTH)
-        return db.DBox(x - WIRE / 2, y + behind - PAD_LENGTH, x + WIRE / 2, y + behind)
-
