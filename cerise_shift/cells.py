@@ -8,7 +8,8 @@ from cerise_shift.primitives.guard_ring import RING_CLEARANCE
 from cerise_shift.primitives.level_shifter import level_shifter
 from cerise_shift.primitives.mim import mim_array, mim_unit
 from cerise_shift.primitives import hv_mos, matched_pair, mos, nwell_ring, substrate_ring, transmission_gate
-from cerise_shift.schematic import HOLD_PER_UNIT, TOP_SWITCH, _fingers
+from cerise_shift.schematic import HOLD_PER_UNIT, SLICE_UNITS, TOP_SWITCH, _fingers
+from cerise_shift.slice import group_slice
 
 
 def ringed_mos(layout, name, kind, w_um, l_um, fingers, ring_width_um=0.4):
@@ -70,6 +71,13 @@ def hold_switch(layout, units):
     return switch(layout, f"hold_switch_{units}u", w_um, _fingers(w_um), {"D": "D", "G": "G", "S": "S", "B": "B"})
 
 
+def slice_cell(layout, units):
+    """Group slice of an N-unit group, with the select driver of its size"""
+    select_name = "select_l" if units >= 8 else "select_s"
+    return group_slice(layout, f"slice_{units}", select(layout, select_name), group_tgate(layout, units),
+                       hold_switch(layout, units))
+
+
 CELLS = {
     "nmos_hv_f4": lambda layout: hv_mos(layout, "nmos", 1.0, 0.45, 4, name="nmos_hv_f4"),
     "pmos_hv_f4": lambda layout: hv_mos(layout, "pmos", 2.0, 0.40, 4, name="pmos_hv_f4"),
@@ -97,6 +105,7 @@ CELLS = {
     "top_switch": top_switch,
     "mim_unit": lambda layout: mim_unit(layout, name="mim_unit"),
     "mim_array": lambda layout: mim_array(layout, name="mim_array"),
+    **{f"slice_{units}": lambda layout, units=units: slice_cell(layout, units) for units in SLICE_UNITS},
 
     # smallest sizes that the parameter checks let through
     "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),

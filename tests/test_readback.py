@@ -8,6 +8,8 @@ from cerise_shift.cells import CELLS
 MOS_PORTS = ("B", "D", "G", "S")
 TGATE_PORTS = ("A", "B", "EN", "ENB", "VDDH", "VSS")
 SELECT_PORTS = ("P1BD", "P1BDB", "SEL", "SELB", "VDDH", "VSS", "X", "XB", "Y", "YB")
+SLICE_PORTS = ("P1BD", "P1BDB", "TQ", "TQB", "RQ", "RQB", "AP", "AN", "BP", "BN", "HOLD", "VCM", "PB", "NB",
+               "SEL_OD", "SELB_OD", "SEL_OC", "SELB_OC", "SEL_XD", "SELB_XD", "SEL_XC", "SELB_XC", "VDDH", "VSS")
 
 # expected ports and fingers of every cell
 EXPECTED = {
@@ -41,11 +43,16 @@ EXPECTED = {
     "top_switch": {"ports": ("P1T", "TOP", "VCMT", "VSS"), "nmos": 4, "pmos": 0},
     "mim_unit": {"ports": ("BOT", "TOP"), "nmos": 0, "pmos": 0},
     "mim_array": {"ports": ("B16", "B1A", "B1B", "B2", "B4", "B8", "BD", "TOP", "VSS"), "nmos": 0, "pmos": 0},
+    "slice_16": {"ports": SLICE_PORTS, "nmos": 156, "pmos": 188},
+    "slice_8": {"ports": SLICE_PORTS, "nmos": 90, "pmos": 124},
+    "slice_4": {"ports": SLICE_PORTS, "nmos": 58, "pmos": 56},
+    "slice_2": {"ports": SLICE_PORTS, "nmos": 42, "pmos": 40},
+    "slice_1": {"ports": SLICE_PORTS, "nmos": 34, "pmos": 32},
 }
 
 # label layer and the pin and drawn layers under it
-METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0)), (50, 25): ((50, 2), (50, 0)),
-          (67, 25): ((67, 2), (67, 0)), (126, 25): ((126, 2), (126, 0))}
+METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0)), (30, 25): ((30, 2), (30, 0)),
+          (50, 25): ((50, 2), (50, 0)), (67, 25): ((67, 2), (67, 0)), (126, 25): ((126, 2), (126, 0))}
 
 NAMES = sorted(EXPECTED)
 

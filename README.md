@@ -103,8 +103,28 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `top_switch` | the top-plate switch of one side, an hv NMOS of 10/0.45 um in 4 fingers with its own p+ tie and no ring | TOP P1T VCMT VSS |
 | `mim_unit` | one `cap_cmim` unit of 5.72 um with its plate straps | TOP BOT |
 | `mim_array` | one side of a channel: 32 units in groups of 16, 8, 4, 2, 1 and 1, common-centroid, in a ring of 28 dummy units | TOP B16 B8 B4 B2 B1A B1B BD VSS |
+| `slice_16`, `slice_8`, `slice_4`, `slice_2`, `slice_1` | the group slice of an N-unit group: four select drivers (`select_l` for 16 and 8 units, `select_s` for the others), eight `tgate_Nu` and two `hold_switch_Nu` | P1BD P1BDB TQ TQB RQ RQB AP AN BP BN HOLD VCM PB NB SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC VDDH VSS |
 
 The hold switch of an N-unit group is drawn by `hold_switch(layout, N)` in cerise_shift/cells.py as a cell named `hold_switch_Nu`, an hv NMOS of 0.5 um a unit with its own p+ tie, in fingers of at most 4 um as in the slice schematics. It is not signed off on its own.
+
+A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The VSS and VDDH rails are Metal1 across the whole band on the ring sides of the select drivers, and the gates and hold switches are tied to them. The channel reaches every port from the left edge or from its own top cell:
+
+| ports | layer | position |
+|---|---|---|
+| P1BD P1BDB TQ TQB RQ RQB AP AN BP BN VCM HOLD VDDH VSS | Metal3 | a horizontal stub 0.3 um wide from the left edge, each at its own height. Within 1.5 um of the left edge the slice holds no other Metal3 and no Metal4. |
+| PB | Metal5 | a stub from the left edge to the P-side spine |
+| NB | Metal5 | a stub from the N-side spine to the right edge |
+| SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC | Metal2 (SELB_XC on Metal4) | the lane above the select drivers, labelled in the top cell |
+
+The slice routes on Metal1 to Metal4, and Metal5 holds only the PB and NB stubs and, inside each select driver, the driver's own PMOS stubs. The origin is at the lower left corner. `python3 -m cerise_shift.build build/gds slice_16 slice_8 slice_4 slice_2 slice_1` prints the sizes:
+
+| cell | width x height |
+|---|---|
+| `slice_16` | 228.02 x 27.38 um |
+| `slice_8` | 174.84 x 27.38 um |
+| `slice_4` | 122.20 x 23.38 um |
+| `slice_2` | 109.32 x 23.38 um |
+| `slice_1` | 102.88 x 23.38 um |
 
 The two MIM cells are extracted with capacitance only, because they hold no MOS and Magic's resistance extraction cannot serve such a cell. doc/mim_array.rst describes the array and its results.
 
