@@ -44,8 +44,8 @@ class RoutingError(RuntimeError):
 class Strip:
     """hv devices in two ringed rows, NMOS below and PMOS mirrored above, with a Metal4 track for each net between them.
 
-    Every terminal reaches its track on a Metal3 stub. A rail terminal is strapped to its row's ring instead. A thin
-    device with its own tie sits outside the ring of its row.
+    An NMOS terminal reaches its track on a Metal3 stub and a PMOS terminal on a Metal5 stub. A rail terminal is
+    strapped to its row's ring instead. A thin device with its own tie sits outside the ring of its row.
     """
 
     def __init__(self, layout):
