@@ -59,7 +59,15 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 
 The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`. An sg13_hv device is covered by ThickGateOx, an sg13_lv device is not, and the rings are drawn for hv devices only.
 
-The matched pair places devices A and B on one diffusion strip in a common-centroid pattern, with a dummy finger at each end whose gate and outer diffusion are on the common source S. A gates join on a poly bar above the strip and B gates on a poly bar below it, each brought out on a Metal2 strap (GA, GB) of the same length, and the drains join on Metal1 straps above (DA) and below (DB) the strip. With a drain at the ends of the pattern (`ABBA`) each dummy is an off device on that drain, which the schematic must hold. With a source at the ends (`AABBBBAA`) the dummies are shorted and LVS drops them.
+The matched pair places devices A and B on one diffusion strip in a common-centroid pattern, with a dummy finger at each end whose gate and outer diffusion are on the common source S. A gates join on a poly bar above the strip and B gates on a poly bar below it, each brought out on a Metal2 strap (GA, GB) of the same length, and the drains join on Metal1 straps above (DA) and below (DB) the strip. With a drain at the ends of the pattern (`ABBA`) each dummy is an off device on that drain, which the schematic must hold. With a source at the ends (`AABBBBAA`) the dummies are shorted. Netgen drops a shorted device but the kit's KLayout LVS deck keeps it, so the schematic holds it too, as one NMOS of both dummy fingers with every terminal on S. The cells that carry dummies are:
+
+| cell | dummies in the schematic |
+|---|---|
+| `nmos_hv_pair` | `M1D`, shorted, w 8 um in 2 fingers, every terminal on S (body on B) |
+| `pmos_hv_pair` | `MD`, off, on drain DA |
+| `level_shifter`, `clock_path` | `M1D`, shorted, w 8 um in 2 fingers on VSS, and `M2D`, off, on OUT (Y in the clock path) |
+| `ls_code` | `M1D`, off, on X, and `M2D`, off, on Y |
+
 
 The level shifter is a cross-coupled hv NMOS pair under an hv PMOS load pair, each in its own guard ring, with an lv inverter on VDDL outside the rings. IN drives pull-down A, whose drain is OUTB, directly, so the IN rise reaches OUTB through no VDDL stage. Its ports are IN, OUT, OUTB, VDDL, VDDH and VSS. The same devices, placed by `add_level_shifter`, begin the clock path and the code shifter, which are strips of ringed rows with a Metal4 track for each net in the channel between the rows (cerise_shift/strip.py). The select drivers and the hold logic are strips too, in which nets whose devices lie apart share a track.
 
