@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 
 # cells drawn as schematics only, until their layout exists
-SCHEMATIC_ONLY := iq_channel
+SCHEMATIC_ONLY :=
 GDS := $(patsubst %,build/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 DECKS := $(patsubst %,build/bench/%.spice,$(BENCHES))
@@ -23,6 +23,7 @@ RING_CELLS += nmos_hv_ring pmos_hv_ring nmos_hv_ring_min pmos_hv_ring_min
 RING_CELLS += nmos_hv_pair pmos_hv_pair
 RING_CELLS += select_s select_l hold_logic
 RING_CELLS += slice_16 slice_8 slice_4 slice_2 slice_1
+RING_CELLS += iq_channel
 
 # xschem keeps its state under HOME, so give it a folder of its own in build/
 XSCHEM_HOME := $(CURDIR)/build/home

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from cerise_shift.blocks import clock_path, hold_logic, ls_code, select
+from cerise_shift.channel_layout import iq_channel
 from cerise_shift.draw import atomic, core_box, count, draw_ports, ports, set_ports
 from cerise_shift.primitives.guard_ring import RING_CLEARANCE
 from cerise_shift.primitives.level_shifter import level_shifter
@@ -72,10 +73,18 @@ def hold_switch(layout, units):
 
 
 def slice_cell(layout, units):
-    """Group slice of an N-unit group, with the select driver of its size"""
+    """Group slice of an N-unit group, with the select driver of its size, which slices in one layout share"""
     select_name = "select_l" if units >= 8 else "select_s"
-    return group_slice(layout, f"slice_{units}", select(layout, select_name), group_tgate(layout, units),
-                       hold_switch(layout, units))
+    select_cell = layout.cell(select_name) if layout.has_cell(select_name) else select(layout, select_name)
+    return group_slice(layout, f"slice_{units}", select_cell, group_tgate(layout, units), hold_switch(layout, units))
+
+
+def channel(layout):
+    """One channel of the sampler, from the signed-off cells, each built once in the layout"""
+    def make(name):
+        return layout.cell(name) if layout.has_cell(name) else CELLS[name](layout)
+
+    return iq_channel(layout, make)
 
 
 CELLS = {
@@ -106,6 +115,7 @@ CELLS = {
     "mim_unit": lambda layout: mim_unit(layout, name="mim_unit"),
     "mim_array": lambda layout: mim_array(layout, name="mim_array"),
     **{f"slice_{units}": lambda layout, units=units: slice_cell(layout, units) for units in SLICE_UNITS},
+    "iq_channel": channel,
 
     # smallest sizes that the parameter checks let through
     "nmos_hv_min": lambda layout: hv_mos(layout, "nmos", 0.39, 0.45, 1, name="nmos_hv_min"),

@@ -11,6 +11,12 @@ SELECT_PORTS = ("P1BD", "P1BDB", "SEL", "SELB", "VDDH", "VSS", "X", "XB", "Y", "
 SLICE_PORTS = ("P1BD", "P1BDB", "TQ", "TQB", "RQ", "RQB", "AP", "AN", "BP", "BN", "HOLD", "VCM", "PB", "NB",
                "SEL_OD", "SELB_OD", "SEL_OC", "SELB_OC", "SEL_XD", "SELB_XD", "SEL_XC", "SELB_XC", "VDDH", "VSS")
 
+# the channel's ports and the inner nets that its testbenches probe
+CHANNEL_LABELS = (("AP", "AN", "BP", "BN", "OP", "ON", "CLK", "VCM", "VCMT", "VDDL", "VDDH", "VSS", "P1T", "HOLD")
+                  + tuple(f"{word}{bit}" for word in "TR" for bit in range(6))
+                  + tuple(f"{kind}{bit}_{source}" for bit in range(6) for source in ("OD", "OC", "XD", "XC")
+                          for kind in ("SEL", "SELB")))
+
 # expected ports and fingers of every cell
 EXPECTED = {
     "nmos_hv_f4": {"ports": MOS_PORTS, "nmos": 4, "pmos": 0},
@@ -48,6 +54,7 @@ EXPECTED = {
     "slice_4": {"ports": SLICE_PORTS, "nmos": 58, "pmos": 56},
     "slice_2": {"ports": SLICE_PORTS, "nmos": 42, "pmos": 40},
     "slice_1": {"ports": SLICE_PORTS, "nmos": 34, "pmos": 32},
+    "iq_channel": {"ports": CHANNEL_LABELS, "nmos": 564, "pmos": 618, "thin": 26},
 }
 
 # label layer and the pin and drawn layers under it
