@@ -10,7 +10,11 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "study"))
 
-from array_parasitics import NetlistError, budget, main, read_netlist, value_of  # noqa: E402
+import array_parasitics  # noqa: E402
+from array_parasitics import (  # noqa: E402
+    NetlistError, budget, channel_report, main, node_budget, read_channel, read_netlist, simulate_switch,
+    switch_deck, value_of, worst_node,
+)
 
 GROUPS = {"B16": 16, "B8": 8, "B4": 4, "B2": 2, "B1A": 1, "B1B": 1}
 
@@ -106,3 +110,140 @@ def test_command_prints_every_corner(tmp_path):
     print(result.stdout)
     assert result.returncode == 0
     assert all(f"{corner}: C_total" in result.stdout for corner in ("tt", "ss_hot", "ff_cold"))
+
+
+# extracted channel
+
+SWITCH = [
+    ("{node}__label7xt1", "p1t__label2xt6", "VCMT__label3xt4", "ad=0.475p pd=2.88u as=0.475p ps=2.88u"),
+    ("VCMT__label3xt4", "p1t__label2xt6", "{node}__label7xt0", "ad=0.475p pd=2.88u as=0.475p ps=2.88u"),
+    ("{node}__label7xt0", "p1t__label2xt6", "VCMT__label3xt3", "ad=0.475p pd=2.88u as=0.85p ps=5.68u"),
+    ("VCMT__label3xt5", "p1t__label2xt6", "{node}__label7xt1", "ad=0.85p pd=5.68u as=0.475p ps=2.88u"),
+]
+
+
+def channel_netlist(couplings, nodes=("OP", "ON"), units=GROUPS, switch=True, extra=""):
+    """A flat RC-extracted channel in Magic's naming: each node in pieces, inner nets in lower case"""
+    lines = [".subckt iq_channel AP AN BP BN OP ON CLK VCM VCMT VDDL VDDH VSS"]
+    number = 0
+    for node in nodes:
+        side = "p" if node == "ON" else "n"
+        for group, count in units.items():
+            bit = list(GROUPS).index(group)
+            for k in range(count):
+                lines.append(f"X{number} {node}__label7xt{k % 3} {side}b{5 - bit}__a_1_2t{k} cap_cmim l=5.72u w=5.72u")
+                number += 1
+        if switch:
+            for drain, gate, source, areas in SWITCH:
+                lines.append(f"X{number} {drain.format(node=node)} {gate} {source.format(node=node)} VSS__label1xt9 "
+                             f"sg13_hv_nmos {areas} w=2.5u l=0.45u pre_layout=0")
+                number += 1
+    lines += [f"Cw{k} {first} {second} {value}" for k, (first, second, value) in enumerate(couplings)]
+    lines += [f"Rw0 ON ON__label7xt1 70.2", extra, ".ends iq_channel"]
+    return "\n".join(lines) + "\n"
+
+
+def test_channel_split_against_hand_calculation():
+    # ON sees 12 fF to VSS in two pieces and 1 fF to VCMT; with 11 fF of it in the array alone and 3 fF of switch,
+    # C_p is 11 + 3 + 2 + 10 = 26 fF. At ff_cold a unit is 0.9 x 1.5 x 32.718 + 40e-3 x 22.88 = 45.085 fF, 1442.72 fF
+    # for 32, and the gain is 20 log10(1442.72 / 1468.72) = -0.1551 dB.
+    text = channel_netlist([("ON", "VSS", "7f"), ("ON__label7xt1", "VSS__label1xt3", "5e-15"),
+                            ("vcmt__label3xn0", "ON__label7xt0", "1f"), ("ON__label7xt1", "ON__label7xt2", "9f")])
+    found = read_channel(text)["ON"]
+    parts, parasitic, gain_db = node_budget(found, 11e-15, 3e-15, 5.72, 0.9)
+    print(", ".join(f"{name} {value * 1e15:.2f} fF" for name, value in parts.items()), f"gain {gain_db:.4f} dB")
+    assert sum(found["units"].values()) == 32
+    assert len(found["devices"]) == 4
+    assert parts["wiring"] == pytest.approx(2e-15)
+    assert parasitic == pytest.approx(26e-15)
+    assert gain_db == pytest.approx(-0.1551, abs=0.0002)
+
+
+def test_group_pieces_count_as_their_group():
+    text = channel_netlist([("ON__label7xt0", "pb5__a_1_2t4", "4f"), ("ON", "VSS", "1f")])
+    found = read_channel(text)["ON"]
+    parts, _, _ = node_budget(found, 0.0, 0.0, 5.72, 1.0)
+    print(f"coupling to PB5 {found['couplings']['PB5'] * 1e15:.2f} fF, wiring {parts['wiring'] * 1e15:.2f} fF")
+    assert found["units"]["PB5"] == 16
+    assert parts["wiring"] == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("heavier", ["OP", "ON"])
+def test_worse_node_in_either_order(heavier, tmp_path, capsys):
+    lighter = "ON" if heavier == "OP" else "OP"
+    path = tmp_path / "iq_channel.spice"
+    path.write_text(channel_netlist([(heavier, "VSS", "14f"), (lighter, "VSS", "13f")]))
+    code = channel_report(path, 11e-15, 5.72, lambda devices, node: 3e-15)
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    assert f"worst node {heavier}: C_p 27.00 fF" in output
+
+
+def test_worst_node_picks_the_larger():
+    budgets = {"OP": ({}, 27e-15, -0.15), "ON": ({}, 28e-15, -0.16)}
+    assert worst_node(budgets) == "ON"
+    assert worst_node(dict(reversed(list(budgets.items())))) == "ON"
+
+
+@pytest.mark.parametrize("extracted, passes", [("18.99f", True), ("19.01f", False)])
+def test_limit_of_the_channel(extracted, passes, tmp_path, capsys):
+    # 19 fF on the node, 11 fF of it in the array, with 3 fF of switch and 10 fF of load make 32 fF, the limit
+    path = tmp_path / "iq_channel.spice"
+    path.write_text(channel_netlist([("ON", "VSS", extracted), ("OP", "VSS", "12f")]))
+    code = channel_report(path, 11e-15, 5.72, lambda devices, node: 3e-15)
+    print(capsys.readouterr().out)
+    assert (code == 0) == passes
+
+
+@pytest.mark.parametrize("case, text", [
+    ("no OP", channel_netlist([("ON", "VSS", "1f")], nodes=("ON",))),
+    ("no switch", channel_netlist([("ON", "VSS", "1f")], switch=False)),
+    ("31 units on each node", channel_netlist([], units={**GROUPS, "B16": 15})),
+    ("a garbled value", channel_netlist([("ON", "VSS", "1,5f")])),
+    ("a capacitor without a value", channel_netlist([], extra="Cw9 ON VSS")),
+    ("a MOS without its model", channel_netlist([], extra="X99 ON p1t VCMT VSS")),
+    ("a continued line", channel_netlist([], extra="+ w=2.5u")),
+    ("an empty file", ""),
+])
+def test_bad_channel_netlists_fail(case, text):
+    print(f"refusing {case}")
+    with pytest.raises(NetlistError):
+        read_channel(text)
+
+
+def test_missing_channel_fails(tmp_path, capsys):
+    array = tmp_path / "mim_array.spice"
+    array.write_text(netlist([("TOP", "untied_substrate", "10f")]))
+    assert main([str(array), "--channel", str(tmp_path / "absent.spice")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_switch_deck_drives_the_node_pieces():
+    devices = read_channel(channel_netlist([]))["OP"]["devices"]
+    deck = switch_deck(devices, "OP", "mos_ff", -40)
+    print(deck)
+    assert ".lib" in deck and "mos_ff" in deck and ".temp -40" in deck
+    assert deck.count(" top gate vcmt 0 sg13_hv_nmos") == 2
+    assert deck.count(" vcmt gate top 0 sg13_hv_nmos") == 2
+    assert "ad=0.85p pd=5.68u" in deck
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(array_parasitics, "NGSPICE", "ngspice-not-installed")
+    devices = read_channel(channel_netlist([]))["OP"]["devices"]
+    with pytest.raises(NetlistError):
+        simulate_switch(devices, "OP", folder=tmp_path)
+
+
+@pytest.mark.ngspice
+def test_switch_against_drain_area(tmp_path):
+    # Hand count at tt for the four fingers on the node, reverse-biased by 1 V (the model's zero-bias values over
+    # (1 + V / vbir) ^ p): bottom 0.859 fF/um2 x 0.791 over 1.9 um2 = 1.291 fF, STI edge 24.56 aF/um x 0.923 over
+    # 11.52 um = 0.261 fF, gate edge 13.85 aF/um x 0.875 over 10 um = 0.121 fF, and the full overlap 3.453e-11 /
+    # 7.4256e-9 x 5.387e-8 = 0.2505 fF/um over 10 um = 2.505 fF, 4.18 fF in all. The overlap is depleted with the
+    # gate 1 V below the drain, so the model must give less, but not half of it.
+    devices = read_channel(channel_netlist([]))["OP"]["devices"]
+    simulated = simulate_switch(devices, "OP", section="mos_tt", temperature=27, folder=tmp_path)
+    print(f"switch {simulated * 1e15:.3f} fF by simulation, 4.18 fF by hand")
+    assert 0.7 * 4.18e-15 < simulated < 4.18e-15
