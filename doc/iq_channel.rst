@@ -6,9 +6,9 @@ iq_channel
 the differential own input (AP, AN) and the other channel's input (BP, BN)
 onto two arrays of 32 ``cap_cmim`` units, and after the hold phase its top
 plates carry the phase-shifted sample. The same cell serves as the I channel
-(own input VI) or the Q channel (own input VQ). It is drawn as a schematic
-from the signed-off cells only: ``mim_array``, ``tgate_*``, ``clock_path``,
-``ls_code`` and hv MOS devices. Its layout comes in the next build step.
+(own input VI) or the Q channel (own input VQ). Its schematic and its layout
+are drawn from the signed-off cells only, which the layout places as
+instances and joins with its own wiring.
 
 Circuit
 =======
@@ -95,6 +95,188 @@ hold switches, top switches, buffers, HOLD 28
 The schematic, the select drivers and the testbenches are drawn by
 ``python3 -m cerise_shift.schematic`` from cerise_shift/schematic.py. A test
 holds the committed files equal to what the command writes.
+
+Layout
+======
+
+cerise_shift/channel_layout.py draws the layout (``make build/gds/iq_channel.gds``)
+from the signed-off cells. Every position follows from the boxes and ports of
+the cells, so a change in a cell moves the rest with it. The channel is 424.41
+by 220.17 um, 93,440 um2.
+
+Floorplan
+---------
+
+The row of driver cells lies at the bottom: ``clock_path``, ``hold_logic``,
+then the code shifters of T5 to T0 and of R5 to R0, each in its own rings, with
+their substrate rings level. A routing band of horizontal Metal3 tracks runs
+above the row, one track for each net that leaves it. Above the band the six
+group slices are stacked in the order of the array's taps, from ``slice_16``
+(bit 5) at the bottom to the two ``slice_1`` (bit 1, then bit 0) at the top,
+with their left edges aligned. A lane of 34 vertical Metal4 buses runs beside
+the left edge of the slices.
+
+The P-side array lies at the left of the lane, level with the bottom slice,
+and the N-side array, mirrored, at the right of the widest slice, so that the
+tap buses of both face the column. Each top-plate switch sits under the outer
+bottom corner of its array, where TOP leaves the array, and the output pin is
+there. The clock path lies under the lane, so that no exit of the row rises
+into the band where the lane's buses come down to their tracks.
+
+Nets
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layers
+     - Route
+   * - ON, OP
+     - TopMetal1
+     - the array's TOP bar continues 5.5 um down to a via stack on the
+       switch's drain strap; 9.1 um2 of TopMetal1 outside the array
+   * - bottom plates
+     - Metal4, Metal5
+     - from each tap bus to its slice's PB or NB pin, see below
+   * - AP, AN, BP, BN
+     - Metal4, Metal3
+     - lane buses from the top edge down to the bottom slice, with a Metal3
+       wire from each bus to the slice's pin stub
+   * - code bits, P1BD, P1BDB, HOLD
+     - Metal4, Metal5, Metal3
+     - from their cell's track sideways on Metal4, up on Metal5 to the band,
+       along the band and up a lane bus to the slices that use them
+   * - P1T, VCMT
+     - Metal3, Metal4
+     - band tracks from one switch to the other, down to each switch on Metal4;
+       P1T comes up from the clock path on Metal5
+   * - P1B, P2
+     - Metal4, Metal5
+     - in the gap between the clock path and the hold logic; P2 of the hold
+       logic drops on Metal5 below the row, because its track is shared
+   * - VCM
+     - Metal4, Metal3
+     - lane bus to the band, and down on Metal4 from the dummy bottom plate tab
+       at the inner bottom corner of each array (BD)
+   * - VSS
+     - Metal2 to TopMetal1
+     - rail on the substrate ring sides of the row, lane bus, band track, each
+       switch's tie, and the inner side of each array's dummy frame through a
+       TopVia1 below the array
+   * - VDDH, VDDL
+     - Metal2, Metal3
+     - rails above the row, VDDH joined to the top of every n-well ring and down
+       from its lane bus, VDDL to the tie of every thin PMOS
+
+Bottom plates
+-------------
+
+No bottom-plate route crosses another group's route or tap bus, on any metal,
+and none runs over a top plate. Each tap bus steps down on Metal4 to a height
+of its own below the bottom of every bus outside it, from B16 (the innermost,
+lowest) to B1B, and from there a Metal5 route runs out past the array. The
+Metal4 steps run beside the neighbouring buses at the array's own 0.24 um
+space. Routes that rise to their slice take vertical lanes nearer the array the
+higher their slice lies, and routes that fall take lanes nearer the array the
+lower theirs lies, so the six routes of a side nest without crossing. Every
+route is one Metal5 shape of its own (tests/test_channel_layout.py). On the P
+side the routes cross the lane's Metal4 buses on Metal5 to reach the pins at
+the slices' left edges. The 16 and 8-unit routes are 1.0 and 0.8 um wide, the
+others 0.5 um.
+
+.. list-table:: Ports of ``iq_channel`` in the layout
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - AP, AN, BP, BN, VCM
+     - Metal4
+     - top ends of their lane buses, at the top edge
+   * - OP, ON
+     - TopMetal1
+     - over the switch under the outer bottom corner of each array
+   * - CLK, T5 to T0, R5 to R0
+     - Metal5
+     - below the row, at the bottom edge
+   * - VCMT
+     - Metal3
+     - left end of its band track
+   * - VSS
+     - Metal2
+     - left end of the row's VSS rail
+   * - VDDH, VDDL
+     - Metal2, Metal3
+     - left ends of their rails above the row
+
+P1T (on its band track), HOLD (at the top of its lane bus) and the 24 selects
+and their complements (SEL5_OD to SELB0_XC, on their lanes in each slice) are
+labelled in the top cell too, for the testbenches. In the extraction each of
+the 48 select labels lies on the net of the gates of its own source's
+transmission gates, and P1T and HOLD on the gates of the top-plate and hold
+switches.
+
+Sign-off
+--------
+
+``signoff run signoff/iq_sampler.toml --only drc,lvs,pex`` passes on the
+channel: no DRC violation, 602 devices and 24 ports matched by LVS with the
+inner labels in place, and 7,302 fF and 10,397 resistors of wiring in the RC
+extraction. ``make rings`` passes on it with 510 devices, 400 of them ringed
+and 110 exempt switch devices.
+
+Top-plate parasitics
+--------------------
+
+``python3 study/array_parasitics.py --channel`` splits C_p of each top-plate
+node at ff_cold. It reads the RC extraction of the channel (``signoff extract
+signoff/iq_sampler.toml iq_channel``) and that of the array alone (``signoff
+extract signoff/primitives.toml mim_array``). The array's share is what the
+array alone carries, and the wiring is the rest of the extracted capacitance
+between the node's pieces and every net that is not a group, the switch's own
+straps included. The switch is its junction and gate overlap, from an AC run of
+its extracted devices with the gate at VSS and both diffusions at VCMT. The
+command fails when the worse node is over the channel's 32 fF.
+
+.. list-table:: C_p at ff_cold, in fF
+   :header-rows: 1
+
+   * - Node
+     - Array
+     - Switch
+     - Wiring
+     - Load
+     - Total
+     - Gain
+   * - OP
+     - 11.82
+     - 3.41
+     - 1.78
+     - 10.00
+     - 27.01
+     - -0.1599 dB
+   * - ON
+     - 11.82
+     - 3.41
+     - 1.78
+     - 10.00
+     - 27.01
+     - -0.1599 dB
+
+Both nodes are 5.0 fF inside the limit. The gain is that of the 0 degree code
+with the units at 0.9 of their typical area.
+
+Two hand counts check the split. The switch's four fingers on the node have
+1.9 um2 of drain area, 11.52 um of STI edge and 10 um of gate edge. At 1 V of
+reverse bias the model's junction capacitances at tt give 1.67 fF, and the full
+overlap oxide over 10 um gives 2.51 fF, 4.18 fF in all. The AC run gives
+3.48 fF at tt, 17 % less, because the overlap is depleted with the gate 1 V
+below the drain. The wiring by hand is the TopMetal1 bar below the array,
+8.96 um2 and 12.56 um of free edge at 5.65 aF/um2 and 37.4 aF/um (0.52 fF),
+and the switch's own straps, 1.11 fF in its signed-off extraction, 1.63 fF in
+all against 1.78 fF extracted. The rest is the via stack and the bar's
+coupling to the switch's gate and source straps below it.
 
 Testbenches
 ===========

@@ -144,7 +144,7 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 
 ## The channel
 
-`iq_channel` is one channel of the sampler, drawn as a schematic from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors.
+`iq_channel` is one channel of the sampler, drawn from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its layout (cerise_shift/channel_layout.py) places the cells as instances, the row of driver cells under a routing band, the six slices in a column above it with a lane of input and code buses at their left, and the two arrays beside the column with each top-plate switch under an outer corner. `signoff run signoff/iq_sampler.toml --only drc,lvs,pex` checks its layout, and `make rings` holds it to the guard-ring rule. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors.
 
 ## Codes and noise
 
@@ -154,6 +154,7 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 | `python3 -m cerise_shift.ktc` | Table 2.1 of the same report recomputed from its equation 2.5 at 300 K beside the report's values, and the kT/C noise of the array |
 | `python3 -m cerise_shift.report appendix-a1 REPORT` | the fixture text of Appendix A.1 (or `table-2-1` for Table 2.1) from the text copy of the report, as in tests/fixtures/ |
 | `python3 study/array_parasitics.py` | the capacitance on TOP, counted from the extracted netlist of the array, and the gain and weight errors that it gives at tt, ss_hot and ff_cold |
+| `python3 study/array_parasitics.py --channel` | also C_p of each top-plate node of the extracted channel at ff_cold, split into the array, the top-plate switch, the wiring and the 10 fF load, with the gain that it gives; it fails when a node is over 32 fF |
 
 A bad input to the code generator exits with code 2 and prints nothing on standard output.
 
