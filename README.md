@@ -115,7 +115,7 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 
 The hold switch of an N-unit group is drawn by `hold_switch(layout, N)` in cerise_shift/cells.py as a cell named `hold_switch_Nu`, an hv NMOS of 0.5 um a unit with its own p+ tie, in fingers of at most 4 um as in the slice schematics. It is not signed off on its own.
 
-A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The VSS and VDDH rails are Metal1 across the whole band on the ring sides of the select drivers, and the gates and hold switches are tied to them. The channel reaches every port from the left edge or from its own top cell:
+A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The gates and hold switches are tied to the supply rails, which run on the ring sides of the select drivers. The channel reaches every port from the left edge or from its own top cell:
 
 | ports | layer | position |
 |---|---|---|
@@ -123,6 +123,7 @@ A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are
 | PB | Metal5 | a stub from the left edge to the P-side spine |
 | NB | Metal5 | a stub from the N-side spine to the right edge |
 | SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC | Metal2 (SELB_XC on Metal4) | the lane above the select drivers, labelled in the top cell |
+| VSS, VDDH rails | Metal1 | 0.4 um wide across the whole band, VSS under the select drivers and VDDH over them, each at the height of its pin stub |
 
 The slice routes on Metal1 to Metal4, and Metal5 holds only the PB and NB stubs and, inside each select driver, the driver's own PMOS stubs. The origin is at the lower left corner. `python3 -m cerise_shift.build build/gds slice_16 slice_8 slice_4 slice_2 slice_1` prints the sizes:
 
