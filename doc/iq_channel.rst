@@ -7,8 +7,13 @@ the differential own input (AP, AN) and the other channel's input (BP, BN)
 onto two arrays of 32 ``cap_cmim`` units, and after the hold phase its top
 plates carry the phase-shifted sample. The same cell serves as the I channel
 (own input VI) or the Q channel (own input VQ). It is drawn as a schematic
-from the signed-off cells only: ``mim_array``, ``tgate_*``, ``clock_path``,
-``ls_code`` and hv MOS devices. Its layout comes in the next build step.
+from the cells that its layout will use: two ``mim_array``, two
+``top_switch``, the group slices ``slice_16``, ``slice_8``, ``slice_4``,
+``slice_2`` and ``slice_1`` (twice), ``clock_path``, ``hold_logic`` and
+twelve ``ls_code``. A slice holds the four select drivers, the eight
+transmission gates (``tgate_*``) and the two hold switches of one group.
+``top_switch``, ``hold_logic`` and the slices exist as schematics only, and
+the other cells are signed off. Its layout comes in the next build step.
 
 Circuit
 =======
@@ -79,20 +84,27 @@ own gate, while P2 follows P1B inside the clock path.
      - 1.2 V, 3.3 V, 0 V
      - supplies
 
-The channel holds 587 transistors against the plan's 600
-(``python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel``):
+The channel holds 588 transistors against the plan's 600
+(``python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel``).
+The count includes the shorted dummy NMOS of ``clock_path`` (8 um in 2
+fingers, every terminal on VSS), which its layout draws:
 
-=========================================  ===========
-Part                                       Transistors
-=========================================  ===========
-24 select drivers of 12                    288
-12 code shifters of 12                     144
-48 transmission gates of 2                 96
-``clock_path``                             31
-hold switches, top switches, buffers, HOLD 28
-=========================================  ===========
+==================================  =========  ====  ===========
+Cell                                Instances  Each  Transistors
+==================================  =========  ====  ===========
+``slice_16`` to ``slice_1``         6          66    396
+``ls_code``                         12         12    144
+``clock_path``                      1          32    32
+``hold_logic``                      1          14    14
+``top_switch``                      2          1     2
+==================================  =========  ====  ===========
 
-The schematic, the select drivers and the testbenches are drawn by
+A slice counts 48 transistors in its four select drivers, 16 in its eight
+transmission gates and 2 in its hold switches. ``hold_logic`` holds the P1B
+buffer and the HOLD gate.
+
+The channel schematic, its schematic-only cells (the slices, ``hold_logic``,
+``top_switch``, ``select_l`` and ``select_s``) and the testbenches are drawn by
 ``python3 -m cerise_shift.schematic`` from cerise_shift/schematic.py. A test
 holds the committed files equal to what the command writes.
 
@@ -173,6 +185,10 @@ Results on the schematic
 
 The figures below come from ``signoff run signoff/iq_sampler.toml``, which
 holds the schematic of ``iq_channel`` to the rows until its layout exists.
+They were measured on the earlier sheet, which placed the select drivers,
+transmission gates, hold switches, top-plate switches and HOLD gate as loose
+devices. `The channel built from its cells`_ compares that sheet with the
+present one.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +298,107 @@ the gates of this channel switch fast enough for the sampling instant to
 depend little on the input at 29/64 of the sample rate. The plate_order row
 catches the same patch: the order margin reads -146 ps at ff_cold, from P1T
 fully off to a select starting to turn off. The fault stays open in signoff/pending.
+
+The channel built from its cells
+--------------------------------
+
+The present sheet places the cells that the layout will use: ``hold_logic``,
+two ``top_switch`` and the group slices ``slice_16`` to ``slice_1``. Its
+``clock_path`` also holds the shorted dummy NMOS that the layout draws. The
+flattened netlists of the two sheets were compared device by device, with
+every inner net matched by its connections. They hold the same 601 devices
+with the same models, sizes and connections, and the present one adds the
+dummy, whose four terminals are all on VSS. The testbench decks differ only
+in the subcircuits of the channel.
+
+Both sheets were simulated with ``signoff sim signoff/iq_sampler.toml codes``
+and ``signoff sim signoff/iq_sampler.toml order``, on commit 61c7656 for the
+earlier sheet and on commit b11b76d for the present one. The order command
+runs plate_order at the five corners and low_logic_supply at VDDL 1.0 V. The
+figures are given as printed:
+
+========  =====================  =====================  ===================  ===================
+Corner    Phase error, earlier   Phase error, present   Gain error, earlier  Gain error, present
+========  =====================  =====================  ===================  ===================
+tt        0.0107494 deg          0.0117293 deg          0.0784497 dB         0.0780885 dB
+ss_hot    0.0129431 deg          0.0120025 deg          0.0723541 dB         0.0722453 dB
+ff_cold   0.0144664 deg          0.0243049 deg          0.0864725 dB         0.0864635 dB
+========  =====================  =====================  ===================  ===================
+
+====================  =====================  =====================
+Corner                Order margin, earlier  Order margin, present
+====================  =====================  =====================
+tt                    176.677 ps             176.67 ps
+ss_hot                295.371 ps             295.527 ps
+ss_cold               148.884 ps             148.884 ps
+ff_cold               110.693 ps             110.872 ps
+sf_cold               114.91 ps              114.962 ps
+ss_hot, VDDL 1.0 V    304.6 ps               305.132 ps
+ss_cold, VDDL 1.0 V   162.015 ps             161.935 ps
+sf_cold, VDDL 1.0 V   125.969 ps             125.969 ps
+====================  =====================  =====================
+
+The gain errors agree within 0.0004 dB and the order margins within 0.6 ps.
+The phase errors agree within 0.001 degrees at tt and ss_hot. At ff_cold the
+phase error, which is read on the single-ended ON on both sheets, moved from
+0.0145 to 0.0243 degrees, while the differential phase error reads 0.0018 and
+0.0017 degrees. The held plates of the two ff_cold runs differ by up to 24 uV
+in some cycles, by nearly the same amount on both plates, so the differential
+output cancels the difference and the single-ended measurement doubles it.
+This is numerical scatter of the simulation, not a change of the circuit, as
+the ff_cold decks that ``signoff sim`` wrote show when they are run again with
+ngspice, each with the one change that its row names:
+
+=======================================  =============
+Deck                                     Phase error
+=======================================  =============
+earlier sheet, unchanged                 0.0144664 deg
+present sheet, unchanged                 0.0243049 deg
+earlier sheet with the dummy added       0.0222251 deg
+present sheet with the dummy removed     0.0206769 deg
+earlier sheet, reltol 1e-5               0.0109393 deg
+present sheet, reltol 1e-5               0.0109157 deg
+=======================================  =============
+
+At the testbench's reltol of 1e-4 the single-ended phase error therefore
+scatters by about 0.01 degrees, far inside the 1 degree of the row. With a
+reltol of 1e-5 the two sheets agree within 0.00003 degrees, and the run takes
+about 1,290 CPU seconds instead of 550 to 620. A codes run took 538 to 575 CPU
+seconds and an order run 62 to 87 s on both sheets (ngspice ``rusage time``),
+on a machine shared with other simulations.
+
+The patches of the two faults were rebased onto the present sheet. The shorted
+C2 unit ties net NB1 to OP at the N-side array and at the B1A slice, and the
+reversed drive order swaps the P1T and P1B outputs at the ``clock_path``
+instance. Flattened, each patched sheet matches the earlier sheet with the
+same fault, apart from the dummy. ``signoff run signoff/iq_sampler.toml
+--only faults -j 4`` on the present sheet gave these figures:
+
+==========================  ===========  ===========  ===========  ===========  ===========  ===============
+Fault and row               tt           ss_hot       ss_cold      ff_cold      sf_cold      Limit
+==========================  ===========  ===========  ===========  ===========  ===========  ===============
+shorted C2, phase_error     24.892 deg   23.1514 deg               28.3123 deg               at most 1.0 deg
+drive order, plate_order    -177.565 ps  -236.124 ps  -174.798 ps  -146.196 ps  -161.689 ps  at least 50 ps
+drive order, sfdr           75.4321 dB   72.7191 dB                74.1436 dB                at least 54 dB
+==========================  ===========  ===========  ===========  ===========  ===========  ===============
+
+In the fault runs the phase_error and plate_order rows fail at every corner,
+as on the earlier sheet, and the sfdr row passes (75.2, 72.6 and 74.0 dB on
+the earlier sheet). The worst phase error is read through the single-ended
+OP, and the differential phase error alone is 8.2, 9.2 and 6.7 degrees at tt,
+ss_hot and ff_cold, the same as before. The least order interval is from P1T
+fully off to a select of the B1A group starting to turn off.
+
+The faults check itself ended in an error for all three faults, not in a
+verdict. With ``--only faults`` it also runs every spec row on a clean copy,
+to show that each row passes without the fault. That clean run got one of
+the four cores and had not finished within its 60-minute time-out,
+after the codes testbench at three corners and the sfdr testbench at two. A
+whole ``signoff run`` reuses its own spec results for the clean side. On the
+present sheet the clean run read an SFDR of 72.9362, 73.5994 and 75.2659 dB at
+tt, ss_hot and ff_cold, against 73.0, 73.5 and 75.3 dB on the earlier one. The
+ff_cold simulation finished after the time-out, and ``python3 -m
+cerise_shift.spectrum sfdr`` printed its figure in its run folder.
 
 Budget
 ======
