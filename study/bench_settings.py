@@ -1,0 +1,354 @@
+"""Channel testbench settings against the reference"""
+
+import argparse
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from typing import NamedTuple
+
+from run_cost import CostError, read_cost
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "iq_sampler.toml"
+STUDY_DIR = ROOT / "build" / "settings"
+RUNS_DIR = STUDY_DIR / "runs"
+
+# corners compared: tt and the extreme corner with the least margin on the schematic
+CORNERS = {
+    "codes": ("tt", "ff_cold"),
+    "order": ("tt", "ff_cold"),
+    "sfdr": ("tt", "ss_hot"),
+    "ripple": ("tt", "ss_hot"),
+    "ripple_hv": ("tt", "ss_hot"),
+}
+
+# agreement asked of the chosen settings
+TOLERANCES = {
+    "codes": {"phase_err_deg": 0.02, "gain_err_db": 0.005},
+    "order": {"order_ps": 5.0},
+    "sfdr": {"sfdr_db": 1.0},
+    "ripple": {"spur_dbfs": 1.0},
+    "ripple_hv": {"spur_dbfs": 1.0},
+}
+
+# settings of the testbenches before the cut
+REFERENCE_OPTIONS = "reltol=1e-4"
+REFERENCE_STEPS = {"order": "0.1n"}
+REFERENCE_STEP = "0.2n"
+
+# ngspice jobs at once, each signoff sim on one core
+MAX_JOBS = 3
+
+TRAN = re.compile(r"^\.tran (\S+) (\S+)(?: 0 (\S+))? uic$", re.M)
+OPTION = re.compile(r"^\.options? .*$", re.M)
+SAVE = re.compile(r"^\.save .*\n", re.M)
+FIGURE = re.compile(r"^(\w+) = (.*)$")
+
+
+class SettingsError(Exception):
+    pass
+
+
+class Agreement(NamedTuple):
+    figure: str
+    reference: float
+    chosen: float
+    difference: float
+    tolerance: float
+    agrees: bool
+
+
+# decks and configurations
+
+def reference_deck(text, bench):
+    """The testbench deck with its .option, .tran and .save lines put back to the reference settings"""
+    options = OPTION.findall(text)
+    trans = TRAN.findall(text)
+    if len(options) != 1:
+        raise SettingsError(f"{bench}: {len(options)} .option lines in the deck, expected exactly one")
+    if len(trans) != 1:
+        raise SettingsError(f"{bench}: {len(trans)} '.tran STEP STOP uic' lines in the deck, expected exactly one")
+    stop = trans[0][1]
+    step = REFERENCE_STEPS.get(bench, REFERENCE_STEP)
+    text = OPTION.sub(f".option {REFERENCE_OPTIONS}", text)
+    text = TRAN.sub(f".tran {step} {stop} uic", text)
+    return SAVE.sub("", text)
+
+
+def candidate_deck(text, bench, options, step=None):
+    """The testbench deck with other options, and another .tran step where one is given"""
+    found = TRAN.findall(text)
+    if len(OPTION.findall(text)) != 1 or len(found) != 1:
+        raise SettingsError(f"{bench}: the deck needs exactly one .option line and one '.tran STEP STOP uic' line")
+    text = OPTION.sub(f".option {options}", text)
+    return TRAN.sub(f".tran {step or found[0][0]} {found[0][1]} uic", text)
+
+
+def settings_lines(text):
+    """The .option, .tran and .save lines of a deck, which tell the runs of one variant from another"""
+    return [line for line in text.splitlines() if re.match(r"\.(options?|tran|save) ", line)]
+
+
+class Variant(NamedTuple):
+    """Settings of one set of runs: a name, a folder and the change made to each testbench deck"""
+
+    name: str
+    folder: str
+    deck: object
+
+
+REFERENCE = Variant("reference", "reference", reference_deck)
+CHOSEN = Variant("chosen", "chosen", lambda text, bench: text)
+
+
+def candidate(options, step=None):
+    label = options + (f" step {step}" if step else "")
+    folder = "candidate_" + re.sub(r"[^\w.+-]+", "_", label)
+    return Variant(f"candidate {label}", folder, lambda text, bench: candidate_deck(text, bench, options, step))
+
+
+def variant_config(variant, configuration, deck_dir):
+    """A signoff configuration of the channel testbenches alone, with each deck taken from deck_dir"""
+    lines = [f'include = "{configuration["include"]}"', "", "[library]"]
+    lines += [f"{key} = {json.dumps(value)}" for key, value in configuration["library"].items()]
+    for cell in configuration["cell"]:
+        lines += ["", "[[cell]]"] + [f"{key} = {json.dumps(value)}" for key, value in cell.items()]
+    for bench in configuration["bench"]:
+        if bench["name"] not in CORNERS:
+            continue
+        deck = deck_dir.relative_to(ROOT) / pathlib.Path(bench["deck"]).name
+        entry = dict(bench, deck=str(deck))
+        lines += ["", "[[bench]]"] + [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    if "spice" in configuration:
+        lines += ["", "[spice]"] + [f"{key} = {json.dumps(value)}" for key, value in configuration["spice"].items()]
+    return (f"# {variant.name} settings of the channel testbenches, written by study/bench_settings.py\n"
+            + "\n".join(lines) + "\n")
+
+
+def write_if_changed(path, text):
+    """Write a file only when its text changes, so that a run that reads it meanwhile sees it whole"""
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+
+
+def prepare(variants, configuration_path=CONFIG):
+    """Write the decks and configuration of each variant under build/settings/, and return the configurations"""
+    configuration = tomllib.loads(configuration_path.read_text())
+    paths = {}
+    for variant in variants:
+        deck_dir = STUDY_DIR / variant.folder
+        deck_dir.mkdir(parents=True, exist_ok=True)
+        for bench in configuration["bench"]:
+            if bench["name"] not in CORNERS:
+                continue
+            source = ROOT / bench["deck"]
+            if not source.is_file():
+                raise SettingsError(f"{source.relative_to(ROOT)}: no deck, build it with make")
+            write_if_changed(deck_dir / source.name, variant.deck(source.read_text(), bench["name"]))
+        path = STUDY_DIR / f"settings_{variant.folder}.toml"
+        write_if_changed(path, variant_config(variant, configuration, deck_dir))
+        paths[variant.folder] = path
+    return paths
+
+
+# run folders
+
+def output_dir(folder, bench, corner):
+    return RUNS_DIR / folder / bench / corner
+
+
+def run_folders(variant, bench, corner):
+    """The run folders of a variant's testbench at a corner, the nominal run first"""
+    spec = output_dir(variant.folder, bench, corner) / "spec" / bench
+    nominal = spec / corner
+    others = sorted(spec.glob(f"{corner}_*"))
+    return [nominal] + others
+
+
+def read_figures(path):
+    """The figures that a post script printed as 'name = number'"""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SettingsError(f"{path}: no post-script log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SettingsError(f"{path}: {name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise SettingsError(f"{path}: {name} = {text} is not finite")
+        if name in figures:
+            raise SettingsError(f"{path}: {name} is printed twice")
+        figures[name] = value
+    return figures
+
+
+def read_run(folder, expected_settings):
+    """Figures and cost of one run, refused when its deck holds other settings"""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise SettingsError(f"{folder}: no run.sp")
+
+    # Compare only the end of the list, because signoff puts its own .option line for the seed ahead of the deck's.
+    found = settings_lines(deck.read_text())
+    if found[-len(expected_settings):] != expected_settings:
+        raise SettingsError(f"{folder}: the deck ends its settings with {found}, not {expected_settings}")
+    try:
+        cost = read_cost(folder / "run.log")
+    except CostError as error:
+        raise SettingsError(str(error)) from None
+    return {"figures": read_figures(folder / "post.log"), "cost": cost._asdict()}
+
+
+# comparison
+
+def compare(bench, reference, chosen, tolerances=TOLERANCES):
+    """Each compared figure of a testbench in both runs, their difference and whether it is within tolerance"""
+    if bench not in tolerances:
+        raise SettingsError(f"no tolerance for testbench {bench}")
+    rows = []
+    for figure, tolerance in tolerances[bench].items():
+        values = []
+        for variant, figures in (("reference", reference), ("chosen", chosen)):
+            if figure not in figures:
+                raise SettingsError(f"{bench}: no {figure} in the {variant} run")
+            value = figures[figure]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SettingsError(f"{bench}: {figure} = {value!r} in the {variant} run is not a number")
+            values.append(float(value))
+        difference = values[1] - values[0]
+        rows.append(Agreement(figure, values[0], values[1], difference, tolerance, abs(difference) <= tolerance))
+    return rows
+
+
+# runs
+
+def simulate(configuration, bench, corner, lock):
+    """Run one testbench at one corner with signoff sim, which leaves its run folders"""
+    out = output_dir(configuration.stem.removeprefix("settings_"), bench, corner)
+    command = ["signoff", "sim", str(configuration.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
+               "--out", str(out.relative_to(ROOT))]
+    with lock:
+        print(f"start {' '.join(command)}", flush=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SettingsError("signoff is not on the path") from None
+    with lock:
+        print(f"done  {' '.join(command)} (exit {result.returncode})", flush=True)
+    if result.returncode != 0:
+        raise SettingsError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout[-2000:]}"
+                            f"{result.stderr[-2000:]}")
+
+
+def expected_settings(variant, bench):
+    return settings_lines((STUDY_DIR / variant.folder / f"iq_{bench}.spice").read_text())
+
+
+def finished(variant, bench, corner):
+    """Whether a variant's testbench has run at a corner with its present settings"""
+    try:
+        for folder in run_folders(variant, bench, corner):
+            read_run(folder, expected_settings(variant, bench))
+    except SettingsError:
+        return False
+    return True
+
+
+def run_all(paths, variants, points, rerun=False):
+    """Run every testbench at its corners in each variant, both variants of a corner queued together"""
+    jobs = [(variant, bench, corner) for bench, corner in points for variant in variants
+            if rerun or not finished(variant, bench, corner)]
+    lock = threading.Lock()
+    with ThreadPoolExecutor(MAX_JOBS) as pool:
+        futures = [pool.submit(simulate, paths[variant.folder], bench, corner, lock) for variant, bench, corner in jobs]
+        for future in futures:
+            future.result()
+
+
+def collect(variants, points):
+    """Figures, cost and agreement of every compared run, from the run folders"""
+    reference, chosen = variants
+    rows = []
+    for bench, corner in points:
+        runs = {variant: [(folder.name, read_run(folder, expected_settings(variant, bench)))
+                          for folder in run_folders(variant, bench, corner)] for variant in variants}
+        if [name for name, _ in runs[reference]] != [name for name, _ in runs[chosen]]:
+            raise SettingsError(f"{bench} at {corner}: the variants ran at different points")
+        for (point, first), (_, second) in zip(runs[reference], runs[chosen]):
+            rows.append({"bench": bench, "point": point, "reference": first["cost"], "chosen": second["cost"],
+                         "agreement": [row._asdict() for row in compare(bench, first["figures"], second["figures"])]})
+    return rows
+
+
+# reports
+
+def print_table(rows):
+    print(f"{'testbench':10} {'run':12} {'figure':14} {'reference':>10} {'chosen':>10} {'difference':>11} "
+          f"{'tolerance':>9} {'agrees':6} {'CPU s':>13} {'iterations':>13}")
+    for row in rows:
+        cpu = f"{row['reference']['cpu_s']:.0f}/{row['chosen']['cpu_s']:.0f}"
+        iterations = f"{row['reference']['iterations']}/{row['chosen']['iterations']}"
+        for entry in row["agreement"]:
+            print(f"{row['bench']:10} {row['point']:12} {entry['figure']:14} {entry['reference']:10.4f} "
+                  f"{entry['chosen']:10.4f} {entry['difference']:+11.4f} {entry['tolerance']:9g} "
+                  f"{'yes' if entry['agrees'] else 'NO':6} {cpu:>13} {iterations:>13}")
+    reference = sum(row["reference"]["cpu_s"] for row in rows)
+    chosen = sum(row["chosen"]["cpu_s"] for row in rows)
+    print(f"CPU of the compared runs: reference {reference:.0f} s, chosen {chosen:.0f} s ({chosen / reference:.2f})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the channel testbenches with the reference and the chosen "
+                                     "settings at tt and one extreme corner, and compare their figures. Runs that "
+                                     "already hold results with the same settings are read, not run again.")
+    parser.add_argument("--bench", action="append", choices=sorted(CORNERS), help="compare only these testbenches")
+    parser.add_argument("--corner", help="compare only at this corner")
+    parser.add_argument("--options", help="compare these options, in place of the chosen settings")
+    parser.add_argument("--step", help="with --options, this .tran step (for example 1n)")
+    parser.add_argument("--rerun", action="store_true", help="run every run again")
+    parser.add_argument("--report", action="store_true", help="only read the run folders of earlier runs")
+    args = parser.parse_args(argv)
+    if args.step and not args.options:
+        parser.error("--step needs --options")
+    variants = (REFERENCE, candidate(args.options, args.step) if args.options else CHOSEN)
+    points = [(bench, corner) for bench in args.bench or list(CORNERS) for corner in CORNERS[bench]
+              if args.corner in (None, corner)]
+    if not points:
+        parser.error(f"no testbench is compared at {args.corner}")
+    print(f"comparing {variants[1].name} with the reference settings ({REFERENCE_OPTIONS}, Sparse solver, "
+          f"every vector saved) at {len(points)} corners")
+    try:
+        paths = prepare(variants)
+        if not args.report:
+            run_all(paths, variants, points, args.rerun)
+        rows = collect(variants, points)
+    except SettingsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # keep the table for the documents
+    (STUDY_DIR / f"results_{variants[1].folder}.json").write_text(json.dumps(rows, indent=1) + "\n")
+    print_table(rows)
+    misses = [f"{row['bench']} {row['point']} {entry['figure']}" for row in rows for entry in row["agreement"]
+              if not entry["agrees"]]
+    if misses:
+        print(f"outside tolerance: {', '.join(misses)}")
+        return 1
+    print("every compared figure agrees within its tolerance")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
