@@ -113,18 +113,17 @@ value="
 "}
 C {devices/code_shown.sym} -400 -620 0 0 {name=CONTROL only_toplevel=true
 value="
-* Hold reltol to 1e-4 so that a held output of about 1 V is read to about 0.1 mV,
-* which is 0.006 degrees of phase. Start from zero (uic): the operating point of
-* the 13 level-shifter latches fails to converge at some corners, and the first
-* 10 ns of tracking settle every node.
-.option reltol=1e-4
+* Start from zero (uic): the operating point of the 13 level-shifter latches fails to
+* converge at some corners, and the first 10 ns of tracking settle every node.
+.option reltol=3e-4 klu
 .tran 0.2n 482n uic
+.save v(clk) v(op) v(on)
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata codes_direct.txt v(clk) v(op) v(on)
-rusage time
+rusage time traniter tranpoints
 .endc
 "}

@@ -113,15 +113,17 @@ value="
 "}
 C {devices/code_shown.sym} -400 -620 0 0 {name=CONTROL only_toplevel=true
 value="
-* Start from zero (uic), as the codes testbench does; cycle 0 is a warm-up.
-.option reltol=1e-4
+* Start from zero (uic): the operating point of the 13 level-shifter latches fails to
+* converge at some corners, and the first 10 ns of tracking settle every node.
+.option reltol=2e-4 klu
 .tran 0.1n 100n uic
+.save v(clk) v(vddh) v(xdut.p1t) v(xdut.hold) v(xdut.sel5_od) v(xdut.selb5_od) v(xdut.sel5_oc) v(xdut.selb5_oc) v(xdut.sel5_xd) v(xdut.selb5_xd) v(xdut.sel5_xc) v(xdut.selb5_xc) v(xdut.sel4_od) v(xdut.selb4_od) v(xdut.sel4_oc) v(xdut.selb4_oc) v(xdut.sel4_xd) v(xdut.selb4_xd) v(xdut.sel4_xc) v(xdut.selb4_xc) v(xdut.sel3_od) v(xdut.selb3_od) v(xdut.sel3_oc) v(xdut.selb3_oc) v(xdut.sel3_xd) v(xdut.selb3_xd) v(xdut.sel3_xc) v(xdut.selb3_xc) v(xdut.sel2_od) v(xdut.selb2_od) v(xdut.sel2_oc) v(xdut.selb2_oc) v(xdut.sel2_xd) v(xdut.selb2_xd) v(xdut.sel2_xc) v(xdut.selb2_xc) v(xdut.sel1_od) v(xdut.selb1_od) v(xdut.sel1_oc) v(xdut.selb1_oc) v(xdut.sel1_xd) v(xdut.selb1_xd) v(xdut.sel1_xc) v(xdut.selb1_xc) v(xdut.sel0_od) v(xdut.selb0_od) v(xdut.sel0_oc) v(xdut.selb0_oc) v(xdut.sel0_xd) v(xdut.selb0_xd) v(xdut.sel0_xc) v(xdut.selb0_xc)
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata order.txt v(clk) v(vddh) v(xdut.p1t) v(xdut.hold) v(xdut.sel5_od) v(xdut.selb5_od) v(xdut.sel5_oc) v(xdut.selb5_oc) v(xdut.sel5_xd) v(xdut.selb5_xd) v(xdut.sel5_xc) v(xdut.selb5_xc) v(xdut.sel4_od) v(xdut.selb4_od) v(xdut.sel4_oc) v(xdut.selb4_oc) v(xdut.sel4_xd) v(xdut.selb4_xd) v(xdut.sel4_xc) v(xdut.selb4_xc) v(xdut.sel3_od) v(xdut.selb3_od) v(xdut.sel3_oc) v(xdut.selb3_oc) v(xdut.sel3_xd) v(xdut.selb3_xd) v(xdut.sel3_xc) v(xdut.selb3_xc) v(xdut.sel2_od) v(xdut.selb2_od) v(xdut.sel2_oc) v(xdut.selb2_oc) v(xdut.sel2_xd) v(xdut.selb2_xd) v(xdut.sel2_xc) v(xdut.selb2_xc) v(xdut.sel1_od) v(xdut.selb1_od) v(xdut.sel1_oc) v(xdut.selb1_oc) v(xdut.sel1_xd) v(xdut.selb1_xd) v(xdut.sel1_xc) v(xdut.selb1_xc) v(xdut.sel0_od) v(xdut.selb0_od) v(xdut.sel0_oc) v(xdut.selb0_oc) v(xdut.sel0_xd) v(xdut.selb0_xd) v(xdut.sel0_xc) v(xdut.selb0_xc)
-rusage time
+rusage time traniter tranpoints
 .endc
 "}

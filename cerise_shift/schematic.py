@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import shutil
+from typing import NamedTuple
 
 from cerise_shift import codegen
 from cerise_shift.channel import INPUTS, PERIOD, SELECTS, Word, codes_schedule, complement, order_schedule
@@ -408,36 +409,48 @@ def bench_sheet(title, note, words, inputs, control, supplies=None):
     return sheet
 
 
-CODES_CONTROL = """
-* Hold reltol to 1e-4 so that a held output of about 1 V is read to about 0.1 mV,
-* which is 0.006 degrees of phase. Start from zero (uic): the operating point of
-* the 13 level-shifter latches fails to converge at some corners, and the first
-* 10 ns of tracking settle every node.
-.option reltol=1e-4
-.tran 0.2n {stop}n uic
+class Settings(NamedTuple):
+    """Simulator options and .tran step of a channel testbench"""
+
+    options: str
+    step_ns: float
+
+
+# Each setting was proved against reltol 1e-4 with the Sparse solver by a second simulation at tt and one
+# extreme corner. The ripple testbench keeps both, because its spur lies on the numerical floor of the run.
+SETTINGS = {
+    "codes": Settings("reltol=3e-4 klu", 0.2),
+    "order": Settings("reltol=2e-4 klu", 0.1),
+    "sfdr": Settings("reltol=3e-4 klu", 0.2),
+    "ripple": Settings("reltol=1e-4", 0.2),
+    "ripple_hv": Settings("reltol=3e-4 klu", 0.2),
+}
+
+CONTROL = """
+* Start from zero (uic): the operating point of the 13 level-shifter latches fails to
+* converge at some corners, and the first 10 ns of tracking settle every node.
+.option {options}
+.tran {step:g}n {stop:g}n uic
+.save {vectors}
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {data} v(clk) v(op) v(on)
-rusage time
+wrdata {data} {vectors}
+rusage time traniter tranpoints
 .endc
 """
 
-ORDER_CONTROL = """
-* Start from zero (uic), as the codes testbench does; cycle 0 is a warm-up.
-.option reltol=1e-4
-.tran 0.1n 100n uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata order.txt v(clk) v(vddh) v(xdut.p1t) v(xdut.hold) {gates}
-rusage time
-.endc
-"""
+# vectors that the codes, SFDR and ripple figures read
+HELD_VECTORS = "v(clk) v(op) v(on)"
+
+
+def control(bench, stop_ns, data, vectors=HELD_VECTORS):
+    """The .option, .tran, .save and .control lines of a channel testbench"""
+    settings = SETTINGS[bench]
+    return CONTROL.format(options=settings.options, step=settings.step_ns, stop=stop_ns, data=data, vectors=vectors)
+
 
 # codes run directly against superposition, in both roles
 DIRECT_PHASES = (0.0, 45.0, 135.0, 270.0)
@@ -459,7 +472,7 @@ def codes_bench():
                        "The offset cycle, then an own-input and an other-input cycle of each of the 19 "
                        "configurations, with codes and inputs changed during hold.",
                        schedule, [INPUTS[cycle.input] for cycle in schedule],
-                       CODES_CONTROL.format(stop=f"{stop:g}", data="codes.txt"))
+                       control("codes", stop, "codes.txt"))
 
 
 def codes_direct_bench():
@@ -469,16 +482,18 @@ def codes_direct_bench():
     return bench_sheet("Channel codes run directly",
                        "Offset, own-input and other-input cycles of the 0, 45, 135 and 270 degree codes in the "
                        "I and then the Q role, against which the superposition of the codes testbench is checked.",
-                       words, inputs, CODES_CONTROL.format(stop=f"{stop:g}", data="codes_direct.txt"))
+                       words, inputs, control("codes", stop, "codes_direct.txt"))
 
 
 def order_bench():
     words = order_schedule()
     gates = " ".join(f"v(xdut.{gate})" for select in SELECTS for gate in (select, complement(select)))
+    vectors = f"v(clk) v(vddh) v(xdut.p1t) v(xdut.hold) {gates}"
+    stop = len(words) * PERIOD * 1e9
     return bench_sheet("Channel plate order testbench",
                        "A warm-up cycle, then the 0, 90, 180 and 270 degree codes, which turn on each of the "
                        "24 selects once, with the own input at full scale.",
-                       words, [INPUTS["own"]] * len(words), ORDER_CONTROL.format(gates=gates))
+                       words, [INPUTS["own"]] * len(words), control("order", stop, "order.txt", vectors))
 
 
 SAMPLE_RATE = 1 / PERIOD
@@ -494,19 +509,18 @@ def quadrature_inputs(tone_hz):
     return {"ap": sine(0), "an": sine(180), "bp": sine(90), "bn": sine(270)}
 
 
-def tone_bench(title, note, phase_deg, tone_bin, samples, data, supplies=None):
+def tone_bench(bench, title, note, phase_deg, tone_bin, samples, supplies=None):
     entry = codegen.code(phase_deg)
     word = Word(entry.t, entry.r_q)
     tone = tone_bin / samples * SAMPLE_RATE
     stop = (samples + 1) * PERIOD * 1e9 + 2
-    control = CODES_CONTROL.format(stop=f"{stop:g}", data=data)
-    return bench_sheet(title, note, [word], quadrature_inputs(tone), control, supplies)
+    return bench_sheet(title, note, [word], quadrature_inputs(tone), control(bench, stop, f"{bench}.txt"), supplies)
 
 
 def sfdr_bench():
-    return tone_bench("Channel SFDR testbench",
+    return tone_bench("sfdr", "Channel SFDR testbench",
                       "The Q role at the 135 degree code, quadrature tones at 29/64 of the sample rate, a warm-up "
-                      "cycle and 64 samples.", 135.0, 29, 64, "sfdr.txt")
+                      "cycle and 64 samples.", 135.0, 29, 64)
 
 
 def ripple_bench(supply):
@@ -514,8 +528,8 @@ def ripple_bench(supply):
             f"on {supply.upper()}, a warm-up cycle and 32 samples.")
     parameter = {"vddl": "vdd", "vddh": "vddh"}[supply]
     ripple = RIPPLE.format(supply=parameter, frequency=3 / 32 * SAMPLE_RATE)
-    data = "ripple.txt" if supply == "vddl" else "ripple_hv.txt"
-    return tone_bench(f"Channel {supply.upper()} ripple testbench", note, 0.0, 15, 32, data, {supply: ripple})
+    bench = "ripple" if supply == "vddl" else "ripple_hv"
+    return tone_bench(bench, f"Channel {supply.upper()} ripple testbench", note, 0.0, 15, 32, {supply: ripple})
 
 
 BENCHES = {"iq_codes": codes_bench, "iq_codes_direct": codes_direct_bench, "iq_order": order_bench,

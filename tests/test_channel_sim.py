@@ -22,6 +22,9 @@ KIT_SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 PHASE_DEG = 0.05
 GAIN_DB = 0.01
 
+# lines of the deck's rusage report
+COST_LINES = ("Total analysis time", "Transient iterations", "Transient timepoints")
+
 pytestmark = pytest.mark.ngspice
 
 
@@ -34,7 +37,7 @@ def simulate(folder, bench, data):
     result = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=folder, env=environment, capture_output=True,
                             text=True, timeout=1800)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    print(f"{bench}: {[line for line in result.stdout.splitlines() if 'CPU' in line]}")
+    print(f"{bench}: {[line for line in result.stdout.splitlines() if line.startswith(COST_LINES)]}")
     return read_wrdata(folder / data, channel.COLUMNS["codes"])
 
 
