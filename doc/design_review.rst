@@ -349,3 +349,22 @@ Build step                                      Findings
 6, iq_sampler layout, timing bench and faults   R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports)
 7, charge-sharing model and binding rows        R11
 ==============================================  ==========================================================
+
+Results of build step 5
+=======================
+
+Finding K2 of the review after build step 4 puts the whole ``.ci/run`` at 200
+CPU minutes (100 minutes on a 2-core runner) and asks that the cost of each
+channel cycle be cut first. doc/iq_channel.rst, sections Simulator settings
+and Budget, holds the tables behind this row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Id
+     - Run
+     - Result
+   * - K2
+     - ``python3 study/bench_settings.py`` (reference settings against the chosen ones, schematic, tt and one extreme corner of each channel testbench), one ``signoff run signoff/iq_sampler.toml`` with the chosen settings, counted by ``python3 study/run_cost.py``, and the CPU of pytest and of ``signoff run signoff/primitives.toml``
+     - Every channel testbench now saves only its written vectors, and every one but the ripple testbench uses KLU. The codes, SFDR and ripple_hv testbenches run at reltol 3e-4 and the order testbench at 2e-4. The ripple testbench keeps reltol 1e-4 and the Sparse solver, because its spur lies on the numerical floor of the run and KLU alone moved it by 1.25 dB. The review's reltol 1e-3 moved the phase error by 0.066 degrees, the SFDR by 1.15 dB and the order margin by 27 ps. Run side by side, a channel cycle costs 9.0 s of CPU instead of 14.1 s (codes, tt), 7.1 s instead of 13.1 s (SFDR) and 7.6 s instead of 13.0 s (ripple_hv), and every figure agrees with the reference within its tolerance. The whole run took 1.10 million Newton iterations against about 1.48 million with the reference settings, and 156 CPU minutes on the loaded 8-core machine (about 102 at the rate of a deck run alone). With pytest (13.5 CPU minutes), the primitives run (17.0) and the build, ``.ci/run`` comes to 187 CPU minutes, at least 94 minutes on a 2-core runner, inside the 100 minutes only before extraction. With the block testbenches and an extraction factor of 1.5 to 2, which has not been run, the iq_sampler run would take 210 to 425 CPU minutes against its 140, so the settings alone do not close K2.

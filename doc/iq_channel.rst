@@ -125,9 +125,12 @@ differential gain against the code's ideal gain, so C_p counts.
 
 The superposition is checked against direct runs of the 0, 45, 135 and 270
 degree codes in both roles (benches/iq_codes_direct.sch, run by
-tests/test_channel_sim.py). At tt on the schematic the two agree within
-0.009 degrees and 0.0016 dB for every code, role and measurement, against
-0.05 degrees and 0.01 dB.
+tests/test_channel_sim.py). The test runs both decks at tt on the schematic
+with the settings of the codes testbench (see `Simulator settings`_) and
+asks that the two agree within 0.05 degrees and 0.01 dB for every code, role
+and measurement. They agree within 0.0151 degrees and 0.0027 dB
+(``python3 -m pytest -rP tests/test_channel_sim.py``), against 0.009 degrees
+and 0.0016 dB with the reference settings.
 
 Order
 -----
@@ -167,6 +170,362 @@ output cannot pass. A record whose tone is not coherent is refused. The
 ripple figures also give the sampling-edge shift per mV of supply that the
 spur implies, taking the whole spur as timing: each sideband of a tone A sin
 (w t) sampled k v(t) late is A w k V / 2 for a ripple of amplitude V.
+
+Simulator settings
+------------------
+
+Every channel testbench takes its ngspice options and ``.tran`` step from one
+table, ``SETTINGS`` in cerise_shift/schematic.py, and saves only the vectors
+that it writes (``.save``). The reference settings, which the testbenches had
+before, are reltol 1e-4 with the Sparse solver and every vector saved. Each
+setting below was proved against them by a second simulation of the same deck.
+
+.. list-table:: Settings of the channel testbenches
+   :header-rows: 1
+
+   * - Testbench
+     - Options
+     - ``.tran`` step
+   * - codes, codes_direct
+     - ``reltol=3e-4 klu``
+     - 0.2 ns
+   * - order
+     - ``reltol=2e-4 klu``
+     - 0.1 ns
+   * - sfdr
+     - ``reltol=3e-4 klu``
+     - 0.2 ns
+   * - ripple
+     - ``reltol=1e-4`` (Sparse)
+     - 0.2 ns
+   * - ripple_hv
+     - ``reltol=3e-4 klu``
+     - 0.2 ns
+
+Each testbench takes the loosest reltol of 1e-3, 3e-4, 2e-4 and 1e-4 whose
+figures stayed within half their tolerance of the reference at tt, and the
+comparison below then holds it within the whole tolerance at tt and at an
+extreme corner. The settings were chosen for these reasons:
+
+- KLU (``.option klu``) replaces the Sparse solver. It factors and solves the
+  matrix faster and leaves every tolerance as it was, so it will pay more once
+  the extracted netlist adds its RC nodes. It changes the rounding, and so the
+  time points, which is why it is proved like any other setting.
+- ``.save`` of the written vectors changes no time point, and it keeps ngspice
+  from holding every node of the channel at every time point in memory. The
+  ripple testbench, whose only change it is, gives the same figures and the
+  same Newton iterations as the reference.
+- reltol 3e-4 takes about two thirds of the Newton iterations of reltol 1e-4.
+  The review's reltol 1e-3 does not hold the figures: at tt it moves the phase
+  error of the codes testbench by 0.066 degrees, the SFDR by 1.15 dB, the
+  ripple spur by 11.9 dB and the order margin by 27 ps (see the table of
+  candidates below). The worst phase error is read on a single-ended plate,
+  whose response is doubled to compare with the differential one, so an error
+  of the held charge counts twice there.
+- The order testbench takes reltol 2e-4, because at reltol 3e-4 its margin
+  moved by 5.0 ps at tt. Its figure takes the 10 % and 90 % crossings at the
+  foot and the top of each edge, which are read between coarser time points,
+  so a looser reltol reads the margin low.
+- The ripple testbench keeps reltol 1e-4 and the Sparse solver. Its spur
+  (-99.7 dBFS at tt, about 10 uV) lies on the numerical floor of the record,
+  so any change of the time points moves it: KLU alone moved it by 1.25 dB at
+  tt, past the 1 dB that the comparison allows, and reltol 1e-3 raised it to
+  -87.8 dBFS with the same fundamental. The row's limit (-54 dBFS) is 40 dB
+  away, so the figure is numerical noise more than a property of the channel.
+- The ``.tran`` step stays at 0.2 ns (0.1 ns for order). With no maximum step
+  given, ngspice takes the step as its largest time step, and wrdata writes
+  the computed points, so the step and the maximum step are one setting here.
+  A 1 ns step at reltol 3e-4 saved 11 % of the iterations of the codes
+  testbench and 14 % of the SFDR testbench, but moved the phase error by
+  0.0165 degrees and the SFDR by 0.76 dB at tt, most of their tolerance.
+- Gear integration (``method=gear``) at reltol 3e-4 took 38 % more iterations
+  than the trapezoidal rule on the ripple_hv testbench at tt, so it was not
+  taken.
+
+``python3 study/bench_settings.py`` runs the reference and the chosen settings
+of each testbench at tt and at the extreme corner with the least margin on the
+schematic, through ``signoff sim`` on decks and configurations that it writes
+under build/settings/, and prints the table below. The extreme corner is
+ff_cold for codes and order, where the order margin is least and the gain
+error largest, and ss_hot for sfdr and the ripple testbenches (tt
+already has the least SFDR, and ss_hot the worst ripple spur and the slowest
+edges). The order testbench also runs at VDDL 1.0 V at each corner, as the
+low_logic_supply row does. The script reads runs that already hold results
+with the same settings instead of running them again, and it fails when a
+figure, a log or a run is missing or unreadable. The CPU seconds are ngspice's
+analysis time on a shared 8-core machine, and they vary with its load, so the
+Newton iterations, which do not, are given beside them.
+
+.. list-table:: Reference (reltol 1e-4, Sparse) against the chosen settings
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - Figure
+     - Reference
+     - Chosen
+     - Difference (tolerance)
+     - CPU s, reference
+     - CPU s, chosen
+     - Iterations, reference
+     - Iterations, chosen
+   * - codes
+     - tt
+     - phase_err_deg
+     - 0.0117
+     - 0.0215
+     - +0.0098 (0.02)
+     - 549
+     - 350
+     - 66,459
+     - 43,936
+   * - codes
+     - tt
+     - gain_err_db
+     - 0.0781
+     - 0.0785
+     - +0.0004 (0.005)
+     -
+     -
+     -
+     -
+   * - codes
+     - ff_cold
+     - phase_err_deg
+     - 0.0243
+     - 0.0211
+     - -0.0032 (0.02)
+     - 566
+     - 289
+     - 68,743
+     - 46,457
+   * - codes
+     - ff_cold
+     - gain_err_db
+     - 0.0865
+     - 0.0864
+     - -0.0001 (0.005)
+     -
+     -
+     -
+     -
+   * - order
+     - tt
+     - order_ps
+     - 176.67
+     - 176.67
+     - -0.00 (5)
+     - 89
+     - 71
+     - 9,307
+     - 7,329
+   * - order
+     - tt, VDDL 1.0 V
+     - order_ps
+     - 180.83
+     - 179.34
+     - -1.49 (5)
+     - 93
+     - 67
+     - 9,359
+     - 7,460
+   * - order
+     - ff_cold
+     - order_ps
+     - 110.87
+     - 108.28
+     - -2.59 (5)
+     - 97
+     - 70
+     - 9,653
+     - 7,700
+   * - order
+     - ff_cold, VDDL 1.0 V
+     - order_ps
+     - 110.93
+     - 109.93
+     - -1.00 (5)
+     - 87
+     - 69
+     - 9,636
+     - 7,558
+   * - sfdr
+     - tt
+     - sfdr_db
+     - 72.94
+     - 72.47
+     - -0.47 (1)
+     - 851
+     - 462
+     - 109,432
+     - 73,343
+   * - sfdr
+     - ss_hot
+     - sfdr_db
+     - 73.60
+     - 73.66
+     - +0.06 (1)
+     - 819
+     - 459
+     - 103,261
+     - 68,488
+   * - ripple
+     - tt
+     - spur_dbfs
+     - -99.66
+     - -99.66
+     - 0.00 (1)
+     - 431
+     - 408
+     - 56,465
+     - 56,465
+   * - ripple
+     - ss_hot
+     - spur_dbfs
+     - -94.59
+     - -94.59
+     - 0.00 (1)
+     - 381
+     - 382
+     - 52,355
+     - 52,355
+   * - ripple_hv
+     - tt
+     - spur_dbfs
+     - -56.14
+     - -56.06
+     - +0.08 (1)
+     - 430
+     - 250
+     - 56,105
+     - 37,761
+   * - ripple_hv
+     - ss_hot
+     - spur_dbfs
+     - -50.67
+     - -50.66
+     - +0.01 (1)
+     - 402
+     - 240
+     - 52,561
+     - 34,918
+
+Every figure agrees within its tolerance, and the compared runs took 3,117
+CPU seconds against 4,795 (0.65). A channel cycle costs 9.0 s instead of
+14.1 s in the codes testbench at tt, 7.1 s instead of 13.1 s in the SFDR
+testbench and 7.6 s instead of 13.0 s in the ripple_hv testbench. Note that
+the ripple_hv spur reads -50.7 dBFS at ss_hot, past the -54 dBFS of its
+stretch row, which holds it at tt only.
+
+With ``--options`` (and ``--step``) the script compares other settings in
+place of the chosen ones. The candidates that were not taken ran against the
+same reference runs, each row with ``python3 study/bench_settings.py --bench
+BENCH --corner tt --options "OPTIONS"`` for the testbench and options of the
+row, and ``--step 1n`` for the rows with a 1 ns step.
+
+.. list-table:: Candidates at tt against the reference
+   :header-rows: 1
+
+   * - Options (step)
+     - Testbench
+     - Figure
+     - Reference
+     - Candidate
+     - Difference (tolerance)
+     - Iterations, reference
+     - Iterations, candidate
+   * - ``reltol=1e-3 klu``
+     - codes
+     - phase_err_deg
+     - 0.0117
+     - 0.0779
+     - +0.0661 (0.02)
+     - 66,459
+     - 28,155
+   * - ``reltol=1e-3 klu``
+     - codes
+     - gain_err_db
+     - 0.0781
+     - 0.0781
+     - +0.0001 (0.005)
+     - 66,459
+     - 28,155
+   * - ``reltol=1e-3 klu``
+     - order
+     - order_ps
+     - 176.67
+     - 150.02
+     - -26.65 (5)
+     - 9,307
+     - 4,443
+   * - ``reltol=1e-3 klu``
+     - sfdr
+     - sfdr_db
+     - 72.94
+     - 71.79
+     - -1.15 (1)
+     - 109,432
+     - 46,580
+   * - ``reltol=1e-3 klu``
+     - ripple
+     - spur_dbfs
+     - -99.66
+     - -87.79
+     - +11.88 (1)
+     - 56,465
+     - 23,690
+   * - ``reltol=1e-3 klu``
+     - ripple_hv
+     - spur_dbfs
+     - -56.14
+     - -55.64
+     - +0.50 (1)
+     - 56,105
+     - 23,575
+   * - ``reltol=1e-4 klu``
+     - ripple
+     - spur_dbfs
+     - -99.66
+     - -100.91
+     - -1.25 (1)
+     - 56,465
+     - 56,169
+   * - ``reltol=3e-4 klu``
+     - order
+     - order_ps
+     - 176.67
+     - 171.65
+     - -5.02 (5)
+     - 9,307
+     - 6,456
+   * - ``reltol=3e-4 klu`` (1 ns)
+     - codes
+     - phase_err_deg
+     - 0.0117
+     - 0.0282
+     - +0.0165 (0.02)
+     - 66,459
+     - 39,289
+   * - ``reltol=3e-4 klu`` (1 ns)
+     - sfdr
+     - sfdr_db
+     - 72.94
+     - 73.69
+     - +0.76 (1)
+     - 109,432
+     - 63,280
+   * - ``reltol=3e-4 klu method=gear``
+     - ripple_hv
+     - spur_dbfs
+     - -56.14
+     - -56.10
+     - +0.04 (1)
+     - 56,105
+     - 52,042
+
+The order runs at VDDL 1.0 V of the same commands are left out of this table.
+With reltol 1e-3 the order margin at 1.0 V moved by 34 ps, and with reltol
+3e-4 by 4.0 ps.
 
 Results on the schematic
 ========================
@@ -266,8 +625,8 @@ sampling-edge pull-down directly. VDDH moves the edge about 0.21 ps/mV, because
 the whole phase generator runs on it, and the stretch row passes with 2 dB to
 spare.
 
-A second simulation checks the SFDR figure: the same tt deck with a maximum
-time step of 0.05 ns instead of 0.2 ns gives 72.8 dB against 73.0 dB, with the
+A second simulation checks the SFDR figure: the same tt deck with the
+reference settings and a maximum time step of 0.05 ns instead of 0.2 ns gives 72.8 dB against 73.0 dB, with the
 same largest spur (bin 23) and the same fundamental to six digits. The sine
 fit of each record gives the same fundamental as the FFT.
 
@@ -286,12 +645,15 @@ fully off to a select starting to turn off. The fault stays open in signoff/pend
 Budget
 ======
 
-ngspice counts the CPU seconds of each run (``rusage time``, in the run's
-log under build/signoff/iq_sampler/). One whole ``signoff run
-signoff/iq_sampler.toml`` on 8 cores, with every channel row on the
-schematic, gave these figures:
+ngspice counts the CPU seconds, Newton iterations and time points of each run
+(``rusage time traniter tranpoints``, in the run's log). ``python3
+study/run_cost.py`` reads them from every run of the last ``signoff run
+signoff/iq_sampler.toml``, the rows under build/signoff/iq_sampler/spec/ and
+the faults under build/signoff/iq_sampler/faults/NAME/run/spec/, and prints
+them by testbench, corner and fault. One whole run with the settings above,
+with every channel row on the schematic, gave these figures:
 
-.. list-table:: CPU seconds of each testbench run
+.. list-table:: CPU seconds of each run of one signoff run
    :header-rows: 1
 
    * - Testbench
@@ -303,63 +665,123 @@ schematic, gave these figures:
      - sf_cold
    * - codes
      - 39
-     - 449
-     - 407
+     - 462
+     - 433
      -
-     - 443
+     - 458
      -
    * - order
      - 5
-     - 58
-     - 60
-     - 75
-     - 76
+     - 68
      - 69
+     - 82
+     - 77
+     - 78
    * - order at VDDL 1.0 V
      - 5
      -
+     - 69
      - 59
-     - 61
      -
-     - 59
+     - 54
    * - sfdr
      - 65
-     - 724
-     - 667
+     - 792
+     - 669
      -
-     - 732
+     - 735
      -
    * - ripple
      - 33
-     - 366
-     - 361
-     - 359
-     - 349
-     - 348
+     - 634
+     - 596
+     - 521
+     - 511
+     - 520
    * - ripple_hv
      - 33
-     - 304
+     - 271
      -
      -
      -
+     -
+   * - codes, fault shorted_c2_unit_schematic
+     - 39
+     - 281
+     - 258
+     -
+     - 264
+     -
+   * - sfdr, fault drive_order_reversed
+     - 65
+     - 417
+     - 372
+     -
+     - 383
+     -
+   * - order, fault drive_order_reversed_order
+     - 5
+     - 47
+     - 49
+     - 56
+     - 58
+     - 41
+
+The rows took 7,156 s and the faults 2,227 s, 9,383 s in all (156 CPU
+minutes) for 887 channel cycles in 31 runs, and the whole run took 29 minutes
+on 8 cores. Every channel row passes on the schematic, and the run ends
+``SIGNOFF OPEN`` with every open item on signoff/pending.
+
+The CPU seconds of a run depend on how busy the machine is. The rows ran eight
+at a time beside other jobs, at about 10 ms of CPU a Newton iteration, and the
+faults, which ran fewer at a time, at about 6 ms. The order testbench at tt
+took 41 s when its deck ran alone (``ngspice -b run.sp`` in a copy of
+build/signoff/iq_sampler/spec/order/tt/) against 68 s in the whole run. The
+earlier whole run with the reference settings (9,316 s) was counted under
+another load, so its CPU seconds cannot be set against these. The Newton
+iterations can: the whole run took 1.10 million, where the reference settings
+take about 1.48 million (0.74), estimated from the ratio of the iterations of
+each testbench in the comparison under `Simulator settings`_.
+
+CI runs the whole ``.ci/run``, which builds everything, runs pytest and runs
+``signoff run`` on both configurations. Its parts took:
+
+.. list-table:: CPU of ``.ci/run`` with the channel on the schematic
+   :header-rows: 1
+
+   * - Part
+     - CPU minutes
+     - Measured by
+   * - build
+     - 0.5
+     - ``time make -j3 all`` in a fresh clone
+   * - pytest, with the two ngspice tests
+     - 13.5
+     - ``/usr/bin/time python3 -m pytest -q -rP tests``
+   * - ``signoff run signoff/primitives.toml``
+     - 17.0
+     - ``/usr/bin/time signoff run -j 1 signoff/primitives.toml``
+   * - ``signoff run signoff/iq_sampler.toml``
+     - 156.4
+     - ``python3 study/run_cost.py``
+   * - total
+     - 187.4
      -
 
-The faults run their rows again: the shorted C2 unit the codes testbench
-(1,213 s), the reversed drive order the sfdr testbench (1,790 s) and the order
-testbench (286 s). The whole run took 9,316 CPU seconds (155 CPU minutes) and
-34 minutes on 8 cores, 14 minutes of rows and 20 of faults. That is 10 to 15 s
-a channel cycle on the schematic, against the 8.8 s a cycle that the plan
-counts for the extracted channel.
+On a 2-core runner with cores like these, ``.ci/run`` therefore takes at least
+94 minutes (half its CPU) against the 100 minutes of the budget, and the
+iq_sampler run takes 156 CPU minutes against its 140. Both figures use the CPU
+seconds of the loaded machine. At the rate of a deck run alone (5.6 ms an
+iteration) the iq_sampler run would take about 102 CPU minutes and the whole
+``.ci/run`` about 133 (67 minutes on two cores).
 
-The biggest term is the SFDR testbench: its three corners and the fault that
-reruns them take 3,914 s, 42 % of the run. The codes testbench and its fault
-take 2,512 s and the two ripple testbenches 2,087 s. The plan's 160 CPU minutes are
-already used on the schematic, before the timing and block testbenches and
-the skew Monte Carlo of the later steps. Extraction adds the wiring and array
-capacitance of the layout to the same nodes; if it costs 1.5 to 2 times the
-schematic, as an estimate that has not been run, the same rows take 230 to 310
-CPU minutes, and on 8 cores the CI would approach its 60 minutes. Cheaper
-testbenches and the fault runs are where to look first. A coarser time step
-in the SFDR and ripple runs is one candidate, untried so far, because the 4x
-finer run above moved SFDR by only 0.2 dB. The extracted run must be timed in
-the layout step.
+The later build steps add the extracted channel and the block's testbenches.
+The timing testbench (2 cycles of both channels at five corners and 40
+samples), the block testbench (at most 16 cycles of both channels) and the
+four faults that rerun them add about 320 channel cycles to the 887 of this
+run. No extracted run exists yet. If extraction costs 1.5 to 2 times the
+schematic, an estimate that has not been run, the iq_sampler run comes to 210
+to 280 CPU minutes at the rate of a deck run alone and 320 to 425 at the rate
+of this run, past its 140 minutes in either case. The settings above are
+therefore not enough on their own, and the timed extracted run of the layout
+step must show where the rest comes from.

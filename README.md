@@ -109,7 +109,7 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 
 ## The channel
 
-`iq_channel` is one channel of the sampler, drawn as a schematic from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors.
+`iq_channel` is one channel of the sampler, drawn as a schematic from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors. The simulator settings of the channel testbenches are held in one table of cerise_shift/schematic.py. `python3 study/bench_settings.py` compares them with the reference settings, and `python3 study/run_cost.py` prints the CPU of every run of the last `signoff run signoff/iq_sampler.toml`.
 
 ## Codes and noise
 
