@@ -404,102 +404,22 @@ name, so a swapped assignment reads as 180 degrees of phase error.
 Where each finding lands
 ========================
 
-==================================================  ===================================================
-Guard-ring rule
-===============
+==================================================  ============================================
+Results of build step 5
+=======================
 
-The guard-ring rule fails every sg13_hv device that no closed tap ring of its
-own type encloses. An NMOS needs a p+ substrate ring (Activ under pSD, outside
-NWell) and a PMOS needs an n+ n-well ring (Activ in NWell, outside pSD). The
-rule flattens the top cell and takes each diffusion island that holds a gate
-under ThickGateOx as one device, so a multi-finger device or a matched pair
-counts once. The type of a device is read from the implant beside its gates,
-because an n-well ring lays its well over an NMOS drawn inside it. A ring counts
-only if its Activ forms a closed loop whose hole holds the whole island. You
-run the rule on one cell with::
+Finding K2 of the review after build step 4 puts the whole ``.ci/run`` at 200
+CPU minutes (100 minutes on a 2-core runner) and asks that the cost of each
+channel cycle be cut first. doc/iq_channel.rst, sections Simulator settings
+and Budget, holds the tables behind this row.
 
-    python3 -m cerise_shift.guard_rings build/gds/ls_code.gds ls_code
-
-``make rings`` runs it on every cell of the Makefile variable ``RING_CELLS``
-and stops at the first failure, and ``make check`` runs ``make rings`` before
-pytest and signoff. When you add a cell that holds driver devices, add it to
-``RING_CELLS``.
-
-The rule prints one line for each device, with the cell that holds its gate
-shapes, its centre in um in the top cell and its result, and a count line last.
-
-.. list-table:: Results of the guard-ring rule
+.. list-table::
    :header-rows: 1
+   :widths: 5 40 55
 
-   * - Result
-     - Meaning
-   * - ``pass``
-     - a closed ring of the right type encloses the device
-   * - ``exempt``
-     - the device sits in a switch cell
-   * - ``FAIL ... no ring``
-     - no ring surrounds the device
-   * - ``FAIL ... ring open``
-     - a tap of the right type surrounds the device but does not close, such as
-       a ring with a 5 nm gap in its Activ
-   * - ``FAIL ... ring of the wrong type``
-     - a substrate ring encloses a PMOS, or an n-well ring an NMOS
-   * - ``FAIL ... device crosses its ring``
-     - the device diffusion overlaps or abuts the Activ of a closed ring
-
-The exit status is 0 when no device fails and 1 when one does. A cell with no
-sg13_hv device also exits with 1, with the message ``nothing was checked``,
-because the rule has then judged nothing. A missing GDS, a missing top cell, a
-file that is no GDS and wrong arguments exit with 2 and a message on standard
-error.
-
-Switch devices
---------------
-
-The devices of the transmission gates (cells ``tgate_<N>u``), the top-plate
-switch (``top_switch``) and the hold switches (``hold_switch_<N>u``) are exempt,
-wherever such a cell sits in the instance path. The list is the constant
-``SWITCH_CELLS`` of the rule. These switches are placed beside the arrays, not
-among the drivers, and their gates are driven by the clock path, the hold logic
-and the select drivers, which the rule holds to rings. A ring around every
-switch would add area and wire length on the signal path, and the wiring of the
-top-plate node counts against the C_p budget of the array. Every other hv
-device counts as a driver, so a device drawn loose in any other cell fails.
-
-Results
--------
-
-The table holds the count line of ``make rings`` for the cells of
-``RING_CELLS``, and of ``python3 -m cerise_shift.guard_rings
-build/gds/CELL.gds CELL`` for the switch cells and the bare hv primitives.
-
-=====================================================================  =======  ======  ======  =======
-Cell                                                                   Devices  Ringed  Exempt  Failing
-=====================================================================  =======  ======  ======  =======
-``level_shifter``                                                      2        2       0       0
-``clock_path``                                                         26       26      0       0
-``ls_code``                                                            6        6       0       0
-``nmos_hv_ring``                                                       1        1       0       0
-``pmos_hv_ring``                                                       1        1       0       0
-``nmos_hv_ring_min``                                                   1        1       0       0
-``pmos_hv_ring_min``                                                   1        1       0       0
-``nmos_hv_pair``                                                       1        1       0       0
-``pmos_hv_pair``                                                       1        1       0       0
-``tgate_1u``, ``tgate_2u``, ``tgate_4u``, ``tgate_8u``, ``tgate_16u``  2        0       2       0
-``nmos_hv_f4``, ``nmos_hv_f10``, ``nmos_hv_min``, ``nmos_hv_m2m2``     1        0       0       1
-``pmos_hv_f4``, ``pmos_hv_f10``, ``pmos_hv_min``, ``pmos_hv_g2``       1        0       0       1
-=====================================================================  =======  ======  ======  =======
-
-Cells that share a row report the same counts.
-
-The bare primitives carry their own body tie but no ring, so the rule reports
-their device as failing with ``no ring``. That is why they are not in
-``RING_CELLS``. The lv cells and the MIM cells hold no sg13_hv device, so the
-rule fails them with ``nothing was checked``, and they are left out of
-``RING_CELLS`` as well.
-
-The fault ``missing_guard_ring`` of signoff/primitives.toml deletes the n-well
-ring of the PMOS row of ``ls_code``. ``signoff run signoff/primitives.toml
---only faults`` catches it, because the rule fails the three PMOS of that row
-with ``no ring`` (6 devices, 3 ringed, 0 exempt, 3 failing) and passes the
-clean ``ls_code``.
+   * - Id
+     - Run
+     - Result
+   * - K2
+     - ``python3 study/bench_settings.py`` (reference settings against the chosen ones, schematic, tt and one extreme corner of each channel testbench), one ``signoff run signoff/iq_sampler.toml`` with the chosen settings, counted by ``python3 study/run_cost.py``, and the CPU of pytest and of ``signoff run signoff/primitives.toml``
+     - Every channel testbench now saves only its written vectors, and every one but the ripple testbench uses KLU. The codes, SFDR and ripple_hv testbenches run at reltol 3e-4 and the order testbench at 2e-4. The ripple testbench keeps reltol 1e-4 and the Sparse solver, because its spur lies on the numerical floor of the run and KLU alone moved it by 1.25 dB. The review's reltol 1e-3 moved the phase error by 0.066 degrees, the SFDR by 1.15 dB and the order margin by 27 ps. Run side by side, a channel cycle costs 9.0 s of CPU instead of 14.1 s (codes, tt), 7.1 s instead of 13.1 s (SFDR) and 7.6 s instead of 13.0 s (ripple_hv), and every figure agrees with the reference within its tolerance. The whole run took 1.10 million Newton iterations against about 1.48 million with the reference settings, and 156 CPU minutes on the loaded 8-core machine (about 102 at the rate of a deck run alone). With pytest (13.5 CPU minutes), the primitives run (17.0) and the build, ``.ci/run`` comes to 187 CPU minutes, at least 94 minutes on a 2-core runner, inside the 100 minutes only before extraction. With the block testbenches and an extraction factor of 1.5 to 2, which has not been run, the iq_sampler run would take 210 to 425 CPU minutes against its 140, so the settings alone do not close K2.
