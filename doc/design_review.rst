@@ -404,7 +404,117 @@ name, so a swapped assignment reads as 180 degrees of phase error.
 Where each finding lands
 ========================
 
-==================================================  ============================================
+==================================================  ==========================================================
+Build step                                          Findings
+==================================================  ==========================================================
+2, level-shifter core and matched pair              R1 (clock-path sweep), R5 (ratio margin), R6 (one path), R12, D1, D4
+3, unit array, code generator and kT/C table        R2 (the array's share of C_p)
+4, channel schematic and benches                    R3, R4, R8, R9, C2, C3, D1, D2, D3
+5, driver cells, group slices and guard-ring rule   K1, K2, E1 (rebased patches), E3, R10 (schematic projection)
+6, channel layout and sign-off                      R1 (ripple row), R2, R10, R12, K3, E1 (layout patch), E2, E5
+7, iq_sampler layout, timing bench and faults       R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports), E2, E4, E5
+8, charge-sharing model and binding rows            R11
+==================================================  ==========================================================
+
+Guard-ring rule
+===============
+
+The guard-ring rule fails every sg13_hv device that no closed tap ring of its
+own type encloses. An NMOS needs a p+ substrate ring (Activ under pSD, outside
+NWell) and a PMOS needs an n+ n-well ring (Activ in NWell, outside pSD). The
+rule flattens the top cell and takes each diffusion island that holds a gate
+under ThickGateOx as one device, so a multi-finger device or a matched pair
+counts once. The type of a device is read from the implant beside its gates,
+because an n-well ring lays its well over an NMOS drawn inside it. A ring counts
+only if its Activ forms a closed loop whose hole holds the whole island. You
+run the rule on one cell with::
+
+    python3 -m cerise_shift.guard_rings build/gds/ls_code.gds ls_code
+
+``make rings`` runs it on every cell of the Makefile variable ``RING_CELLS``
+and stops at the first failure, and ``make check`` runs ``make rings`` before
+pytest and signoff. When you add a cell that holds driver devices, add it to
+``RING_CELLS``.
+
+The rule prints one line for each device, with the cell that holds its gate
+shapes, its centre in um in the top cell and its result, and a count line last.
+
+.. list-table:: Results of the guard-ring rule
+   :header-rows: 1
+
+   * - Result
+     - Meaning
+   * - ``pass``
+     - a closed ring of the right type encloses the device
+   * - ``exempt``
+     - the device sits in a switch cell
+   * - ``FAIL ... no ring``
+     - no ring surrounds the device
+   * - ``FAIL ... ring open``
+     - a tap of the right type surrounds the device but does not close, such as
+       a ring with a 5 nm gap in its Activ
+   * - ``FAIL ... ring of the wrong type``
+     - a substrate ring encloses a PMOS, or an n-well ring an NMOS
+   * - ``FAIL ... device crosses its ring``
+     - the device diffusion overlaps or abuts the Activ of a closed ring
+
+The exit status is 0 when no device fails and 1 when one does. A cell with no
+sg13_hv device also exits with 1, with the message ``nothing was checked``,
+because the rule has then judged nothing. A missing GDS, a missing top cell, a
+file that is no GDS and wrong arguments exit with 2 and a message on standard
+error.
+
+Switch devices
+--------------
+
+The devices of the transmission gates (cells ``tgate_<N>u``), the top-plate
+switch (``top_switch``) and the hold switches (``hold_switch_<N>u``) are exempt,
+wherever such a cell sits in the instance path. The list is the constant
+``SWITCH_CELLS`` of the rule. These switches are placed beside the arrays, not
+among the drivers, and their gates are driven by the clock path, the hold logic
+and the select drivers, which the rule holds to rings. A ring around every
+switch would add area and wire length on the signal path, and the wiring of the
+top-plate node counts against the C_p budget of the array. Every other hv
+device counts as a driver, so a device drawn loose in any other cell fails.
+
+Results
+-------
+
+The table holds the count line of ``make rings`` for the cells of
+``RING_CELLS``, and of ``python3 -m cerise_shift.guard_rings
+build/gds/CELL.gds CELL`` for the switch cells and the bare hv primitives.
+
+=====================================================================  =======  ======  ======  =======
+Cell                                                                   Devices  Ringed  Exempt  Failing
+=====================================================================  =======  ======  ======  =======
+``level_shifter``                                                      2        2       0       0
+``clock_path``                                                         26       26      0       0
+``ls_code``                                                            6        6       0       0
+``nmos_hv_ring``                                                       1        1       0       0
+``pmos_hv_ring``                                                       1        1       0       0
+``nmos_hv_ring_min``                                                   1        1       0       0
+``pmos_hv_ring_min``                                                   1        1       0       0
+``nmos_hv_pair``                                                       1        1       0       0
+``pmos_hv_pair``                                                       1        1       0       0
+``tgate_1u``, ``tgate_2u``, ``tgate_4u``, ``tgate_8u``, ``tgate_16u``  2        0       2       0
+``nmos_hv_f4``, ``nmos_hv_f10``, ``nmos_hv_min``, ``nmos_hv_m2m2``     1        0       0       1
+``pmos_hv_f4``, ``pmos_hv_f10``, ``pmos_hv_min``, ``pmos_hv_g2``       1        0       0       1
+=====================================================================  =======  ======  ======  =======
+
+Cells that share a row report the same counts.
+
+The bare primitives carry their own body tie but no ring, so the rule reports
+their device as failing with ``no ring``. That is why they are not in
+``RING_CELLS``. The lv cells and the MIM cells hold no sg13_hv device, so the
+rule fails them with ``nothing was checked``, and they are left out of
+``RING_CELLS`` as well.
+
+The fault ``missing_guard_ring`` of signoff/primitives.toml deletes the n-well
+ring of the PMOS row of ``ls_code``. ``signoff run signoff/primitives.toml
+--only faults`` catches it, because the rule fails the three PMOS of that row
+with ``no ring`` (6 devices, 3 ringed, 0 exempt, 3 failing) and passes the
+clean ``ls_code``.
+
 Results of build step 5
 =======================
 
