@@ -1,0 +1,270 @@
+"""RC reduction of extracted netlists"""
+
+import math
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from cerise_shift.reduce import main, parse, port_resistances, reduce, summarise, write
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# let every elimination through, so that the tests see the arithmetic alone
+NO_LIMIT = {"max_degree": 100, "fill": 10_000}
+
+
+def reduced(case, **options):
+    """Reduced network of a case file, read back from the netlist that the command writes"""
+    network = parse((CASES / case).read_text())
+    graph, rename, report = reduce(network, **options)
+    text = write(network, graph, rename, "test")
+    print(text, end="")
+    return parse(text), report
+
+
+def resistance(resistors, first, second):
+    """DC resistance between two nodes of a resistor network"""
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)})
+    index = {node: i for i, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, amount in resistors:
+        i, j = index[a], index[b]
+        laplacian[[i, j], [i, j]] += 1.0 / amount
+        laplacian[i, j] -= 1.0 / amount
+        laplacian[j, i] -= 1.0 / amount
+    drive = np.zeros(len(nodes))
+    drive[index[first]], drive[index[second]] = 1.0, -1.0
+    voltages = np.linalg.pinv(laplacian) @ drive
+    return voltages[index[first]] - voltages[index[second]]
+
+
+def pairs(elements):
+    return {frozenset((a, b)): amount for a, b, amount in elements}
+
+
+def node_capacitance(network, node):
+    return sum(amount for a, b, amount in network.capacitors if node in (a, b))
+
+
+def run(capsys, *args):
+    code = main([str(argument) for argument in args])
+    output = capsys.readouterr()
+    print(output.out + output.err, end="")
+    return code, output.out, output.err
+
+
+# arithmetic
+
+def test_series_chain_reduces_to_its_sum():
+    network, report = reduced("reduce_chain.spice", **NO_LIMIT)
+    print(f"eliminated {report.eliminated}")
+    assert report.eliminated == 2
+    assert len(network.resistors) == 1
+    assert network.resistors[0][2] == pytest.approx(60.0, rel=1e-9)
+
+
+def test_star_node_gives_the_delta_of_hand_values():
+    # Y to delta: R_AB = (10 x 20 + 20 x 40 + 40 x 10) / 40 = 35, R_AC = 1400 / 20 = 70, R_BC = 1400 / 10 = 140
+    network, report = reduced("reduce_star.spice", **NO_LIMIT)
+    resistors = pairs(network.resistors)
+    print(f"resistors {resistors}")
+    assert report.eliminated == 1
+    assert resistors == {frozenset(("a", "b")): pytest.approx(35.0),
+                         frozenset(("a", "c")): pytest.approx(70.0),
+                         frozenset(("b", "c")): pytest.approx(140.0)}
+
+    # 7 fF to X shared as 0.1 : 0.05 : 0.025 S
+    capacitors = pairs(network.capacitors)
+    assert capacitors == {frozenset(("a", "x")): pytest.approx(4e-15),
+                          frozenset(("b", "x")): pytest.approx(2e-15),
+                          frozenset(("c", "x")): pytest.approx(1e-15)}
+
+
+def test_capacitance_and_resistance_are_conserved():
+    before = parse((CASES / "reduce_mesh.spice").read_text())
+    after, report = reduced("reduce_mesh.spice", **NO_LIMIT)
+    print(f"eliminated {report.eliminated}, capacitance {report.capacitance}")
+    assert report.eliminated == 5
+    assert {a for a, b, _ in after.resistors} | {b for a, b, _ in after.resistors} == {"a", "b"}
+
+    # total, and what each kept node carries
+    total = sum(amount for *_, amount in before.capacitors)
+    assert sum(amount for *_, amount in after.capacitors) == pytest.approx(total, rel=1e-12)
+    assert report.capacitance[1] == pytest.approx(total, rel=1e-12)
+    for node in ("x", "y"):
+        assert node_capacitance(after, node) == pytest.approx(node_capacitance(before, node), rel=1e-12)
+
+    # DC resistance between the ports
+    assert resistance(after.resistors, "a", "b") == pytest.approx(resistance(before.resistors, "a", "b"), rel=1e-9)
+
+
+# limits
+
+def test_node_just_below_the_threshold_goes_and_one_just_above_stays():
+    network, report = reduced("reduce_threshold.spice", threshold_ps=1.0, **NO_LIMIT)
+    nodes = network.nodes()
+    print(f"nodes {sorted(nodes)}")
+    assert "fast__1" not in nodes
+    assert "slow__1" in nodes
+
+
+def test_degree_limit():
+    # the star node has three resistors
+    _, report = reduced("reduce_star.spice", max_degree=3, fill=10_000)
+    assert report.eliminated == 1
+    _, report = reduced("reduce_star.spice", max_degree=2, fill=10_000)
+    assert report.eliminated == 0
+    assert report.kept["degree"] == 1
+
+
+def test_fill_limit():
+    # the star node takes four pairs (A, B, C, X) and joins six (AB, AC, BC, AX, BX, CX)
+    _, report = reduced("reduce_star.spice", max_degree=100, fill=2)
+    assert report.eliminated == 1
+    _, report = reduced("reduce_star.spice", max_degree=100, fill=1)
+    assert report.eliminated == 0
+    assert report.kept["fill"] == 1
+
+
+def test_node_coupled_to_its_own_neighbour_stays():
+    # sharing W__1's capacitor would put part of it between A and A
+    network = parse(".subckt loop A B\nR1 A W__1 10\nR2 W__1 B 10\nC1 W__1 A 1f\n.ends loop\n")
+    _, _, report = reduce(network, **NO_LIMIT)
+    assert report.eliminated == 0
+    assert report.kept["coupled"] == 1
+    assert report.capacitance == (pytest.approx(1e-15), pytest.approx(1e-15))
+
+
+def test_port_probed_net_and_device_terminal_stay():
+    network, report = reduced("reduce_keep.spice", threshold_ps=1e6, **NO_LIMIT)
+    nodes = network.nodes()
+    print(f"nodes {sorted(nodes)}")
+    assert {"a", "b", "vddh", "vss", "p1t", "g__1"} <= nodes
+    assert "b__3" not in nodes
+    assert network.devices[0][1] == ["b", "g__1", "vss", "vss"]
+
+
+# supply merging
+
+def test_supply_networks_merge():
+    before = parse((CASES / "reduce_supply.spice").read_text())
+    network, report = reduced("reduce_supply.spice", merged_nets=("VSS", "VDDH"), threshold_ps=0.0)
+    nodes = network.nodes()
+    print(f"nodes {sorted(nodes)}, nets {report.nets}")
+
+    # every piece is gone, and so is every resistor of the two nets
+    assert not {"vss__1", "vss__2", "vddh__1"} & nodes
+    assert all(not a.startswith(("vss", "vddh")) for a, b, _ in network.resistors)
+    assert [terminals for _, terminals, _ in network.devices] == [["out__1", "in", "vss", "vss"],
+                                                                  ["out", "in", "vddh", "vddh"]]
+
+    # the capacitance stays, 3 fF of it now between VSS and VDDH
+    assert sum(c for *_, c in network.capacitors) == pytest.approx(sum(c for *_, c in before.capacitors))
+    assert pairs(network.capacitors)[frozenset(("vss", "vddh"))] == pytest.approx(3e-15)
+
+    # VSS__1 is 50 ohm in parallel with 30 + 40, and VSS__2 40 ohm in parallel with 30 + 50
+    vss, vddh = report.nets["VSS"], report.nets["VDDH"]
+    assert (vss.nodes, vss.resistors, vss.merged) == (3, 3, True)
+    assert vss.greatest == pytest.approx(50.0 * 70.0 / 120.0)
+    assert vss.least == pytest.approx(40.0 * 80.0 / 120.0)
+    assert (vddh.nodes, vddh.resistors, vddh.least, vddh.greatest) == (2, 1, pytest.approx(20.0), pytest.approx(20.0))
+
+
+TWO_TERMINALS = """.subckt two A VCMT
+R1 VCMT VCMT__1 10
+R2 VCMT VCMT__2 30
+X1 A A VCMT__1 A sg13_hv_nmos w=1u l=0.45u
+X2 A A VCMT__2 A sg13_hv_nmos w=1u l=0.45u
+"""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_net_summary_picks_least_and_greatest_in_either_order(order):
+    lines = TWO_TERMINALS.splitlines()
+    network = parse("\n".join([lines[0], *lines[1:][::order], ".ends two"]))
+    terminals = {node for _, nodes, _ in network.devices for node in nodes}
+    summary = summarise(network, "vcmt", terminals, merged=False)
+    print(summary)
+    assert (summary.least, summary.greatest, summary.median) == (pytest.approx(10.0), pytest.approx(30.0),
+                                                                 pytest.approx(20.0))
+
+
+def test_port_resistance_of_an_unreached_terminal_is_infinite():
+    resistors = [("p", "near", 10.0), ("far", "other", 30.0)]
+    assert port_resistances(resistors, "p", ["near", "far", "p"]) == [pytest.approx(10.0), math.inf, 0.0]
+    assert port_resistances(resistors, "p", ["far", "near"]) == [math.inf, pytest.approx(10.0)]
+
+
+def test_shown_net_is_reported_and_not_merged():
+    network, report = reduced("reduce_supply.spice", merged_nets=("VSS",), threshold_ps=0.0, shown_nets=("VDDH",))
+    assert report.nets["VDDH"].merged is False
+    assert "vddh__1" in network.nodes()
+
+
+# command
+
+def test_command_writes_the_reduced_netlist(tmp_path, capsys):
+    target = tmp_path / "chain.rc.spice"
+    code, out, _ = run(capsys, CASES / "reduce_chain.spice", target, "--max-degree", "100", "--fill", "10000")
+    assert code == 0
+    assert re.search(r"capacitance\s+8\.000 fF\s+8\.000 fF", out)
+    text = target.read_text()
+    assert text.splitlines()[1] == ".subckt chain A B X"
+    assert parse(text).resistors == [("a", "b", pytest.approx(60.0))]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("reduce_garbled.spice", "cannot read 'L1'"),
+    ("reduce_no_subckt.spice", "outside the subcircuit"),
+    ("missing.spice", "No such file"),
+])
+def test_bad_input_fails(tmp_path, capsys, case, message):
+    target = tmp_path / "out.spice"
+    code, out, err = run(capsys, CASES / case, target)
+    assert code == 2
+    assert message in err
+    assert not target.exists()
+
+
+def test_netlist_without_subckt_fails(tmp_path, capsys):
+    source = tmp_path / "comments.spice"
+    source.write_text("* nothing but a title\n")
+    code, _, err = run(capsys, source, tmp_path / "out.spice")
+    assert code == 2
+    assert "no .subckt" in err
+
+
+def test_value_that_is_not_a_number_fails(tmp_path, capsys):
+    source = tmp_path / "value.spice"
+    source.write_text(".subckt bad A B\nR1 A B 10x\n.ends bad\n")
+    code, _, err = run(capsys, source, tmp_path / "out.spice")
+    assert code == 2
+    assert "'10x' is not a number" in err
+
+
+# the channel
+
+def test_channel_keeps_devices_ports_probes_and_capacitance():
+    magic = ROOT / "build/extracted/magic/iq_channel.spice"
+    reduced_path = ROOT / "build/extracted/iq_channel.rc.spice"
+    before = parse(magic.read_text())
+    after = parse(reduced_path.read_text())
+    print(f"{len(before.devices)} devices, {len(before.nodes())} nodes before, {len(after.nodes())} after")
+
+    # same subcircuit line and devices, supply pieces renamed
+    assert after.header == before.header
+    assert [(name, rest) for name, _, rest in after.devices] == [(name, rest) for name, _, rest in before.devices]
+
+    # every net that a channel bench reads
+    probes = set()
+    for deck in (ROOT / "build/bench").glob("iq_*.spice"):
+        probes |= {name.lower() for name in re.findall(r"v\(xdut\.(\w+)\)", deck.read_text())}
+    print(f"{len(probes)} probed nets")
+    assert len(probes) >= 50
+    assert probes <= after.nodes()
+
+    total = sum(c for *_, c in before.capacitors)
+    assert sum(c for *_, c in after.capacitors) == pytest.approx(total, rel=1e-9)
