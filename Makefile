@@ -16,6 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard cerise_shift/*.py cerise_shift/primitives/*.py)
 SYMBOLS := $(wildcard xschem/*.sym xschem/*.sch)
 INSTALLED := build/installed.stamp
+EXTRACTED := build/extracted/iq_channel.rc.spice
 
 # built cells that hold driver devices, which the guard-ring rule checks
 RING_CELLS := level_shifter clock_path ls_code
@@ -29,9 +30,9 @@ RING_CELLS += iq_channel
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all install layout netlists benches rings check test signoff clean
+.PHONY: all install layout netlists benches extracted rings check test signoff clean
 
-all: layout netlists benches
+all: layout netlists benches extracted
 
 install: $(INSTALLED)
 
@@ -40,6 +41,8 @@ layout: $(GDS)
 netlists: $(NETLISTS)
 
 benches: $(DECKS)
+
+extracted: $(EXTRACTED)
 
 # install what the project imports, once for each change of pyproject.toml
 $(INSTALLED): pyproject.toml
@@ -61,6 +64,13 @@ build/bench/%.spice: benches/%.sch $(SYMBOLS) | $(XSCHEM_HOME)/.xschem
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.control' $@ || { echo "$@: no .control section in the deck"; rm -f $@; exit 1; }
+
+# Magic's RC netlist of the channel, with the reduced netlist taken out of the configuration
+build/extracted/magic/iq_channel.spice: build/gds/iq_channel.gds build/netlist/iq_channel.spice signoff/iq_sampler.toml
+	signoff extract signoff/iq_sampler.toml iq_channel -D channel_netlist= --to $(@D) --out build/signoff/extract_magic
+
+build/extracted/%.rc.spice: build/extracted/magic/%.spice cerise_shift/reduce.py | $(INSTALLED)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.reduce $< $@
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
