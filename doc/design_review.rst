@@ -518,10 +518,14 @@ clean ``ls_code``.
 Results of build step 5
 =======================
 
-Finding K2 of the review after build step 4 puts the whole ``.ci/run`` at 200
-CPU minutes (100 minutes on a 2-core runner) and asks that the cost of each
-channel cycle be cut first. doc/iq_channel.rst, sections Simulator settings
-and Budget, holds the tables behind this row.
+Build step 5 drew the driver cells (``select_s``, ``select_l``,
+``hold_logic``, ``top_switch``) and the five group slices, signed each off in
+``signoff run signoff/primitives.toml`` (drc, lvs and pex pass on all 35
+cells), rebuilt the channel schematic from these cells, and added the
+guard-ring rule. Finding K2 of the review after build step 4 puts the whole
+``.ci/run`` at 200 CPU minutes (100 minutes on a 2-core runner) and asks that
+the cost of each channel cycle be cut first. doc/iq_channel.rst, sections
+Simulator settings and Budget, holds the tables behind that row.
 
 .. list-table::
    :header-rows: 1
@@ -530,6 +534,15 @@ and Budget, holds the tables behind this row.
    * - Id
      - Run
      - Result
+   * - K1
+     - The kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py, ``--run_mode=deep``) on every cell of signoff/primitives.toml, against its schematic netlist with each kit device call written as a CDL element (an X line that calls sg13_hv_nmos becomes an M line, cap_cmim a C line), because the deck's reader builds devices only from element lines and turns an X call into an empty subcircuit
+     - All 35 cells match, among them ``nmos_hv_pair``, ``level_shifter`` and ``clock_path`` with their shorted dummy (paired as w 8 um, l 0.45 um on both sides) and the nine new cells. signoff lvs passes on all 35 as well. Four broken copies (the pair's dummy left out, the shifter's dummy at 4 um, the array's 16-unit group at 15 units, a gate moved in the clock path) each fail the kit's deck, so its match is not empty. The conversion is a one-off script, not part of the project.
+   * - E1
+     - ``signoff run signoff/iq_sampler.toml --only faults`` on the rebuilt channel schematic, and tests/test_schematic.py, which applies every patch under tests/faults to a copy of the files it names
+     - Both channel patches were rebased on the new sheet and still fail their rows: the shorted C2 unit reads 24.9, 23.2 and 28.3 degrees of phase error at tt, ss_hot and ff_cold, and the reversed drive order -178, -236, -175, -146 and -162 ps of order margin at the five corners. The reversed drive order still reads 75.4, 72.7 and 74.1 dB of SFDR, so the SFDR row still misses it (K3). The faults check itself ended in ERROR on that run, because its clean comparison got one core and passed its time-out, while each fault's own run completed. Build step 6 patches the layout script as well (see `Results of build step 6`_).
+   * - E3
+     - ``make rings`` (python3 -m cerise_shift.guard_rings on every cell of RING_CELLS), ``python3 -m pytest tests/test_guard_rings.py`` and the missing_guard_ring fault of signoff/primitives.toml
+     - MB1 and MB2 are in ``hold_logic``, whose 14 devices are all ringed. The rule looks at every sg13_hv device in the flattened cell and exempts only the devices in cells named tgate_<N>u, top_switch and hold_switch_<N>u. Each slice reads 66 devices, 48 ringed and 18 exempt, and a device drawn loose in any other cell fails, as the tests show. The fault deletes the n-well ring of the PMOS row of ``ls_code``, and the rule fails its three PMOS.
    * - K2
      - ``python3 study/bench_settings.py`` (reference settings against the chosen ones, schematic, tt and one extreme corner of each channel testbench), one ``signoff run signoff/iq_sampler.toml`` with the chosen settings, counted by ``python3 study/run_cost.py``, and the CPU of pytest and of ``signoff run signoff/primitives.toml``
      - Every channel testbench now saves only its written vectors, and every one but the ripple testbench uses KLU. The codes, SFDR and ripple_hv testbenches run at reltol 3e-4 and the order testbench at 2e-4. The ripple testbench keeps reltol 1e-4 and the Sparse solver, because its spur lies on the numerical floor of the run and KLU alone moved it by 1.25 dB. The review's reltol 1e-3 moved the phase error by 0.066 degrees, the SFDR by 1.15 dB and the order margin by 27 ps. Run side by side, a channel cycle costs 9.0 s of CPU instead of 14.1 s (codes, tt), 7.1 s instead of 13.1 s (SFDR) and 7.6 s instead of 13.0 s (ripple_hv), and every figure agrees with the reference within its tolerance. The whole run took 1.10 million Newton iterations against about 1.48 million with the reference settings, and 156 CPU minutes on the loaded 8-core machine (about 102 at the rate of a deck run alone). With pytest (13.5 CPU minutes), the primitives run (17.0) and the build, ``.ci/run`` comes to 187 CPU minutes, at least 94 minutes on a 2-core runner, inside the 100 minutes only before extraction. With the block testbenches and an extraction factor of 1.5 to 2, which has not been run, the iq_sampler run would take 210 to 425 CPU minutes against its 140, so the settings alone do not close K2.
