@@ -2,7 +2,7 @@
 
 from cerise_shift.primitives.level_shifter import SUPPLIES, add_level_shifter
 from cerise_shift.primitives.mos import hv_mos
-from cerise_shift.schematic import SELECT_SIZES, _fingers
+from cerise_shift.schematic import HOLD_SIZES, SELECT_SIZES, _fingers
 from cerise_shift.strip import Strip
 
 # a device in a series stack takes its source out sideways to a middle net, so it needs a wider gap
@@ -118,15 +118,20 @@ def hold_logic(layout, name="hold_logic"):
     strip = Strip(layout)
 
     # P1B buffer
-    _inverter(strip, "P1B", "P1BDB", 4.0, 4.0, n_fingers=2, p_fingers=4)
-    _inverter(strip, "P1BDB", "P1BD", 4.0, 4.0, n_fingers=2, p_fingers=4)
+    (buffer_n, n_fingers), (buffer_p, p_fingers) = (_per_finger(w_um) for w_um in HOLD_SIZES["buffer"])
+    _inverter(strip, "P1B", "P1BDB", buffer_n, buffer_p, n_fingers, p_fingers)
+    _inverter(strip, "P1BDB", "P1BD", buffer_n, buffer_p, n_fingers, p_fingers)
 
     # P2 delay on long channels
-    _inverter(strip, "P2", "P2B", 0.5, 1.0, n_l_um=2.0, p_l_um=2.0)
-    _inverter(strip, "P2B", "P2D", 0.5, 1.0, n_l_um=2.0, p_l_um=2.0)
+    delay_n, delay_p, delay_l = HOLD_SIZES["delay"]
+    _inverter(strip, "P2", "P2B", delay_n, delay_p, n_l_um=delay_l, p_l_um=delay_l)
+    _inverter(strip, "P2B", "P2D", delay_n, delay_p, n_l_um=delay_l, p_l_um=delay_l)
 
     # HOLD gate
-    _nand(strip, "P2", "P2D", "HOLDB", "HN", 2.0, 4.0, 4.0)
-    _inverter(strip, "HOLDB", "HOLD", 3.0, 3.0, n_fingers=2, p_fingers=2)
+    nand_n, nand_p = (_per_finger(w_um) for w_um in HOLD_SIZES["nand"])
+    _series(strip, "nmos", ("P2", "P2D"), "HOLDB", ("HN",), *nand_n)
+    _parallel(strip, "pmos", ("P2", "P2D"), "HOLDB", *nand_p)
+    (driver_n, n_fingers), (driver_p, p_fingers) = (_per_finger(w_um) for w_um in HOLD_SIZES["driver"])
+    _inverter(strip, "HOLDB", "HOLD", driver_n, driver_p, n_fingers, p_fingers)
 
     return strip.build(name, SUPPLIES, ["P1B", "P2", "P1BD", "P1BDB", "HOLD"], first=["HN"], share=True)

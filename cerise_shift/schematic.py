@@ -197,7 +197,10 @@ COMPLEMENT = {"TQ": "TQB", "TQB": "TQ", "RQ": "RQB", "RQB": "RQ"}
 
 # switch widths in um
 TOP_SWITCH = (10.0, 4)
-HOLD_PER_UNIT = 0.5
+HOLD_PER_UNIT = 1.0
+
+# widths in um of the hold logic: P1B buffer, P2 delay (with its length), HOLD NAND and HOLD driver, NMOS first
+HOLD_SIZES = {"buffer": (8.0, 16.0), "delay": (0.5, 1.0, 1.0), "nand": (4.0, 8.0), "driver": (12.0, 16.0)}
 
 
 # P2 delay, HOLD gate and P1B buffer of the channel
@@ -212,17 +215,20 @@ def hold_logic_sheet():
         sheet.port(port, direction)
 
     # buffer P1B for the 24 selects
-    sheet.inverter("MB1", "P1BDB", "P1B", 8.0, 16.0)
-    sheet.inverter("MB2", "P1BD", "P1BDB", 8.0, 16.0)
+    buffer_n, buffer_p = HOLD_SIZES["buffer"]
+    sheet.inverter("MB1", "P1BDB", "P1B", buffer_n, buffer_p)
+    sheet.inverter("MB2", "P1BD", "P1BDB", buffer_n, buffer_p)
 
     # hold gate behind two long-channel inverters
-    sheet.inverter("MH1", "P2B", "P2", 0.5, 1.0, 2.0, 2.0)
-    sheet.inverter("MH2", "P2D", "P2B", 0.5, 1.0, 2.0, 2.0)
-    sheet.mos("nmos", "MH3N", "HOLDB", "P2", "HN", 2.0, 0.45)
-    sheet.mos("nmos", "MH4N", "HN", "P2D", "VSS", 2.0, 0.45)
-    sheet.mos("pmos", "MH3P", "HOLDB", "P2", "VDDH", 4.0, 0.40)
-    sheet.mos("pmos", "MH4P", "HOLDB", "P2D", "VDDH", 4.0, 0.40)
-    sheet.inverter("MH5", "HOLD", "HOLDB", 6.0, 6.0)
+    delay_n, delay_p, delay_l = HOLD_SIZES["delay"]
+    sheet.inverter("MH1", "P2B", "P2", delay_n, delay_p, delay_l, delay_l)
+    sheet.inverter("MH2", "P2D", "P2B", delay_n, delay_p, delay_l, delay_l)
+    nand_n, nand_p = HOLD_SIZES["nand"]
+    sheet.mos("nmos", "MH3N", "HOLDB", "P2", "HN", nand_n, 0.45, _fingers(nand_n))
+    sheet.mos("nmos", "MH4N", "HN", "P2D", "VSS", nand_n, 0.45, _fingers(nand_n))
+    sheet.mos("pmos", "MH3P", "HOLDB", "P2", "VDDH", nand_p, 0.40, _fingers(nand_p))
+    sheet.mos("pmos", "MH4P", "HOLDB", "P2D", "VDDH", nand_p, 0.40, _fingers(nand_p))
+    sheet.inverter("MH5", "HOLD", "HOLDB", *HOLD_SIZES["driver"])
     return sheet
 
 

@@ -131,12 +131,12 @@ C {devices/lab_pin.sym} 700 260 0 1 {name=l85 lab=SEL_XC}
 C {devices/lab_pin.sym} 700 280 0 1 {name=l86 lab=SELB_XC}
 C {devices/lab_pin.sym} 780 170 0 1 {name=l87 lab=VDDH}
 C {devices/lab_pin.sym} 780 310 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 0 {name=MHP l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 0 {name=MHP l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 210 0 1 {name=l89 lab=PB}
 C {devices/lab_pin.sym} 1020 240 0 1 {name=l90 lab=HOLD}
 C {devices/lab_pin.sym} 1060 270 0 1 {name=l91 lab=VCM}
 C {devices/lab_pin.sym} 1060 240 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 240 0 0 {name=MHN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 240 0 0 {name=MHN l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 210 0 1 {name=l93 lab=NB}
 C {devices/lab_pin.sym} 1280 240 0 1 {name=l94 lab=HOLD}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l95 lab=VCM}
