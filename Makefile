@@ -54,7 +54,8 @@ build/gds/%.gds: $(SOURCES) | $(INSTALLED)
 	@mkdir -p $(@D)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.build $(@D) $*
 
-build/netlist/%.spice: xschem/%.sch | $(XSCHEM_HOME)/.xschem
+# a netlist holds its subsheets, so any sheet or symbol may change it
+build/netlist/%.spice: xschem/%.sch $(SYMBOLS) | $(XSCHEM_HOME)/.xschem
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* in the netlist"; rm -f $@; exit 1; }

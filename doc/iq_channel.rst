@@ -39,7 +39,7 @@ gate of the plan (1.4 and 2.8 um) missed the tracking rows of ``tgate_1u`` and
 1:2 ratio until they held (102 and 101 ps, extracted at tt). On the CLK
 rise P1T opens the top-plate switches first, the selects then open the
 transmission gates, and only then does HOLD close the hold switches (hv NMOS,
-0.5 um a unit), which take every bottom plate to VCM.
+1 um a unit), which take every bottom plate to VCM.
 
 ``clock_path`` makes P1T, P1B and P2 from CLK. Twelve ``ls_code`` shifters
 move T5 to T0 and R5 to R0 to 3.3 V, each with its complement. A select driver

@@ -66,7 +66,7 @@ def test_hold_switch_drawn_twice_is_one_cell(layout):
     assert sum(1 for cell in layout.each_cell() if cell.name.startswith("hold_switch")) == 1
 
 
-@pytest.mark.parametrize("units", [0, -2, 1.5, "4", None, True, 17],
+@pytest.mark.parametrize("units", [0, -2, 1.5, "4", None, True, 11],
                          ids=["zero", "negative", "fraction", "string", "none", "bool", "off_grid_per_finger"])
 def test_garbled_units_refused_and_nothing_written(layout, units):
     with pytest.raises(ParameterError):

@@ -107,13 +107,13 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `clock_path` | the channel's clock path: the clock level shifter and the non-overlapping generator of P1T, P1B and P2 at 3.3 V | CLK P1T P1B P2 VDDL VDDH VSS |
 | `ls_code` | the static code-bit shifter: pull-downs of 2 fingers of 2.0/0.45 um, loads of 2 fingers of 0.39/0.80 um, output inverters | D Q QB VDDL VDDH VSS |
 | `select_s`, `select_l` | gated select driver: a three-input NAND to SELB and a three-input NOR to SEL, with NAND NMOS, NAND PMOS, NOR NMOS and NOR PMOS of 1, 3, 1 and 2 um (`select_s`) or 4, 12 (3 fingers), 4 and 6 (2 fingers) um (`select_l`) | P1BD P1BDB X Y XB YB SEL SELB VDDH VSS |
-| `hold_logic` | the P1B buffer (two inverters of 8/16 um), the P2 delay (two inverters with l 2 um), the NAND of P2 and its delayed copy, and the HOLD inverter of 6/6 um | P1B P2 P1BD P1BDB HOLD VDDH VSS |
+| `hold_logic` | the P1B buffer (two inverters of 8/16 um), the P2 delay (two inverters of 0.5/1 um with l 1 um), the NAND of P2 and its delayed copy (4/8 um), and the HOLD inverter of 12/16 um; cerise_shift/schematic.py holds these sizes in HOLD_SIZES | P1B P2 P1BD P1BDB HOLD VDDH VSS |
 | `top_switch` | the top-plate switch of one side, an hv NMOS of 10/0.45 um in 4 fingers with its own p+ tie and no ring | TOP P1T VCMT VSS |
 | `mim_unit` | one `cap_cmim` unit of 5.72 um with its plate straps | TOP BOT |
 | `mim_array` | one side of a channel: 32 units in groups of 16, 8, 4, 2, 1 and 1, common-centroid, in a ring of 28 dummy units | TOP B16 B8 B4 B2 B1A B1B BD VSS |
 | `slice_16`, `slice_8`, `slice_4`, `slice_2`, `slice_1` | the group slice of an N-unit group: four select drivers (`select_l` for 16 and 8 units, `select_s` for the others), eight `tgate_Nu` and two `hold_switch_Nu` | P1BD P1BDB TQ TQB RQ RQB AP AN BP BN HOLD VCM PB NB SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC VDDH VSS |
 
-The hold switch of an N-unit group is drawn by `hold_switch(layout, N)` in cerise_shift/cells.py as a cell named `hold_switch_Nu`, an hv NMOS of 0.5 um a unit with its own p+ tie, in fingers of at most 4 um as in the slice schematics. It is not signed off on its own.
+The hold switch of an N-unit group is drawn by `hold_switch(layout, N)` in cerise_shift/cells.py as a cell named `hold_switch_Nu`, an hv NMOS of 1 um a unit with its own p+ tie, in fingers of at most 4 um as in the slice schematics. It is not signed off on its own.
 
 A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The gates and hold switches are tied to the supply rails, which run on the ring sides of the select drivers. The channel reaches every port from the left edge or from its own top cell:
 
