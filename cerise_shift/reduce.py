@@ -16,6 +16,13 @@ MERGED_NETS = ("VSS", "VDDH", "VDDL", "VCM")
 THRESHOLD_PS = 1.0
 MAX_DEGREE = 6
 
+# resistors below this are shorted inside their net, which joins the fingers that Magic writes as devices of their
+# own; fingers whose terminals then meet become one device with m fingers
+JOIN_OHM = 50.0
+
+# the diffusion geometry of a device, which a joined device takes as the mean of its fingers
+GEOMETRY = ("ad", "as", "pd", "ps")
+
 # Sharing a piece's coupling capacitors among its neighbours adds node pairs, which cost more CPU than the piece
 # saves, so by default a piece is eliminated only when the network gains no pairs.
 FILL = 0
@@ -223,6 +230,10 @@ class Report:
     capacitance: tuple = (0.0, 0.0)
     nets: dict = field(default_factory=dict)
     eliminated: int = 0
+    joined: int = 0
+    joined_ohm: tuple = (0.0, "")
+    dropped: float = 0.0
+    devices: tuple = (0, 0)
     kept: dict = field(default_factory=lambda: {"degree": 0, "fill": 0, "coupled": 0})
 
 
@@ -280,10 +291,99 @@ def summarise(network, net, terminals, merged):
     return NetSummary(len(pieces), len(own), min(resistances), float(np.median(resistances)), max(resistances), merged)
 
 
+def join_pieces(resistors, join_ohm, rename):
+    """Map of each piece joined by resistors below join_ohm to one node of its group, a port or net name where the
+    group holds one, and the greatest sum of shorted resistance in a group"""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    shorted = []
+    for first, second, amount in resistors:
+        first, second = rename(first), rename(second)
+        if amount >= join_ohm or first == second:
+            continue
+        if net_of(first) != net_of(second):
+            raise ReduceError(f"a resistor of {amount:g} ohm joins nets {net_of(first)} and {net_of(second)}")
+        shorted.append((first, second, amount))
+        first, second = find(first), find(second)
+        if first == second:
+            continue
+
+        # a node that is no piece names the group, otherwise the least name, so that the output does not depend on
+        # the order of the lines
+        if is_piece(first) == is_piece(second):
+            if not is_piece(first):
+                raise ReduceError(f"a resistor of {amount:g} ohm joins {first} and {second}")
+            first, second = sorted((first, second))
+        elif is_piece(first):
+            first, second = second, first
+        parent[second] = first
+
+    # resistance through the shorted resistors from each group's node to the farthest piece of the group
+    groups = {}
+    for first, second, amount in shorted:
+        groups.setdefault(find(first), []).append((first, second, amount))
+    greatest = (0.0, "")
+    for node, own in groups.items():
+        pieces = sorted({piece for first, second, _ in own for piece in (first, second)} - {node})
+        greatest = max(greatest, (max(port_resistances(own, node, pieces)), node))
+    target = {node: find(node) for node in parent if find(node) != node}
+    return target, len(shorted), greatest
+
+
+def join_devices(devices, rename):
+    """Devices whose four terminals meet after renaming and whose parameters agree, as one device with m of them
+    and the mean diffusion geometry; the source and drain of a finger may be either way round"""
+    groups = {}
+    for name, terminals, rest in devices:
+        terminals = [rename(node) for node in terminals]
+        parameters = [item.split("=", 1) for item in rest if "=" in item]
+        keys = [key.lower() for key, _ in parameters]
+        joinable = (len(terminals) == 4 and len(rest) == len(parameters) + 1 and "m" not in keys
+                    and all(key in keys for key in GEOMETRY))
+        if not joinable:
+            groups[(name,)] = [(name, terminals, rest)]
+            continue
+        # a finger drawn the other way round brings its drain geometry to the source side
+        drain, gate, source, bulk = terminals
+        if source < drain:
+            drain, source = source, drain
+            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+            rest = [rest[0], *(f"{swap.get(key.lower(), key)}={value}" for key, value in parameters)]
+        fixed = tuple((key.lower(), value) for key, value in parameters if key.lower() not in GEOMETRY)
+        groups.setdefault((rest[0], fixed, drain, gate, source, bulk), []).append(
+            (name, [drain, gate, source, bulk], rest))
+
+    joined = []
+    for members in groups.values():
+        name, terminals, rest = members[0]
+        if len(members) == 1:
+            joined.append((name, terminals, rest))
+            continue
+        means = {}
+        for key in GEOMETRY:
+            values = [number(value, name) for _, _, other in members for item in other[1:]
+                      for found, value in [item.split("=", 1)] if found.lower() == key]
+            means[key] = sum(values) / len(values)
+        items = [rest[0]]
+        for item in rest[1:]:
+            key, value = item.split("=", 1)
+            items.append(f"{key}={means[key.lower()]:.6g}" if key.lower() in GEOMETRY else item)
+        joined.append((name, terminals, [*items, f"m={len(members)}"]))
+    return joined
+
+
 def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degree=MAX_DEGREE, fill=FILL,
-           shown_nets=()):
-    """Merge the named nets to one node each and eliminate fast inner nodes, giving the graph, the renaming of
-    device terminals and a report"""
+           shown_nets=(), join_ohm=0.0):
+    """Merge the named nets to one node each, join pieces across resistors below join_ohm with the fingers that
+    then meet, and eliminate fast inner nodes, giving the graph, the renaming of device terminals and a report;
+    the joined devices replace those of the network"""
     report = Report()
     before = network.nodes()
     terminals = {node for _, nodes, _ in network.devices for node in nodes}
@@ -291,6 +391,13 @@ def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degr
     # map every node of a merged net to the net's own name
     merged = {name.lower() for name in merged_nets}
     target = {node: net_of(node) for node in before if net_of(node) in merged}
+
+    # join the pieces of each net across its smallest resistors
+    if join_ohm > 0:
+        joined, report.joined, report.joined_ohm = join_pieces(network.resistors, join_ohm,
+                                                               lambda node: target.get(node, node))
+        target = {node: joined.get(target.get(node, node), target.get(node, node)) for node in before}
+        target = {node: other for node, other in target.items() if node != other}
 
     # resistance from each port to its devices, of the merged nets and of those asked for
     present = {net_of(node) for node in before}
@@ -310,7 +417,10 @@ def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degr
     for first, second, amount in network.capacitors:
         first, second = rename(first), rename(second)
         if first == second:
-            raise ReduceError(f"a capacitor of {amount:g} F joins two nodes of merged net {first}")
+            if net_of(first) in merged:
+                raise ReduceError(f"a capacitor of {amount:g} F joins two nodes of merged net {first}")
+            report.dropped += amount
+            continue
         graph.add_capacitance(first, second, amount)
 
     # eliminate the fastest candidate first, while one is below the threshold
@@ -344,6 +454,12 @@ def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degr
             if neighbour in candidates:
                 heapq.heappush(queue, (graph.time_constant(neighbour), neighbour))
 
+    # join the fingers whose terminals now meet
+    devices = len(network.devices)
+    if join_ohm > 0:
+        network.devices = join_devices(network.devices, rename)
+    report.devices = (devices, len(network.devices))
+
     # count what stays
     after = set(network.ports) | {rename(node) for node in terminals} | graph.nodes()
     report.nodes = (len(before), len(after))
@@ -369,7 +485,7 @@ def write(network, graph, rename, title):
     return "\n".join(lines) + "\n"
 
 
-def print_report(name, report, threshold_ps, max_degree):
+def print_report(name, report, threshold_ps, max_degree, join_ohm=0.0):
     print(f"{name}: resistance from the port to each device terminal of a net, in ohm")
     print(f"  {'net':<8} {'nodes':>6} {'resistors':>10} {'least':>9} {'median':>9} {'greatest':>9}")
     for net, summary in report.nets.items():
@@ -378,9 +494,13 @@ def print_report(name, report, threshold_ps, max_degree):
     kept = report.kept
     print(f"{name}: eliminated {report.eliminated} nodes below {threshold_ps:g} ps, kept {kept['degree']} of more than "
           f"{max_degree} resistors, {kept['fill']} that add node pairs, {kept['coupled']} coupled to a neighbour")
+    if report.joined:
+        ohm, node = report.joined_ohm
+        print(f"{name}: shorted {report.joined} resistors below {join_ohm:g} ohm, at most {ohm:.4g} ohm from a group's "
+              f"node to its farthest piece (on {node}), and dropped {report.dropped * 1e15:.3f} fF between joined pieces")
     print(f"  {'':<12} {'before':>12} {'after':>12}")
     for label, (before, after) in (("nodes", report.nodes), ("resistors", report.resistors),
-                                   ("capacitors", report.capacitors)):
+                                   ("capacitors", report.capacitors), ("devices", report.devices)):
         print(f"  {label:<12} {before:12d} {after:12d}")
     before, after = report.capacitance
     print(f"  {'capacitance':<12} {before * 1e15:9.3f} fF {after * 1e15:9.3f} fF")
@@ -398,19 +518,24 @@ def main(argv=None):
                         help="eliminate inner nodes whose time constant is below this (default %(default)s)")
     parser.add_argument("--max-degree", type=int, default=MAX_DEGREE,
                         help="keep inner nodes with more resistors than this (default %(default)s)")
+    parser.add_argument("--join-ohm", type=float, default=JOIN_OHM,
+                        help="short resistors below this inside their net and join the fingers that then meet; 0 "
+                             "joins nothing (default %(default)s)")
     parser.add_argument("--fill", type=int, default=FILL,
                         help="node pairs that one elimination may add beyond those it removes (default %(default)s)")
     args = parser.parse_args(argv)
 
     try:
         network = parse(args.source.read_text())
+        if not math.isfinite(args.join_ohm) or args.join_ohm < 0:
+            raise ReduceError(f"--join-ohm {args.join_ohm:g} is not a resistance")
         graph, rename, report = reduce(network, args.merge, args.threshold_ps, args.max_degree, args.fill,
-                                       args.show)
+                                       args.show, args.join_ohm)
     except (OSError, UnicodeDecodeError, ReduceError) as error:
         print(f"{args.source}: {error}", file=sys.stderr)
         return 2
 
-    print_report(network.name, report, args.threshold_ps, args.max_degree)
+    print_report(network.name, report, args.threshold_ps, args.max_degree, args.join_ohm)
     args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text(write(network, graph, rename, f"{network.name}, reduced by cerise_shift.reduce"))
     print(f"wrote {args.target}")

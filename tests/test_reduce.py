@@ -1,16 +1,20 @@
 """RC reduction of extracted netlists"""
 
 import math
+import os
 import pathlib
 import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from cerise_shift.reduce import main, parse, port_resistances, reduce, summarise, write
+from cerise_shift.reduce import ReduceError, main, number, parse, port_resistances, reduce, summarise, write
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # let every elimination through, so that the tests see the arithmetic alone
 NO_LIMIT = {"max_degree": 100, "fill": 10_000}
@@ -204,11 +208,106 @@ def test_shown_net_is_reported_and_not_merged():
     assert "vddh__1" in network.nodes()
 
 
+# joined fingers
+
+def fingers_case(reverse=False):
+    """The fingers case, with the lines inside its subcircuit in the file's order or reversed"""
+    lines = (CASES / "reduce_fingers.spice").read_text().splitlines()
+    start, end = next(i for i, line in enumerate(lines) if line.startswith(".subckt")), len(lines) - 1
+    body = lines[start + 1:end]
+    return "\n".join(lines[:start + 1] + (body[::-1] if reverse else body) + lines[end:]) + "\n"
+
+
+def joined(text, join_ohm):
+    network = parse(text)
+    graph, rename, report = reduce(network, merged_nets=("VSS",), threshold_ps=0.0, join_ohm=join_ohm)
+    written = write(network, graph, rename, "test")
+    print(written, end="")
+    return parse(written), report
+
+
+def parameters(rest):
+    return {key: value for key, value in (item.split("=", 1) for item in rest[1:])}
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["file order", "reversed"])
+def test_fingers_below_the_threshold_join_and_one_at_it_stays(reverse):
+    network, report = joined(fingers_case(reverse), 50.0)
+    devices = {tuple(terminals): parameters(rest) for _, terminals, rest in network.devices}
+
+    # X1 and X2 meet; X3 differs in width; X4's source is 50 ohm away, which is not below the threshold
+    assert sorted(devices) == [("a", "g", "s__1", "vss"), ("a", "g", "s__4", "vss")]
+    assert report.devices == (4, 3)
+    pair = [parameters(rest) for _, terminals, rest in network.devices if parameters(rest).get("m") == "2"]
+    assert len(pair) == 1
+    assert pair[0]["w"] == "1u"
+
+    # X2 is drawn from S to A, so its source geometry is the drain side of the joined device: ad (1 + 5) / 2,
+    # as (2 + 3) / 2, pd (4 + 12) / 2, ps (6 + 8) / 2
+    assert [number(pair[0][key], 0) for key in ("ad", "as", "pd", "ps")] == pytest.approx([3e-12, 2.5e-12, 8e-6, 7e-6])
+    assert [terminals for _, terminals, rest in network.devices if parameters(rest).get("m") == "2"] == \
+        [["a", "g", "s__1", "vss"]]
+
+    # the 50 ohm resistor stays, the 0.5 fF across joined pieces goes, and the rest of the capacitance stays
+    assert network.resistors == [("s__1", "s__4", pytest.approx(50.0))]
+    assert report.dropped == pytest.approx(0.5e-15)
+    assert sum(c for *_, c in network.capacitors) == pytest.approx(6e-15)
+
+    # ten resistors are shorted, and S__3 lies 49.9 + 30 ohm from S__1, which names the group
+    assert report.joined == 10
+    assert report.joined_ohm == (pytest.approx(79.9), "s__1")
+
+
+def test_no_join_keeps_every_finger():
+    network, report = joined(fingers_case(), 0.0)
+    assert report.devices == (4, 4)
+    assert report.joined == 0
+    assert all("m" not in parameters(rest) for _, _, rest in network.devices)
+
+
+def test_join_just_above_a_resistor_takes_it():
+    network, report = joined(fingers_case(), 50.001)
+    assert report.devices == (4, 2)
+    assert network.resistors == []
+
+
+def test_resistor_between_two_nets_fails():
+    with pytest.raises(ReduceError, match="joins nets a and b"):
+        joined((CASES / "reduce_two_nets.spice").read_text(), 50.0)
+
+
+@pytest.mark.parametrize("value", ["-1", "nan"])
+def test_join_that_is_not_a_resistance_fails(tmp_path, capsys, value):
+    target = tmp_path / "out.spice"
+    code, _, err = run(capsys, CASES / "reduce_fingers.spice", target, f"--join-ohm={value}")
+    assert code == 2
+    assert "is not a resistance" in err
+    assert not target.exists()
+
+
+@pytest.mark.ngspice
+def test_multiplier_equals_the_fingers_it_joins(tmp_path):
+    # One finger of 1 um with m=4 against one device of 4 um in 4 fingers with four times the geometry, and one
+    # finger alone: ngspice must give the same current for the first two and a quarter of it for the third.
+    shutil.copy(CASES / "reduce_multiplier.sp", tmp_path / "run.sp")
+    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True,
+                            timeout=120)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    currents = dict(re.findall(r"(i\(v\w+\)) = (\S+)", result.stdout))
+    assert set(currents) == {"i(vjoined)", "i(vfingers)", "i(vone)"}
+    joined_current, fingers, one = (float(currents[key]) for key in ("i(vjoined)", "i(vfingers)", "i(vone)"))
+    assert joined_current == pytest.approx(fingers, rel=1e-5)
+    assert joined_current == pytest.approx(4 * one, rel=1e-5)
+
+
 # command
 
 def test_command_writes_the_reduced_netlist(tmp_path, capsys):
     target = tmp_path / "chain.rc.spice"
-    code, out, _ = run(capsys, CASES / "reduce_chain.spice", target, "--max-degree", "100", "--fill", "10000")
+    code, out, _ = run(capsys, CASES / "reduce_chain.spice", target, "--max-degree", "100", "--fill", "10000",
+                       "--join-ohm", "0")
     assert code == 0
     assert re.search(r"capacitance\s+8\.000 fF\s+8\.000 fF", out)
     text = target.read_text()
@@ -254,9 +353,29 @@ def test_channel_keeps_devices_ports_probes_and_capacitance():
     after = parse(reduced_path.read_text())
     print(f"{len(before.devices)} devices, {len(before.nodes())} nodes before, {len(after.nodes())} after")
 
-    # same subcircuit line and devices, supply pieces renamed
+    # same subcircuit line; every finger of Magic's netlist stands in one joined device of the same model, width
+    # and length, with its diffusion geometry kept in sum
     assert after.header == before.header
-    assert [(name, rest) for name, _, rest in after.devices] == [(name, rest) for name, _, rest in before.devices]
+    print(f"{len(before.devices)} devices before, {len(after.devices)} after")
+    assert len(after.devices) < len(before.devices)
+
+    def totals(devices):
+        found = {}
+        for _, _, rest in devices:
+            values = {key.lower(): value for key, value in (item.split("=", 1) for item in rest[1:])}
+            count = int(values.pop("m", "1"))
+            key = (rest[0], values.get("w"), values.get("l"))
+            geometry = [count * number(values[name], 0) for name in ("ad", "as", "pd", "ps") if name in values]
+            entry = found.setdefault(key, [0, 0.0])
+            entry[0] += count
+            entry[1] += sum(geometry)
+        return found
+
+    joined_totals, magic_totals = totals(after.devices), totals(before.devices)
+    assert joined_totals.keys() == magic_totals.keys()
+    for key, (count, geometry) in magic_totals.items():
+        assert joined_totals[key][0] == count
+        assert joined_totals[key][1] == pytest.approx(geometry, rel=1e-5)
 
     # every net that a channel bench reads
     probes = set()
@@ -266,5 +385,8 @@ def test_channel_keeps_devices_ports_probes_and_capacitance():
     assert len(probes) >= 50
     assert probes <= after.nodes()
 
+    # the capacitance stays, but for what lay between pieces that are now one node
     total = sum(c for *_, c in before.capacitors)
-    assert sum(c for *_, c in after.capacitors) == pytest.approx(total, rel=1e-9)
+    kept = sum(c for *_, c in after.capacitors)
+    print(f"{total * 1e15:.3f} fF before, {kept * 1e15:.3f} fF after")
+    assert kept == pytest.approx(total, rel=1e-3)
