@@ -20,6 +20,11 @@ MAX_DEGREE = 6
 # own; fingers whose terminals then meet become one device with m fingers
 JOIN_OHM = 50.0
 
+# supply nets that are not merged keep their resistor networks, which carry the drop of the drivers' current, so
+# their pieces are joined only across much smaller resistors
+SUPPLY_NETS = ("VSS", "VDDH")
+SUPPLY_OHM = 0.0
+
 # the diffusion geometry of a device, which a joined device takes as the mean of its fingers
 GEOMETRY = ("ad", "as", "pd", "ps")
 
@@ -291,9 +296,10 @@ def summarise(network, net, terminals, merged):
     return NetSummary(len(pieces), len(own), min(resistances), float(np.median(resistances)), max(resistances), merged)
 
 
-def join_pieces(resistors, join_ohm, rename):
-    """Map of each piece joined by resistors below join_ohm to one node of its group, a port or net name where the
-    group holds one, and the greatest sum of shorted resistance in a group"""
+def join_pieces(resistors, join_ohm, rename, supply_nets=(), supply_ohm=0.0):
+    """Map of each piece joined by resistors below join_ohm (below supply_ohm on the supply nets) to one node of its
+    group, a port or net name where the group holds one, and the greatest resistance from a group's node to its
+    farthest piece with the node"""
     parent = {}
 
     def find(node):
@@ -306,7 +312,8 @@ def join_pieces(resistors, join_ohm, rename):
     shorted = []
     for first, second, amount in resistors:
         first, second = rename(first), rename(second)
-        if amount >= join_ohm or first == second:
+        limit = supply_ohm if net_of(first) in supply_nets else join_ohm
+        if amount >= limit or first == second:
             continue
         if net_of(first) != net_of(second):
             raise ReduceError(f"a resistor of {amount:g} ohm joins nets {net_of(first)} and {net_of(second)}")
@@ -380,7 +387,7 @@ def join_devices(devices, rename):
 
 
 def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degree=MAX_DEGREE, fill=FILL,
-           shown_nets=(), join_ohm=0.0):
+           shown_nets=(), join_ohm=0.0, supply_nets=(), supply_ohm=0.0):
     """Merge the named nets to one node each, join pieces across resistors below join_ohm with the fingers that
     then meet, and eliminate fast inner nodes, giving the graph, the renaming of device terminals and a report;
     the joined devices replace those of the network"""
@@ -395,7 +402,8 @@ def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degr
     # join the pieces of each net across its smallest resistors
     if join_ohm > 0:
         joined, report.joined, report.joined_ohm = join_pieces(network.resistors, join_ohm,
-                                                               lambda node: target.get(node, node))
+                                                               lambda node: target.get(node, node),
+                                                               {name.lower() for name in supply_nets}, supply_ohm)
         target = {node: joined.get(target.get(node, node), target.get(node, node)) for node in before}
         target = {node: other for node, other in target.items() if node != other}
 
@@ -521,6 +529,10 @@ def main(argv=None):
     parser.add_argument("--join-ohm", type=float, default=JOIN_OHM,
                         help="short resistors below this inside their net and join the fingers that then meet; 0 "
                              "joins nothing (default %(default)s)")
+    parser.add_argument("--supply", nargs="*", default=list(SUPPLY_NETS), metavar="NET",
+                        help=f"nets whose pieces are joined only below --supply-ohm (default {' '.join(SUPPLY_NETS)})")
+    parser.add_argument("--supply-ohm", type=float, default=SUPPLY_OHM,
+                        help="join threshold of the --supply nets (default %(default)s)")
     parser.add_argument("--fill", type=int, default=FILL,
                         help="node pairs that one elimination may add beyond those it removes (default %(default)s)")
     args = parser.parse_args(argv)
@@ -529,8 +541,10 @@ def main(argv=None):
         network = parse(args.source.read_text())
         if not math.isfinite(args.join_ohm) or args.join_ohm < 0:
             raise ReduceError(f"--join-ohm {args.join_ohm:g} is not a resistance")
+        if not math.isfinite(args.supply_ohm) or args.supply_ohm < 0:
+            raise ReduceError(f"--supply-ohm {args.supply_ohm:g} is not a resistance")
         graph, rename, report = reduce(network, args.merge, args.threshold_ps, args.max_degree, args.fill,
-                                       args.show, args.join_ohm)
+                                       args.show, args.join_ohm, args.supply, args.supply_ohm)
     except (OSError, UnicodeDecodeError, ReduceError) as error:
         print(f"{args.source}: {error}", file=sys.stderr)
         return 2

@@ -271,15 +271,30 @@ def test_join_just_above_a_resistor_takes_it():
     assert network.resistors == []
 
 
+@pytest.mark.parametrize("supply_ohm, devices, kept", [(10.0, 2, 1), (9.9, 2, 2), (10.001, 1, 0)])
+def test_supply_pieces_join_only_below_their_own_threshold(supply_ohm, devices, kept):
+    # VSS__1 lies 9.9 ohm and VSS__2 10 ohm from the port, while D joins below the signal threshold of 50 ohm; a
+    # resistor at the threshold stays
+    network = parse((CASES / "reduce_supply_join.spice").read_text())
+    graph, rename, report = reduce(network, merged_nets=(), threshold_ps=0.0, join_ohm=50.0, supply_nets=("VSS",),
+                                   supply_ohm=supply_ohm)
+    written = parse(write(network, graph, rename, "test"))
+    print([terminals for _, terminals, _ in written.devices], written.resistors)
+    assert len(written.devices) == devices
+    assert all(terminals[0] == "d" for _, terminals, _ in written.devices)
+    assert len(written.resistors) == kept
+
+
 def test_resistor_between_two_nets_fails():
     with pytest.raises(ReduceError, match="joins nets a and b"):
         joined((CASES / "reduce_two_nets.spice").read_text(), 50.0)
 
 
+@pytest.mark.parametrize("option", ["--join-ohm", "--supply-ohm"])
 @pytest.mark.parametrize("value", ["-1", "nan"])
-def test_join_that_is_not_a_resistance_fails(tmp_path, capsys, value):
+def test_join_that_is_not_a_resistance_fails(tmp_path, capsys, option, value):
     target = tmp_path / "out.spice"
-    code, _, err = run(capsys, CASES / "reduce_fingers.spice", target, f"--join-ohm={value}")
+    code, _, err = run(capsys, CASES / "reduce_fingers.spice", target, f"{option}={value}")
     assert code == 2
     assert "is not a resistance" in err
     assert not target.exists()
