@@ -25,13 +25,13 @@ Findings on the plan
      - A clock path of CLK, lv buffer and plain shifter moved the sampling edge by 0.6 ps/mV at tt and 1.8 ps/mV at ss_cold, of which the lv inverters alone took 0.19 to 0.29 ps/mV. With 100 mV on VDDL and a 23.4 MHz tone the spur was -47 dBFS at tt and -38 dBFS at ss_cold.
      - Blocks the ripple row
      - CLK drives the sampling-edge pull-down directly and no VDDL stage sits in that path. A CLK-driven pull-down moved the edge by less than 0.01 ps/mV at every corner.
-     - Clock-path sweep on the schematic at VDDL 1.1, 1.2 and 1.3 V at all five corners, and the clock_sample_supply row on the extracted clock path (see `Results of build step 2`_), then the ripple row
+     - Clock-path sweep on the schematic at VDDL 1.1, 1.2 and 1.3 V at all five corners, and the clock_sample_supply row on the extracted clock path (see `Results of build step 2`_), then the ripple row (see `Results of build step 6`_)
      - 2, 6
    * - R2
      - The gain budget gave C_p the whole 2.9 % of the typical 1.6 pF. At ff_cold the MIM is 0.9 of typical while wiring, junctions and the 10 fF load are not, so 46 fF of C_p gives -0.274 dB.
      - Blocks the gain row at ff_cold
      - C_p is held to 37 fF a side with the load, of which the top-switch junction takes at most 14 fF and routing at most 13 fF. Larger units are the fallback.
-     - C_p count from the extracted channel at ff_cold, then the gain row
+     - C_p count from the extracted channel at ff_cold, then the gain row (see `Results of build step 6`_)
      - 6
    * - R3
      - The P2 row of the phase table had its open and close columns swapped. The bottom plates were then held at VCM during tracking and the gain was zero.
@@ -79,7 +79,7 @@ Findings on the plan
      - The sign-off load came to about 1,150 channel cycles at 8.8 s each, about 170 CPU minutes. That is 21 minutes of simulation on 8 cores and over 80 on 2, past the 60-minute CI.
      - Breaks the CI limit on 2 cores
      - At most 600 transistors a channel, no order Monte Carlo row, a timing bench of 2 cycles and records with one warm-up cycle. The budget is 160 CPU minutes, about 30 minutes on 8 cores. On a 2-core runner the limit is still at risk.
-     - Timed sign-off run of iq_channel against the CI budget
+     - Timed sign-off run of iq_channel against the CI budget (see `Results of build step 6`_)
      - 5, 6
    * - R11
      - The plan said the Monte Carlo varies only transistors, but the kit's mismatch section of cap_cmim sets mm_ok=1, so the MIM units vary too.
@@ -91,7 +91,7 @@ Findings on the plan
      - At VDDL 1.0 V the level shifter is slowest at sf_cold (6.2 ns against 5.2 ns at ss_cold), yet the 1.0 V stretch row left sf_cold out.
      - Stretch row too narrow
      - sf_cold added
-     - The clock_low_supply stretch row of the clock path (see `Results of build step 2`_), then the 1.0 V logic stretch row of the channel
+     - The clock_low_supply stretch row of the clock path (see `Results of build step 2`_), then the 1.0 V logic stretch row of the channel (see `Results of build step 6`_)
      - 2, 6
 
 Findings on the work items
@@ -161,25 +161,25 @@ to E5 from a reading of the plan with the work items for build steps 5 to 7.
      - The plan put the CI limit at 60 minutes and a channel cycle at 8.8 s of CPU. The limit is 120 minutes, but the schematic channel took 10 to 15 s a cycle at reltol 1e-4, so the schematic rows alone took 155 CPU minutes, 78 minutes of a 2-core runner before extraction and the block benches.
      - Breaks the CI limit on 2 cores
      - The whole ``.ci/run`` is held to 200 CPU minutes. The cost per cycle is cut first, each setting proved against the reference settings by a second simulation.
-     - The settings table and the 2-core projection in doc/iq_channel.rst, then the timed run of the extracted channel
+     - The settings table and the 2-core projection in doc/iq_channel.rst, then the timed run of the extracted channel (see `Results of build step 6`_)
      - 5, 6
    * - K3
      - The plan expected the reversed drive order to drop SFDR to about 49 dB. On the schematic it reads 72.6 to 75.2 dB, because the charge injection of the complementary gates is small against 1.6 pF.
      - A named fault is not caught by its row
      - The fault stays a listed miss against SFDR, and the same patch fails plate_order at every corner.
-     - The drive_order_reversed fault entries on the extracted channel
+     - The drive_order_reversed fault entries on the extracted channel (see `Results of build step 6`_)
      - 6
    * - E1
      - Both fault patches of the channel edit only its schematic. Once the channel has a layout the rows simulate the extracted netlist, so the reversed drive order would read the clean order margin, and a restructured sheet moves the patched lines so that the patches stop applying.
      - Named faults silently lost
      - A fault on a laid-out cell patches the layout script as well and builds both. Patches are rebased when the sheet changes, and each fault is run once with its failing figure written down.
-     - tests/test_schematic.py (every patch applies), the rebased patches (see `Results of build step 5`_), then the layout patch reading below 50 ps of order
+     - tests/test_schematic.py (every patch applies), the rebased patches (see `Results of build step 5`_), then the layout patch reading below 50 ps of order (see `Results of build step 6`_)
      - 5, 6
    * - E2
      - Under a layout fault a bench can probe only nets labelled in the top cell. The order bench reads P1T, HOLD and 48 select gates, and the timing bench reads P1T inside each channel, so every layout fault on them would void the run.
      - Layout faults void their runs
      - Every inner net that a bench reads is labelled on metal in the top cell. The group slices bring each select and its complement out as ports for that reason.
-     - Each layout fault run once
+     - Each layout fault run once (see `Results of build step 6`_)
      - 6, 7
    * - E3
      - The P1B buffer (MB1 and MB2, 8 um hv NMOS and 16 um hv PMOS driving all 24 selects) belonged to no cell, so it would be drawn loose in the top cell of the channel, where a rule that looks only at cells from the driver generators never sees it.
@@ -197,7 +197,7 @@ to E5 from a reading of the plan with the work items for build steps 5 to 7.
      - The 37 fF C_p budget includes the output wiring of the block, but the channel was held alone to 37 fF. At ff_cold (C_total 1.44 pF) 37 fF gives -0.220 dB and 42 fF -0.250 dB, so a channel signed off at 37 fF would leave the block about 5 fF before its gain row fails.
      - Gain row fails on the block
      - The channel takes at most 32 fF with the load, the wiring of the block at most 5 fF, and the block counts C_p at its pins against 37 fF.
-     - The C_p count of the extracted channel, then of the block
+     - The C_p count of the extracted channel (see `Results of build step 6`_), then of the block
      - 6, 7
 
 Results of build step 2
@@ -546,3 +546,43 @@ Simulator settings and Budget, holds the tables behind that row.
    * - K2
      - ``python3 study/bench_settings.py`` (reference settings against the chosen ones, schematic, tt and one extreme corner of each channel testbench), one ``signoff run signoff/iq_sampler.toml`` with the chosen settings, counted by ``python3 study/run_cost.py``, and the CPU of pytest and of ``signoff run signoff/primitives.toml``
      - Every channel testbench now saves only its written vectors, and every one but the ripple testbench uses KLU. The codes, SFDR and ripple_hv testbenches run at reltol 3e-4 and the order testbench at 2e-4. The ripple testbench keeps reltol 1e-4 and the Sparse solver, because its spur lies on the numerical floor of the run and KLU alone moved it by 1.25 dB. The review's reltol 1e-3 moved the phase error by 0.066 degrees, the SFDR by 1.15 dB and the order margin by 27 ps. Run side by side, a channel cycle costs 9.0 s of CPU instead of 14.1 s (codes, tt), 7.1 s instead of 13.1 s (SFDR) and 7.6 s instead of 13.0 s (ripple_hv), and every figure agrees with the reference within its tolerance. The whole run took 1.10 million Newton iterations against about 1.48 million with the reference settings, and 156 CPU minutes on the loaded 8-core machine (about 102 at the rate of a deck run alone). With pytest (13.5 CPU minutes), the primitives run (17.0) and the build, ``.ci/run`` comes to 187 CPU minutes, at least 94 minutes on a 2-core runner, inside the 100 minutes only before extraction. With the block testbenches and an extraction factor of 1.5 to 2, which has not been run, the iq_sampler run would take 210 to 425 CPU minutes against its 140, so the settings alone do not close K2.
+
+Results of build step 6
+=======================
+
+Build step 6 drew the layout of ``iq_channel`` from the signed-off cells and
+moved every channel row onto its RC extraction. On the extracted channel the
+HOLD gate rose too late and too slowly for the bottom plates to settle before
+the read at ss_hot, so the hold switches went from 0.5 to 1 um a unit and the
+hold logic was strengthened (``HOLD_SIZES`` in cerise_shift/schematic.py);
+the second simulation of the reduced extraction then led to the HOLD delay at
+l 1.5 um. doc/iq_channel.rst holds the tables behind each row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Id
+     - Run
+     - Result
+   * - R2, E5
+     - ``python3 study/array_parasitics.py --channel build/extracted/magic/iq_channel.spice`` after ``signoff extract signoff/primitives.toml mim_array``, on Magic's RC extraction of the channel at ff_cold
+     - C_p of each top-plate node is 27.01 fF with the 10 fF load: 11.82 fF in the array, 3.41 fF in the top-plate switch and 1.78 fF of wiring, against the channel's 32 fF, which leaves the block's 5 fF of output wiring inside the 37 fF budget. The count predicts -0.160 dB for the 0 degree code at ff_cold; the codes row at ff_cold reads that code at -0.1605 dB and its worst code at 0.164 dB, inside the row's 0.25 dB.
+   * - R10, K2
+     - One whole ``signoff run signoff/iq_sampler.toml`` with every channel row on the reduced extraction, counted by ``python3 study/run_cost.py``
+     - The rows took 13,855 CPU seconds and the faults 3,913, 296 CPU minutes for 1.07 million Newton iterations, about 1.9 times the schematic run for the same iterations; at the faults' lighter rate of 10.8 ms an iteration the run would take about 193. Against the iq_sampler run's 140 CPU minutes and the whole ``.ci/run``'s 200 it is over at either rate, and on a 2-core runner ``.ci/run`` would pass the 120 minutes of CI. The reduced extraction is the cut this step tried; its second simulation against Magic's full netlist does not prove it (phase error at ss_hot 0.42 degrees lower, order 6 to 9 ps longer). The ripple testbench takes 39 % of the run. No row, corner or fault was dropped, and signoff/pending lists the budget as open.
+   * - R1
+     - The ripple_spur row at all five corners and the ripple_hv_spur stretch row at tt, on the reduced extraction
+     - The row passes at every corner: -99.2, -66.6, -96.8, -96.1 and -100.7 dBFS at tt, ss_hot, ss_cold, ff_cold and sf_cold against -54. At ss_hot the spur rose by 29 dB from the schematic's -95.7, where the bottom plates are still settling at the read. The stretch row on VDDH reads -55.3 dBFS at tt, inside -54 by 1.3 dB. The ripple testbench could not be run on Magic's full netlist (it stopped at 2 ps).
+   * - R12
+     - The low_logic_supply stretch row (order at VDDL 1.0 V at ss_hot, ss_cold and sf_cold) on the reduced extraction, and the same decks on Magic's full netlist
+     - The reduced extraction reads 343.7, 140.9 and 74.9 ps. On the full netlist the XD selects of groups 3 to 0 do not turn on at ss_cold within the tracking phase that follows a code change 8 ns earlier, so the row reads a missing edge there; at ss_hot and sf_cold it reads 337.7 and 69.2 ps. The code shifters at VDDL 1.0 V are too slow on the drawn supply wiring, which the stretch row shows and signoff/pending lists.
+   * - K3
+     - The drive_order_reversed fault on the reduced extraction
+     - The SFDR falls from 72.3, 63.5 and 74.5 dB to 59.9, 59.7 and 61.6 dB at tt, ss_hot and ff_cold, still above the row's 54 dB, so the sfdr row misses the fault on the extracted channel as on the schematic and the miss stays on signoff/pending with these figures. plate_order catches the same patch at every corner (-537 to -934 ps).
+   * - E1
+     - The faults shorted_c2_unit_layout, shorted_c2_unit, drive_order_reversed and drive_order_reversed_order in the same whole run; each layout patch also edits cerise_shift/channel_layout.py, and each fault build makes the GDS and the reduced netlist
+     - Every fault applies and builds. The layout-only short fails lvs (12 cap_cmim against 13, OP joined to the N-side 1-unit bottom plate); the short in schematic and layout fails phase_error at 57.5, 42.2 and 73.2 degrees; the reversed order fails plate_order at all five corners and is missed by sfdr (K3). The faults check ends open only on that listed miss.
+   * - E2
+     - The order testbench on the extracted channel, which probes P1T, HOLD and the 48 select gates through labels in the top cell, in the clean run and under the layout faults
+     - No run was voided: every probed net exists in the reduced netlist (tests/test_reduce.py) and the order runs under drive_order_reversed_order read every edge. LVS passes with the inner labels in place.

@@ -276,7 +276,9 @@ command fails when the worse node is over the channel's 32 fF.
      - -0.1599 dB
 
 Both nodes are 5.0 fF inside the limit. The gain is that of the 0 degree code
-with the units at 0.9 of their typical area.
+with the units at 0.9 of their typical area. The codes testbench at ff_cold
+on the reduced extraction reads that code at a differential gain of 0.98166
+(-0.1605 dB, `Results on the extracted channel`_), 0.0006 dB from the count.
 
 Two hand counts check the split. The switch's four fingers on the node have
 1.9 um2 of drain area, 11.52 um of STI edge and 10 um of gate edge. At 1 V of
@@ -288,6 +290,206 @@ below the drain. The wiring by hand is the TopMetal1 bar below the array,
 and the switch's own straps, 1.11 fF in its signed-off extraction, 1.63 fF in
 all against 1.78 fF extracted. The rest is the via stack and the bar's
 coupling to the switch's gate and source straps below it.
+
+Reduced extraction
+==================
+
+Magic's RC netlist of the channel (``make`` writes it to
+build/extracted/magic/iq_channel.spice) holds 1,313 devices, every finger of a
+transistor as a device of its own, on 4,040 nodes with 10,617 resistors. The
+channel rows simulate build/extracted/iq_channel.rc.spice, which ``python3 -m
+cerise_shift.reduce`` writes from it with its defaults:
+
+- the resistor networks of VSS, VDDH, VDDL and VCM are shorted, each to its
+  port;
+- every other resistor below 50 ohm is shorted inside its net, and fingers
+  whose four terminals then meet, with the same model, width and length,
+  become one device with m fingers and the mean diffusion geometry;
+- an inner node whose time constant is below 1 ps is eliminated where that adds
+  no node pairs (none on the present channel).
+
+The reduction keeps every port, every probed net and all 7,330 fF of
+capacitance. It leaves 708 devices (588 transistors, as many as the
+schematic, and 120 MIM units) on 1,013 nodes with 985 resistors
+(``make`` prints the counts). The largest group of joined pieces spans 154
+ohm, on PB5, the P-side bottom plate of the 16-unit group, across its 16
+transmission gates. A test checks that m=4 on
+one finger gives the current of one device of four fingers with four times
+its geometry (tests/test_reduce.py).
+
+Second simulation
+-----------------
+
+The reduction was compared with Magic's full netlist by running decks of a
+``signoff run signoff/iq_sampler.toml`` again with ngspice, each with the
+cells file of its run folder replaced by the netlist named. A copy of the full
+netlist that went through the reduction's reader and writer with nothing
+reduced gives the same order figure as the full netlist, so the writer loses
+nothing. The first comparison was made on the channel with the HOLD delay at
+l 1 um, before the present one:
+
+.. list-table:: Order testbench at ss_cold, HOLD delay at l 1 um
+   :header-rows: 1
+
+   * - Netlist
+     - order_ps
+     - Binding interval
+     - CPU s
+   * - Magic's full RC
+     - 25.8
+     - SEL3_OD fully off to HOLD starting to turn on
+     - 326 to 515
+   * - VSS, VDDH, VDDL and VCM shorted
+     - 68.5
+     - the same
+     - 173
+   * - the same, and fingers joined below 50 ohm (present default)
+     - 72.4
+     - the same
+     - 94
+   * - nothing shorted, fingers joined below 50 ohm on every net
+     - 70.3
+     - the same
+     - 92
+   * - nothing shorted, fingers joined below 20 ohm on every net
+     - 44.5
+     - SEL3_XD fully off to HOLD starting to turn on
+     - 158
+   * - VDDL and VCM shorted, joined below 50 ohm, VSS and VDDH below 10 ohm
+     - 43.2
+     - the same
+     - 143
+   * - VDDL and VCM shorted, joined below 50 ohm, VSS and VDDH not joined
+     - 34.2
+     - SEL3_OD fully off to HOLD starting to turn on
+     - 225
+   * - nothing shorted, joined below 50 ohm except VSS, VDDH, VDDL and VCM
+     - 31.0
+     - the same
+     - 209
+
+The full netlist failed the plate_order row at ss_cold (25.8 ps against at
+least 50), while every reduced netlist that shorts the supply networks passed
+it by 20 ps or more. The interval ends when the PMOS gate of the last select
+(SELB) rises through 90 % of VDDH. In the full netlist SEL3_OD falls through
+10 % of VDDH 117 ps later than with the supplies shorted (2.377 against 2.260
+ns after the CLK rise), and SELB3_OD rises through 90 % 72 ps later, while
+HOLD starts to rise only 28 ps later. The P1B buffer and the 24 select
+drivers switch at once, and their current drops across up to about 100 ohm of
+VSS and VDDH wiring from the ports to the devices, which the shorted networks
+leave out. Joining fingers costs about 5 ps of this interval, shorting VDDL
+and VCM about 3 ps more, and the VSS and VDDH networks the rest. The CPU seconds were counted on a machine shared with other runs, so they
+compare only roughly. On that finding the HOLD delay went to l 1.5 um
+(``HOLD_SIZES`` in cerise_shift/schematic.py), which delays the HOLD rise and
+not its fall. With it, the full netlist reads (same method, present channel):
+
+.. list-table:: Order testbench on Magic's full netlist, HOLD delay at l 1.5 um
+   :header-rows: 1
+
+   * - Corner
+     - order_ps, full RC
+     - order_ps, reduced
+     - Binding interval (full RC)
+   * - tt
+     - 146.4
+     - 153.6
+     - HOLD fully off to P1T starting to turn on
+   * - ss_hot
+     - 311.6
+     - 320.9
+     - the same
+   * - ss_cold
+     - 115.5
+     - 123.8
+     - HOLD fully off to P1T starting to turn on
+   * - ff_cold
+     - 58.4
+     - 64.7
+     - HOLD fully off to P1T starting to turn on
+   * - sf_cold
+     - 55.6
+     - 62.3
+     - the same
+   * - ss_hot, VDDL 1.0 V
+     - 337.7
+     - 343.7
+     - the same
+   * - ss_cold, VDDL 1.0 V
+     - none: the XD selects of groups 3 to 0 do not turn on
+     - 140.9
+     - missing edge, so the figure is minus the run length
+   * - sf_cold, VDDL 1.0 V
+     - 69.2
+     - 74.9
+     - the same
+
+The codes testbench compares the same way:
+
+.. list-table:: Codes testbench on three netlists
+   :header-rows: 1
+
+   * - Channel and corner
+     - Netlist
+     - phase_err_deg
+     - gain_err_db
+     - phase_err_diff_deg
+     - CPU s
+   * - HOLD delay at l 1 um, tt
+     - Magic's full RC
+     - 0.1068
+     - 0.1611
+     - 0.0968
+     - 2,508
+   * - HOLD delay at l 1 um, tt
+     - VSS, VDDH, VDDL and VCM shorted
+     - 0.0989
+     - 0.1526
+     - 0.0553
+     - 964
+   * - HOLD delay at l 1 um, tt
+     - the same, and fingers joined below 50 ohm
+     - 0.0362
+     - 0.1484
+     - 0.0260
+     - 736
+   * - present, ss_hot
+     - Magic's full RC
+     - 1.1784
+     - 0.2328
+     - 0.4602
+     - 1,948
+   * - present, ss_hot
+     - the same, and fingers joined below 50 ohm (present default)
+     - 0.7585
+     - 0.1919
+     - 0.3563
+     - 695
+
+Shorting the supply networks moves the tt figures by 0.008 degrees and
+0.0085 dB. Joining the fingers moves the phase error by 0.063 degrees more at
+tt, and at ss_hot the reduced netlist reads 0.42 degrees and 0.041 dB less
+than the full one. The worst phase error at ss_hot is on the single-ended OP
+at code 80 (225 degrees) in the I role on both netlists. At ss_hot the hold
+switches, with their source on VCM at 1.65 V, have only 1.65 V of gate drive,
+and the bottom plates are still settling towards VCM when the output is read.
+Joining pieces removes up to 155 ohm of bottom-plate wiring in series with
+them, and shorting VCM removes up to 145 ohm more, so the reduced netlist
+settles further. This reading of the cause is not simulated apart.
+
+The ripple testbench could not be compared: on Magic's full netlist at tt it
+stopped at 2 ps with "Timestep too small" on a piece of PB5 under the
+testbench's Sparse solver, and no other solver was tried. The SFDR testbench
+at tt on the full netlist SFDR_FULL.
+
+The reduction is therefore not proved. With the present channel it reads the
+binding order interval 6 to 9 ps longer than the full netlist, it passes the
+low_logic_supply stretch row at ss_cold where the full netlist misses the
+select edges, and it reads the phase error at ss_hot 0.42 degrees lower, on
+the passing side of the row where the full netlist fails. The rows run on it
+because the full netlist costs two to three times the CPU of every run
+(`Budget`_). The full-netlist runs above are the own check that stands in.
+They were run once here, by hand, and not in CI, and signoff/pending lists
+both the reduction's proof and the phase error of the full netlist as open.
 
 Testbenches
 ===========
@@ -941,6 +1143,237 @@ tt, ss_hot and ff_cold, against 73.0, 73.5 and 75.3 dB on the earlier one. The
 ff_cold simulation finished after the time-out, and ``python3 -m
 cerise_shift.spectrum sfdr`` printed its figure in its run folder.
 
+Results on the extracted channel
+================================
+
+The figures below come from one whole ``signoff run signoff/iq_sampler.toml``
+on the present channel (HOLD delay at l 1.5 um), with every channel row on
+the reduced extraction, beside the same testbenches on the present schematic
+(``signoff sim signoff/iq_sampler.toml codes order sfdr ripple ripple_hv
+--schematic``). Both ran on commit caaa100. The run ended with every channel
+row met; signoff/pending holds the rows of the block that is not built yet.
+
+.. list-table:: Codes and order rows, schematic and reduced extraction
+   :header-rows: 1
+
+   * - Corner
+     - phase_error, schematic
+     - phase_error, extracted
+     - gain_error, schematic
+     - gain_error, extracted
+     - plate_order, schematic
+     - plate_order, extracted
+   * - tt
+     - 0.062 deg
+     - 0.036 deg
+     - 0.082 dB
+     - 0.148 dB
+     - 134.4 ps
+     - 153.6 ps
+   * - ss_hot
+     - 0.043 deg
+     - 0.759 deg
+     - 0.074 dB
+     - 0.192 dB
+     - 239.3 ps
+     - 320.9 ps
+   * - ss_cold
+     -
+     -
+     -
+     -
+     - 107.8 ps
+     - 123.8 ps
+   * - ff_cold
+     - 0.015 deg
+     - 0.042 deg
+     - 0.086 dB
+     - 0.164 dB
+     - 77.1 ps
+     - 64.7 ps
+   * - sf_cold
+     -
+     -
+     -
+     -
+     - 78.2 ps
+     - 62.3 ps
+
+.. list-table:: SFDR, ripple and the stretch rows, schematic and reduced extraction
+   :header-rows: 1
+
+   * - Corner
+     - sfdr, schematic
+     - sfdr, extracted
+     - ripple_spur, schematic
+     - ripple_spur, extracted
+     - low_logic_supply, schematic
+     - low_logic_supply, extracted
+   * - tt
+     - 72.6 dB
+     - 72.3 dB
+     - -98.7 dBFS
+     - -99.2 dBFS
+     -
+     -
+   * - ss_hot
+     - 74.0 dB
+     - 63.5 dB
+     - -95.7 dBFS
+     - -66.6 dBFS
+     - 247.5 ps
+     - 343.7 ps
+   * - ss_cold
+     -
+     -
+     - -95.4 dBFS
+     - -96.8 dBFS
+     - 121.1 ps
+     - 140.9 ps
+   * - ff_cold
+     - 74.7 dB
+     - 74.5 dB
+     - -97.7 dBFS
+     - -96.1 dBFS
+     -
+     -
+   * - sf_cold
+     -
+     -
+     - -94.6 dBFS
+     - -100.7 dBFS
+     - 88.7 ps
+     - 74.9 ps
+
+The ripple_hv_spur stretch row reads -56.1 dBFS on the schematic and -55.3 dBFS
+extracted at tt (edge shift 0.238 ps/mV of VDDH).
+
+Every change beyond 0.01 degrees, 0.01 dB, 1 dB or 10 ps, and its reason:
+
+- Gain error, at every corner (+0.066 dB at tt, +0.118 dB at ss_hot,
+  +0.078 dB at ff_cold). The extracted channel carries 27.0 fF of C_p on each
+  top plate at ff_cold against about 13.4 fF on the schematic (the load and
+  the switch), and the count under `Top-plate parasitics`_ predicts -0.160 dB
+  for the 0 degree code at ff_cold, against the row's worst of 0.164 dB over
+  all codes. At ss_hot the bottom plates settle more slowly as well (below).
+- Phase error at ss_hot (+0.716 degrees), and at tt (-0.026) and ff_cold
+  (+0.027). At ss_hot the worst is on the single-ended OP at code 80
+  (225 degrees), and the 0 degree code itself reads -0.13 degrees in the I
+  role. The hold switches have 1.65 V of gate drive at ss_hot, and with the
+  wiring of the bottom plates and of VCM in series the plates are still
+  settling to VCM at the read, by an amount that follows each group's
+  sampled voltage. The full netlist reads more of it (1.178 degrees). The
+  changes at tt and ff_cold are of the size of the run's numerical scatter on
+  a single-ended plate (`The channel built from its cells`_), and were not
+  run apart.
+- plate_order, at every corner (+19 ps at tt, +82 ps at ss_hot, +16 ps at
+  ss_cold, -12 ps at ff_cold, -16 ps at sf_cold). The binding interval is
+  from HOLD fully off to P1T starting to turn on at every corner, on both
+  netlists. On the extracted channel both edges come 0.35 to 0.73 ns later
+  after the CLK fall, because the clock path and the hold logic drive the
+  extracted wiring of P1T, P1B and P2 across the channel. The interval is the
+  difference of these two shifts. Read from the order data of each run
+  (the CLK fall at 60 ns, to HOLD falling through 10 % of VDDH and to P1T
+  rising through 10 %), the schematic, the reduced extraction and Magic's
+  full netlist give, in ps after the CLK fall:
+
+  ==========  ===================  ===================  ===================
+  Corner      schematic            reduced              full RC
+  ==========  ===================  ===================  ===================
+  tt          HOLD 580, P1T 714    HOLD 1056, P1T 1210  HOLD 1084, P1T 1234
+  ss_hot      HOLD 778, P1T 1017   HOLD 1423, P1T 1744  HOLD 1456, P1T 1768
+  ss_cold     HOLD 612, P1T 720    HOLD 1118, P1T 1242  HOLD 1148, P1T 1266
+  ff_cold     HOLD 451, P1T 528    HOLD 816, P1T 882    HOLD 843, P1T 902
+  sf_cold     HOLD 526, P1T 605    HOLD 963, P1T 1026   HOLD 993, P1T 1050
+  ==========  ===================  ===================  ===================
+
+- low_logic_supply at VDDL 1.0 V (+96 ps at ss_hot, +20 ps at ss_cold,
+  -14 ps at sf_cold), for the same reason: it binds on the same interval.
+- SFDR at ss_hot (-10.5 dB). The largest spur is at bin 23 of 64 on both
+  netlists, at every corner. The incomplete settling of the bottom plates at ss_hot
+  leaves a residue that depends on the sampled voltage through the
+  hold switches' resistance, which is not linear; this reading is not
+  simulated apart.
+- ripple_spur at ss_hot (+27 dB, to -66.6 dBFS, still 12.6 dB inside the
+  row). The edge shift that the spur implies is 0.066 ps/mV of VDDL against
+  0.0027 on the earlier schematic. The spur grows at the corner where the
+  bottom plates are still settling at the read, so any timing of the hold
+  phase that VDDL moves reaches the output through a residue that follows the
+  input. Which stage carries the VDDL dependence was not simulated apart.
+  At the other corners the spur moves by -1.4 to +1.6 dB, and by -6.1 dB
+  at sf_cold, between -94 and -101 dBFS, where it lies on the numerical
+  floor of the run (`Simulator settings`_).
+
+On Magic's full netlist the rows read worse than on the reduced one (`Second
+simulation`_): at ss_hot the phase error is 1.178 degrees, past the row's
+1 degree, and the gain error 0.233 dB. The reduced extraction therefore signs
+off a phase row that the full extraction fails, and signoff/pending lists it.
+
+Faults on the extracted channel
+-------------------------------
+
+The same whole run ran every fault of the channel on a patched copy, each
+build making the GDS and the reduced netlist from the patched layout script:
+
+.. list-table:: Faults on the extracted channel
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+     - Caught
+   * - shorted_c2_unit_layout
+     - lvs
+     - LVS fails: OP and the N-side 1-unit bottom plate are one net
+     -
+     -
+     -
+     -
+     - yes
+   * - shorted_c2_unit
+     - phase_error
+     - 57.5 deg
+     - 42.2 deg
+     -
+     - 73.2 deg
+     -
+     - yes
+   * - drive_order_reversed
+     - sfdr
+     - 59.9 dB
+     - 59.7 dB
+     -
+     - 61.6 dB
+     -
+     - no
+   * - drive_order_reversed_order
+     - plate_order
+     - -681 ps
+     - -934 ps
+     - -677 ps
+     - -537 ps
+     - -628 ps
+     - yes
+
+The shorted unit's worst phase error is on the single-ended OP (codes 78 and
+81), and its differential phase error alone is 13.2, 14.3 and 8.8 degrees.
+On the schematic it read 24.9, 23.2 and 28.3 degrees; why the extracted
+channel reads about twice as much was not run apart. LVS of the layout-only
+short reports 12 cap_cmim in the layout against 13 in the schematic (parallel
+ones as one), and port OP with the 5 NMOS and 4 PMOS source/drain terminals
+of the 1-unit group's hold switch and transmission gates on it. The reversed drive order takes the SFDR from 72.3, 63.5 and 74.5 dB to
+59.9, 59.7 and 61.6 dB, with the largest spur at bin 23 in every run, but not
+below the 54 dB of the row, so the sfdr row still misses it (design review
+K3) and signoff/pending keeps the miss with these figures. The plate_order
+row catches the same patch at every corner, from P1T fully off to a select of
+group 4 starting to turn off. No fault run was voided: every run read all the
+nets that its testbench probes.
+
+
 Budget
 ======
 
@@ -1084,3 +1517,104 @@ to 280 CPU minutes at the rate of a deck run alone and 320 to 425 at the rate
 of this run, past its 140 minutes in either case. The settings above are
 therefore not enough on their own, and the timed extracted run of the layout
 step must show where the rest comes from.
+
+The extracted channel
+---------------------
+
+One whole ``signoff run -j 8 signoff/iq_sampler.toml`` on commit caaa100,
+with every channel row on the reduced extraction, gave these CPU seconds
+(``python3 study/run_cost.py``). The rows ran eight at a time beside up to
+eight other simulations on the 8-core machine; the faults ran later, beside
+fewer.
+
+.. list-table:: CPU seconds of each run of one signoff run, reduced extraction
+   :header-rows: 1
+
+   * - Testbench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+   * - codes
+     - 742
+     - 695
+     -
+     - 777
+     -
+   * - order
+     - 159
+     - 146
+     - 136
+     - 156
+     - 137
+   * - order at VDDL 1.0 V
+     -
+     - 93
+     - 107
+     -
+     - 109
+   * - sfdr
+     - 1,069
+     - 982
+     -
+     - 1,099
+     -
+   * - ripple
+     - 1,449
+     - 1,317
+     - 1,393
+     - 1,397
+     - 1,386
+   * - ripple_hv
+     - 506
+     -
+     -
+     -
+     -
+   * - codes, fault shorted_c2_unit
+     - 455
+     - 412
+     -
+     - 537
+     -
+   * - sfdr, fault drive_order_reversed
+     - 720
+     - 655
+     -
+     - 758
+     -
+   * - order, fault drive_order_reversed_order
+     - 81
+     - 57
+     - 79
+     - 80
+     - 79
+
+The rows took 13,855 s and the faults 3,913 s, 17,769 s in all (296 CPU
+minutes) for 1.07 million Newton iterations in 31 runs. The rows ran at 16.5
+ms of CPU an iteration and the faults at 10.8 ms, so the load inflates the
+count by about half; at the faults' rate the whole run would take about 193
+CPU minutes. The ripple testbench, which keeps the Sparse solver at reltol
+1e-4, takes 39 % of the run. The LVS-only fault and the builds are not
+counted. The whole run took about 52 minutes on the loaded machine.
+
+Against the schematic run above (9,383 s, 1.10 million iterations), the
+extracted run costs about 1.9 times the CPU for about the same number of
+iterations: an iteration costs 1.6 to 1.8 times as much (16.5 against 10 ms
+for the rows, 10.8 against 6 ms for the faults). Joining the fingers
+was the cut tried at this step: on the first 5 cycles of the codes testbench
+at tt, run side by side on the earlier channel, the netlist with only the
+supplies shorted took 148 CPU s for 4,850 iterations and the one with the
+fingers joined 81 s for 5,754, about half the cost of an iteration. The same
+join moves the figures past the tolerances of `Simulator settings`_ (0.07
+degrees of phase error at tt, `Second simulation`_), so it is not proved.
+
+``.ci/run`` therefore comes to about PYTEST + PRIM + 2 + 296 = TOTAL CPU
+minutes at the rate of this run, and about TOTAL2 at the faults' rate, against
+the 200 of the budget; the iq_sampler run alone takes 193 to 296 against its
+140. On a 2-core runner that is TWOCORE minutes at least, past the 100 of the
+budget and the 120 of CI. signoff/pending lists the budget as open. No row,
+corner or fault was dropped. The cuts that remain untried are a ripple
+testbench that reaches its numerical floor with KLU, and a proved reduction
+of the supply networks that keeps their drop.
