@@ -570,7 +570,7 @@ l 1.5 um. doc/iq_channel.rst holds the tables behind each row below.
      - C_p of each top-plate node is 27.01 fF with the 10 fF load: 11.82 fF in the array, 3.41 fF in the top-plate switch and 1.78 fF of wiring, against the channel's 32 fF, which leaves the block's 5 fF of output wiring inside the 37 fF budget. The count predicts -0.160 dB for the 0 degree code at ff_cold; the codes row at ff_cold reads that code at -0.1605 dB and its worst code at 0.164 dB, inside the row's 0.25 dB.
    * - R10, K2
      - One whole ``signoff run signoff/iq_sampler.toml`` with every channel row on the reduced extraction, counted by ``python3 study/run_cost.py``
-     - The rows took 13,855 CPU seconds and the faults 3,913, 296 CPU minutes for 1.07 million Newton iterations, about 1.9 times the schematic run for the same iterations; at the faults' lighter rate of 10.8 ms an iteration the run would take about 193. Against the iq_sampler run's 140 CPU minutes and the whole ``.ci/run``'s 200 it is over at either rate, and on a 2-core runner ``.ci/run`` would pass the 120 minutes of CI. The reduced extraction is the cut this step tried; its second simulation against Magic's full netlist does not prove it (phase error at ss_hot 0.42 degrees lower, order 6 to 9 ps longer). The ripple testbench takes 39 % of the run. No row, corner or fault was dropped, and signoff/pending lists the budget as open.
+     - The rows took 13,855 CPU seconds and the faults 3,913, 296 CPU minutes for 1.07 million Newton iterations, about 1.9 times the schematic run for the same iterations; at the faults' lighter rate of 10.8 ms an iteration the run would take about 193. Against the iq_sampler run's 140 CPU minutes and the whole ``.ci/run``'s 200 it is over at either rate, and on a 2-core runner ``.ci/run`` would take 113 to 164 minutes against the 120 of CI. The reduced extraction is the cut this step tried; its second simulation against Magic's full netlist does not prove it (phase error at ss_hot 0.42 degrees lower, order 6 to 9 ps longer). The ripple testbench takes 39 % of the run. No row, corner or fault was dropped, and signoff/pending lists the budget as open.
    * - R1
      - The ripple_spur row at all five corners and the ripple_hv_spur stretch row at tt, on the reduced extraction
      - The row passes at every corner: -99.2, -66.6, -96.8, -96.1 and -100.7 dBFS at tt, ss_hot, ss_cold, ff_cold and sf_cold against -54. At ss_hot the spur rose by 29 dB from the schematic's -95.7, where the bottom plates are still settling at the read. The stretch row on VDDH reads -55.3 dBFS at tt, inside -54 by 1.3 dB. The ripple testbench could not be run on Magic's full netlist (it stopped at 2 ps).

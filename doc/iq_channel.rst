@@ -479,7 +479,8 @@ settles further. This reading of the cause is not simulated apart.
 The ripple testbench could not be compared: on Magic's full netlist at tt it
 stopped at 2 ps with "Timestep too small" on a piece of PB5 under the
 testbench's Sparse solver, and no other solver was tried. The SFDR testbench
-at tt on the full netlist SFDR_FULL.
+at tt reads 73.44 dB on the full netlist against 72.26 dB on the reduced one,
+with the same largest spur at bin 23, in 3,048 against 1,069 CPU seconds.
 
 The reduction is therefore not proved. With the present channel it reads the
 binding order interval 6 to 9 ps longer than the full netlist, it passes the
@@ -1615,11 +1616,15 @@ fingers joined 81 s for 5,754, about half the cost of an iteration. The same
 join moves the figures past the tolerances of `Simulator settings`_ (0.07
 degrees of phase error at tt, `Second simulation`_), so it is not proved.
 
-``.ci/run`` therefore comes to about PYTEST + PRIM + 2 + 296 = TOTAL CPU
-minutes at the rate of this run, and about TOTAL2 at the faults' rate, against
-the 200 of the budget; the iq_sampler run alone takes 193 to 296 against its
-140. On a 2-core runner that is TWOCORE minutes at least, past the 100 of the
-budget and the 120 of CI. signoff/pending lists the budget as open. No row,
-corner or fault was dropped. The cuts that remain untried are a ripple
+The first ``.ci/run`` on a clean clone at this step, which stopped after
+pytest, took 15.1 CPU minutes for the install, the build (extraction
+included) and pytest (``/usr/bin/time -v bash .ci/run``), and ``signoff run
+signoff/primitives.toml`` took 17.0 at build step 5. ``.ci/run`` therefore
+comes to about 15 + 17 + 296 = 328 CPU minutes at the rate of this run, and
+about 225 at the faults' rate, against the 200 of the budget; the iq_sampler
+run alone takes 193 to 296 against its 140. On a 2-core runner that is 113
+to 164 minutes, past the 100 of the budget, and past the 120 of CI at the
+rate of this run. signoff/pending lists the budget as open. No row, corner
+or fault was dropped. The cuts that remain untried are a ripple
 testbench that reaches its numerical floor with KLU, and a proved reduction
 of the supply networks that keeps their drop.
