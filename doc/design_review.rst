@@ -573,7 +573,7 @@ l 1.5 um. doc/iq_channel.rst holds the tables behind each row below.
      - The rows took 13,855 CPU seconds and the faults 3,913, 296 CPU minutes for 1.07 million Newton iterations, about 1.9 times the schematic run for the same iterations; at the faults' lighter rate of 10.8 ms an iteration the run would take about 193. Against the iq_sampler run's 140 CPU minutes and the whole ``.ci/run``'s 200 it is over at either rate, and on a 2-core runner ``.ci/run`` would take 113 to 164 minutes against the 120 of CI. The reduced extraction is the cut this step tried; its second simulation against Magic's full netlist does not prove it (phase error at ss_hot 0.42 degrees lower, order 6 to 9 ps longer). The ripple testbench takes 39 % of the run. No row, corner or fault was dropped, and signoff/pending lists the budget as open.
    * - R1
      - The ripple_spur row at all five corners and the ripple_hv_spur stretch row at tt, on the reduced extraction
-     - The row passes at every corner: -99.2, -66.6, -96.8, -96.1 and -100.7 dBFS at tt, ss_hot, ss_cold, ff_cold and sf_cold against -54. At ss_hot the spur rose by 29 dB from the schematic's -95.7, where the bottom plates are still settling at the read. The stretch row on VDDH reads -55.3 dBFS at tt, inside -54 by 1.3 dB. The ripple testbench could not be run on Magic's full netlist (it stopped at 2 ps).
+     - The row passes at every corner: -99.2, -66.6, -96.8, -96.1 and -100.7 dBFS at tt, ss_hot, ss_cold, ff_cold and sf_cold against -54. At ss_hot the spur rose by 29 dB from the schematic's -95.7, at the corner where the phase error grows; the cause was not run apart. The stretch row on VDDH reads -55.3 dBFS at tt, inside -54 by 1.3 dB. The ripple testbench could not be run on Magic's full netlist (it stopped at 2 ps).
    * - R12
      - The low_logic_supply stretch row (order at VDDL 1.0 V at ss_hot, ss_cold and sf_cold) on the reduced extraction, and the same decks on Magic's full netlist
      - The reduced extraction reads 343.7, 140.9 and 74.9 ps. On the full netlist the XD selects of groups 3 to 0 do not turn on at ss_cold within the tracking phase that follows a code change 8 ns earlier, so the row reads a missing edge there; at ss_hot and sf_cold it reads 337.7 and 69.2 ps. The code shifters at VDDL 1.0 V are too slow on the drawn supply wiring, which the stretch row shows and signoff/pending lists.

@@ -469,12 +469,14 @@ Shorting the supply networks moves the tt figures by 0.008 degrees and
 0.0085 dB. Joining the fingers moves the phase error by 0.063 degrees more at
 tt, and at ss_hot the reduced netlist reads 0.42 degrees and 0.041 dB less
 than the full one. The worst phase error at ss_hot is on the single-ended OP
-at code 80 (225 degrees) in the I role on both netlists. At ss_hot the hold
-switches, with their source on VCM at 1.65 V, have only 1.65 V of gate drive,
-and the bottom plates are still settling towards VCM when the output is read.
-Joining pieces removes up to 155 ohm of bottom-plate wiring in series with
-them, and shorting VCM removes up to 145 ohm more, so the reduced netlist
-settles further. This reading of the cause is not simulated apart.
+at code 80 (225 degrees) in the I role on both netlists, and the 0 degree
+code itself reads -0.24 and +0.24 degrees in the I and Q roles on the full
+netlist, so at ss_hot a part of the other input reaches the output. A trial
+on a scratch copy, not committed, with the hold switches at 2 um a unit and
+the HOLD NAND and driver doubled (8/16 and 24/32 um), read 1.138 degrees on
+the full netlist at ss_hot, and 77.6 and 92.9 ps of order at ff_cold and
+sf_cold. Slow settling of the bottom plates through the hold switches is
+therefore not the main cause, and the cause is not found yet.
 
 The ripple testbench could not be compared: on Magic's full netlist at tt it
 stopped at 2 ps with "Timestep too small" on a piece of PB5 under the
@@ -1261,15 +1263,14 @@ Every change beyond 0.01 degrees, 0.01 dB, 1 dB or 10 ps, and its reason:
   top plate at ff_cold against about 13.4 fF on the schematic (the load and
   the switch), and the count under `Top-plate parasitics`_ predicts -0.160 dB
   for the 0 degree code at ff_cold, against the row's worst of 0.164 dB over
-  all codes. At ss_hot the bottom plates settle more slowly as well (below).
+  all codes. At ss_hot the gain error grows with the phase error (below).
 - Phase error at ss_hot (+0.716 degrees), and at tt (-0.026) and ff_cold
   (+0.027). At ss_hot the worst is on the single-ended OP at code 80
   (225 degrees), and the 0 degree code itself reads -0.13 degrees in the I
-  role. The hold switches have 1.65 V of gate drive at ss_hot, and with the
-  wiring of the bottom plates and of VCM in series the plates are still
-  settling to VCM at the read, by an amount that follows each group's
-  sampled voltage. The full netlist reads more of it (1.178 degrees). The
-  changes at tt and ff_cold are of the size of the run's numerical scatter on
+  role, so a part of the other input reaches the output at that corner. The
+  full netlist reads more of it (1.178 degrees), and a trial with hold
+  switches twice as wide did not remove it (`Second simulation`_); the cause
+  is not found yet. The changes at tt and ff_cold are of the size of the run's numerical scatter on
   a single-ended plate (`The channel built from its cells`_), and were not
   run apart.
 - plate_order, at every corner (+19 ps at tt, +82 ps at ss_hot, +16 ps at
@@ -1296,16 +1297,13 @@ Every change beyond 0.01 degrees, 0.01 dB, 1 dB or 10 ps, and its reason:
 - low_logic_supply at VDDL 1.0 V (+96 ps at ss_hot, +20 ps at ss_cold,
   -14 ps at sf_cold), for the same reason: it binds on the same interval.
 - SFDR at ss_hot (-10.5 dB). The largest spur is at bin 23 of 64 on both
-  netlists, at every corner. The incomplete settling of the bottom plates at ss_hot
-  leaves a residue that depends on the sampled voltage through the
-  hold switches' resistance, which is not linear; this reading is not
-  simulated apart.
-- ripple_spur at ss_hot (+27 dB, to -66.6 dBFS, still 12.6 dB inside the
+  netlists, at every corner. The SFDR falls at the corner where the phase
+  error grows, and was not run apart.
+- ripple_spur at ss_hot (+29 dB, to -66.6 dBFS, still 12.6 dB inside the
   row). The edge shift that the spur implies is 0.066 ps/mV of VDDL against
-  0.0027 on the earlier schematic. The spur grows at the corner where the
-  bottom plates are still settling at the read, so any timing of the hold
-  phase that VDDL moves reaches the output through a residue that follows the
-  input. Which stage carries the VDDL dependence was not simulated apart.
+  0.0023 on the present schematic. The spur grows at the corner where the
+  phase error grows, and which stage carries the VDDL dependence was not
+  simulated apart.
   At the other corners the spur moves by -1.4 to +1.6 dB, and by -6.1 dB
   at sf_cold, between -94 and -101 dBFS, where it lies on the numerical
   floor of the run (`Simulator settings`_).
