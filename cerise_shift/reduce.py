@@ -347,42 +347,38 @@ def join_pieces(resistors, join_ohm, rename, supply_nets=(), supply_ohm=0.0):
 def join_devices(devices, rename):
     """Devices whose four terminals meet after renaming and whose parameters agree, as one device with m of them
     and the mean diffusion geometry; the source and drain of a finger may be either way round"""
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
     groups = {}
     for name, terminals, rest in devices:
         terminals = [rename(node) for node in terminals]
-        parameters = [item.split("=", 1) for item in rest if "=" in item]
-        keys = [key.lower() for key, _ in parameters]
+        parameters = [(key.lower(), value) for key, value in (item.split("=", 1) for item in rest if "=" in item)]
+        keys = [key for key, _ in parameters]
         joinable = (len(terminals) == 4 and len(rest) == len(parameters) + 1 and "m" not in keys
                     and all(key in keys for key in GEOMETRY))
         if not joinable:
-            groups[(name,)] = [(name, terminals, rest)]
+            groups[(name,)] = [(name, terminals, rest, None)]
             continue
+
         # a finger drawn the other way round brings its drain geometry to the source side
         drain, gate, source, bulk = terminals
         if source < drain:
             drain, source = source, drain
-            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-            rest = [rest[0], *(f"{swap.get(key.lower(), key)}={value}" for key, value in parameters)]
-        fixed = tuple((key.lower(), value) for key, value in parameters if key.lower() not in GEOMETRY)
+            parameters = [(swap.get(key, key), value) for key, value in parameters]
+        fixed = tuple((key, value) for key, value in parameters if key not in GEOMETRY)
         groups.setdefault((rest[0], fixed, drain, gate, source, bulk), []).append(
-            (name, [drain, gate, source, bulk], rest))
+            (name, [drain, gate, source, bulk], rest, parameters))
 
     joined = []
     for members in groups.values():
-        name, terminals, rest = members[0]
+        name, terminals, rest, parameters = members[0]
         if len(members) == 1:
-            joined.append((name, terminals, rest))
+            joined.append((name, terminals, rest if parameters is None else
+                           [rest[0], *(f"{key}={value}" for key, value in parameters)]))
             continue
-        means = {}
-        for key in GEOMETRY:
-            values = [number(value, name) for _, _, other in members for item in other[1:]
-                      for found, value in [item.split("=", 1)] if found.lower() == key]
-            means[key] = sum(values) / len(values)
-        items = [rest[0]]
-        for item in rest[1:]:
-            key, value = item.split("=", 1)
-            items.append(f"{key}={means[key.lower()]:.6g}" if key.lower() in GEOMETRY else item)
-        joined.append((name, terminals, [*items, f"m={len(members)}"]))
+        means = {key: sum(number(value, member[0]) for member in members for found, value in member[3] if found == key)
+                 / len(members) for key in GEOMETRY}
+        items = [f"{key}={means[key]:.6g}" if key in GEOMETRY else f"{key}={value}" for key, value in parameters]
+        joined.append((name, terminals, [rest[0], *items, f"m={len(members)}"]))
     return joined
 
 
@@ -539,10 +535,9 @@ def main(argv=None):
 
     try:
         network = parse(args.source.read_text())
-        if not math.isfinite(args.join_ohm) or args.join_ohm < 0:
-            raise ReduceError(f"--join-ohm {args.join_ohm:g} is not a resistance")
-        if not math.isfinite(args.supply_ohm) or args.supply_ohm < 0:
-            raise ReduceError(f"--supply-ohm {args.supply_ohm:g} is not a resistance")
+        for option, value in (("--join-ohm", args.join_ohm), ("--supply-ohm", args.supply_ohm)):
+            if not math.isfinite(value) or value < 0:
+                raise ReduceError(f"{option} {value:g} is not a resistance")
         graph, rename, report = reduce(network, args.merge, args.threshold_ps, args.max_degree, args.fill,
                                        args.show, args.join_ohm, args.supply, args.supply_ohm)
     except (OSError, UnicodeDecodeError, ReduceError) as error:

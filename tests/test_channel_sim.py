@@ -50,7 +50,8 @@ def runs(tmp_path_factory):
         return codes.result(), direct.result()
 
 
-def superposition_differences(runs):
+@pytest.fixture(scope="module")
+def differences(runs):
     """Worst phase and gain difference between the superposed and the direct response of each code, role and
     measurement"""
     codes, direct = runs
@@ -77,13 +78,13 @@ def superposition_differences(runs):
 # not run apart.
 @pytest.mark.xfail(raises=AssertionError, strict=False,
                    reason="listed miss: superposition read 0.0527 deg from the direct run on the present schematic")
-def test_superposition_phase_against_direct_runs(runs):
-    worst_phase, _ = superposition_differences(runs)
+def test_superposition_phase_against_direct_runs(differences):
+    worst_phase, _ = differences
     assert worst_phase <= PHASE_DEG
 
 
-def test_superposition_gain_against_direct_runs(runs):
-    _, worst_gain = superposition_differences(runs)
+def test_superposition_gain_against_direct_runs(differences):
+    _, worst_gain = differences
     assert worst_gain <= GAIN_DB
 
 
