@@ -71,10 +71,9 @@ def clock_path(layout, name="clock_path"):
     _inverter(strip, "N2", "P2", 1.0, 2.0)
     _inverter(strip, "P1B", "P1BN", 0.5, 1.0)
 
-    # P1B follows P1T through a delay
-    _inverter(strip, "P1T", "A1", 0.5, 1.0)
-    _inverter(strip, "A1", "A2", 0.5, 1.0)
-    _inverter(strip, "A2", "A3", 1.0, 2.0)
+    # P1B = not Y and not P2, so that the selects close as soon as P2 is off, not after the slow P1T rise
+    _inverter(strip, "Y", "YB", 0.5, 1.0)
+    _nand(strip, "P2N", "YB", "A3", "M3", 2.0, 1.0, 1.0)
     _inverter(strip, "A3", "P1B", 2.0, 2.0, p_fingers=2)
 
     return strip.build(name, SUPPLIES, ["CLK", "P1T", "P1B", "P2"], first=["X"], last=["Y"])

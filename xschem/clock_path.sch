@@ -94,35 +94,35 @@ C {devices/lab_pin.sym} 480 170 0 1 {name=l57 lab=P1T}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l58 lab=N1}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l60 lab=VSS}
-T {P1B delay and driver} 560 -100 0 0 0.3 0.3 {}
+T {YB = not Y, A3 = YB nand P2N, P1B driver} 560 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 0 0 0 {name=M7P l=0.40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l61 lab=VDDH}
-C {devices/lab_pin.sym} 560 0 0 0 {name=l62 lab=P1T}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l63 lab=A1}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l62 lab=Y}
+C {devices/lab_pin.sym} 600 30 0 1 {name=l63 lab=YB}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l64 lab=VDDH}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 200 0 0 {name=M7N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 600 170 0 1 {name=l65 lab=A1}
-C {devices/lab_pin.sym} 560 200 0 0 {name=l66 lab=P1T}
+C {devices/lab_pin.sym} 600 170 0 1 {name=l65 lab=YB}
+C {devices/lab_pin.sym} 560 200 0 0 {name=l66 lab=Y}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 600 200 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 0 0 0 {name=M8P l=0.40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l69 lab=VDDH}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l70 lab=A1}
-C {devices/lab_pin.sym} 700 30 0 1 {name=l71 lab=A2}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l70 lab=P2N}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l71 lab=A3}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l72 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 200 0 0 {name=M8N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 700 170 0 1 {name=l73 lab=A2}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l74 lab=A1}
-C {devices/lab_pin.sym} 700 230 0 1 {name=l75 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 200 0 0 {name=M8N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 700 170 0 1 {name=l73 lab=A3}
+C {devices/lab_pin.sym} 660 200 0 0 {name=l74 lab=P2N}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l75 lab=M3}
 C {devices/lab_pin.sym} 700 200 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 0 0 0 {name=M9P l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 0 0 0 {name=M9P l=0.40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l77 lab=VDDH}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l78 lab=A2}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l78 lab=YB}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l79 lab=A3}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l80 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=M9N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l81 lab=A3}
-C {devices/lab_pin.sym} 760 200 0 0 {name=l82 lab=A2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=M9N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 170 0 1 {name=l81 lab=M3}
+C {devices/lab_pin.sym} 760 200 0 0 {name=l82 lab=YB}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 0 0 0 {name=M10P l=0.40u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
