@@ -149,6 +149,8 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 
 The channel rows simulate a reduced form of Magic's RC extraction. `make` writes Magic's netlist to build/extracted/magic/iq_channel.spice and reduces it with `python3 -m cerise_shift.reduce build/extracted/magic/iq_channel.spice build/extracted/iq_channel.rc.spice`, which shorts the resistor networks of VSS, VDDH, VDDL and VCM, shorts every resistor below 50 ohm inside its net (`--join-ohm`), and joins the fingers that Magic writes as separate devices into one device with m fingers where their terminals then meet. signoff/iq_sampler.toml names the result as the channel's extracted netlist. Section "Reduced extraction" of *iq_channel* gives the reduction and its second simulation against the full netlist.
 
+`python3 -m cerise_shift.supply build/extracted/magic/iq_channel.spice` counts the wiring resistance of VSS and VDDH on Magic's full netlist. For each net it prints the number of MOS devices with a source or drain on the net and the greatest resistance from the port to such a terminal, with its device and node. It fails when a device lies more than 10 ohm (`--limit`) from the port and then lists every such device. Gate and body terminals do not count. `--net` names the nets to count instead of the supplies (`--net VCMT --net AP`), so the same command gives the path from VCMT to the top-plate switches and from each input to its transmission gates. A net that is not a port, a device with no resistor path to the port, a resistor between two nets or a line that cannot be read fails the count.
+
 ## Codes and noise
 
 | command | what it prints |
