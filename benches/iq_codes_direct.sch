@@ -6,7 +6,7 @@ S {}
 E {}
 T {Channel codes run directly} -400 -500 0 0 0.5 0.5 {}
 T {Drawn by python3 -m cerise_shift.schematic from cerise_shift/schematic.py; edit that file, not this one.} -400 -460 0 0 0.25 0.25 {}
-T {Offset, own-input and other-input cycles of the 0, 45, 135 and 270 degree codes in the I and then the Q role, against which the superposition of the codes testbench is checked.} -400 -430 0 0 0.3 0.3 {}
+T {A warm-up cycle at the common mode, then offset, own-input and other-input cycles of the 0, 45, 135 and 270 degree codes in the I and then the Q role, against which the superposition of the codes testbench is checked.} -400 -430 0 0 0.3 0.3 {}
 C {xschem/iq_channel.sym} 0 0 0 0 {name=Xdut}
 C {devices/lab_pin.sym} -80 -160 0 0 {name=l1 lab=ap}
 C {devices/lab_pin.sym} -80 -140 0 0 {name=l2 lab=an}
@@ -50,52 +50,52 @@ C {devices/lab_pin.sym} 1300 30 0 1 {name=l34 lab=0}
 C {devices/vsource.sym} 1560 0 0 0 {name=Vclk value="PULSE(0 \{vdd\} 10n 50p 50p 9.95n 20n)"}
 C {devices/lab_pin.sym} 1560 -30 0 1 {name=l35 lab=clk}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l36 lab=0}
-C {devices/vsource.sym} 1820 0 0 0 {name=Vap value="PWL(0 1.65 12n 1.65 12.1n 2.15 32n 2.15 32.1n 1.65 72n 1.65 72.1n 2.15 92n 2.15 92.1n 1.65 132n 1.65 132.1n 2.15 152n 2.15 152.1n 1.65 192n 1.65 192.1n 2.15 212n 2.15 212.1n 1.65 252n 1.65 252.1n 2.15 272n 2.15 272.1n 1.65 312n 1.65 312.1n 2.15 332n 2.15 332.1n 1.65 372n 1.65 372.1n 2.15 392n 2.15 392.1n 1.65 432n 1.65 432.1n 2.15 452n 2.15 452.1n 1.65)"}
+C {devices/vsource.sym} 1820 0 0 0 {name=Vap value="PWL(0 1.65 32n 1.65 32.1n 2.15 52n 2.15 52.1n 1.65 92n 1.65 92.1n 2.15 112n 2.15 112.1n 1.65 152n 1.65 152.1n 2.15 172n 2.15 172.1n 1.65 212n 1.65 212.1n 2.15 232n 2.15 232.1n 1.65 272n 1.65 272.1n 2.15 292n 2.15 292.1n 1.65 332n 1.65 332.1n 2.15 352n 2.15 352.1n 1.65 392n 1.65 392.1n 2.15 412n 2.15 412.1n 1.65 452n 1.65 452.1n 2.15 472n 2.15 472.1n 1.65)"}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l37 lab=ap}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l38 lab=0}
-C {devices/vsource.sym} 0 240 0 0 {name=Van value="PWL(0 1.65 12n 1.65 12.1n 1.15 32n 1.15 32.1n 1.65 72n 1.65 72.1n 1.15 92n 1.15 92.1n 1.65 132n 1.65 132.1n 1.15 152n 1.15 152.1n 1.65 192n 1.65 192.1n 1.15 212n 1.15 212.1n 1.65 252n 1.65 252.1n 1.15 272n 1.15 272.1n 1.65 312n 1.65 312.1n 1.15 332n 1.15 332.1n 1.65 372n 1.65 372.1n 1.15 392n 1.15 392.1n 1.65 432n 1.65 432.1n 1.15 452n 1.15 452.1n 1.65)"}
+C {devices/vsource.sym} 0 240 0 0 {name=Van value="PWL(0 1.65 32n 1.65 32.1n 1.15 52n 1.15 52.1n 1.65 92n 1.65 92.1n 1.15 112n 1.15 112.1n 1.65 152n 1.65 152.1n 1.15 172n 1.15 172.1n 1.65 212n 1.65 212.1n 1.15 232n 1.15 232.1n 1.65 272n 1.65 272.1n 1.15 292n 1.15 292.1n 1.65 332n 1.65 332.1n 1.15 352n 1.15 352.1n 1.65 392n 1.65 392.1n 1.15 412n 1.15 412.1n 1.65 452n 1.65 452.1n 1.15 472n 1.15 472.1n 1.65)"}
 C {devices/lab_pin.sym} 0 210 0 1 {name=l39 lab=an}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l40 lab=0}
-C {devices/vsource.sym} 260 240 0 0 {name=Vbp value="PWL(0 1.65 32n 1.65 32.1n 2.15 52n 2.15 52.1n 1.65 92n 1.65 92.1n 2.15 112n 2.15 112.1n 1.65 152n 1.65 152.1n 2.15 172n 2.15 172.1n 1.65 212n 1.65 212.1n 2.15 232n 2.15 232.1n 1.65 272n 1.65 272.1n 2.15 292n 2.15 292.1n 1.65 332n 1.65 332.1n 2.15 352n 2.15 352.1n 1.65 392n 1.65 392.1n 2.15 412n 2.15 412.1n 1.65 452n 1.65 452.1n 2.15)"}
+C {devices/vsource.sym} 260 240 0 0 {name=Vbp value="PWL(0 1.65 52n 1.65 52.1n 2.15 72n 2.15 72.1n 1.65 112n 1.65 112.1n 2.15 132n 2.15 132.1n 1.65 172n 1.65 172.1n 2.15 192n 2.15 192.1n 1.65 232n 1.65 232.1n 2.15 252n 2.15 252.1n 1.65 292n 1.65 292.1n 2.15 312n 2.15 312.1n 1.65 352n 1.65 352.1n 2.15 372n 2.15 372.1n 1.65 412n 1.65 412.1n 2.15 432n 2.15 432.1n 1.65 472n 1.65 472.1n 2.15)"}
 C {devices/lab_pin.sym} 260 210 0 1 {name=l41 lab=bp}
 C {devices/lab_pin.sym} 260 270 0 1 {name=l42 lab=0}
-C {devices/vsource.sym} 520 240 0 0 {name=Vbn value="PWL(0 1.65 32n 1.65 32.1n 1.15 52n 1.15 52.1n 1.65 92n 1.65 92.1n 1.15 112n 1.15 112.1n 1.65 152n 1.65 152.1n 1.15 172n 1.15 172.1n 1.65 212n 1.65 212.1n 1.15 232n 1.15 232.1n 1.65 272n 1.65 272.1n 1.15 292n 1.15 292.1n 1.65 332n 1.65 332.1n 1.15 352n 1.15 352.1n 1.65 392n 1.65 392.1n 1.15 412n 1.15 412.1n 1.65 452n 1.65 452.1n 1.15)"}
+C {devices/vsource.sym} 520 240 0 0 {name=Vbn value="PWL(0 1.65 52n 1.65 52.1n 1.15 72n 1.15 72.1n 1.65 112n 1.65 112.1n 1.15 132n 1.15 132.1n 1.65 172n 1.65 172.1n 1.15 192n 1.15 192.1n 1.65 232n 1.65 232.1n 1.15 252n 1.15 252.1n 1.65 292n 1.65 292.1n 1.15 312n 1.15 312.1n 1.65 352n 1.65 352.1n 1.15 372n 1.15 372.1n 1.65 412n 1.65 412.1n 1.15 432n 1.15 432.1n 1.65 472n 1.65 472.1n 1.15)"}
 C {devices/lab_pin.sym} 520 210 0 1 {name=l43 lab=bn}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l44 lab=0}
-C {devices/vsource.sym} 780 240 0 0 {name=Vt5 value="PWL(0 0 112n 0 112.1n \{vdd\})"}
+C {devices/vsource.sym} 780 240 0 0 {name=Vt5 value="PWL(0 0 132n 0 132.1n \{vdd\})"}
 C {devices/lab_pin.sym} 780 210 0 1 {name=l45 lab=t5}
 C {devices/lab_pin.sym} 780 270 0 1 {name=l46 lab=0}
-C {devices/vsource.sym} 1040 240 0 0 {name=Vt4 value="PWL(0 0 352n 0 352.1n \{vdd\})"}
+C {devices/vsource.sym} 1040 240 0 0 {name=Vt4 value="PWL(0 0 372n 0 372.1n \{vdd\})"}
 C {devices/lab_pin.sym} 1040 210 0 1 {name=l47 lab=t4}
 C {devices/lab_pin.sym} 1040 270 0 1 {name=l48 lab=0}
-C {devices/vsource.sym} 1300 240 0 0 {name=Vt3 value="PWL(0 0 352n 0 352.1n \{vdd\})"}
+C {devices/vsource.sym} 1300 240 0 0 {name=Vt3 value="PWL(0 0 372n 0 372.1n \{vdd\})"}
 C {devices/lab_pin.sym} 1300 210 0 1 {name=l49 lab=t3}
 C {devices/lab_pin.sym} 1300 270 0 1 {name=l50 lab=0}
-C {devices/vsource.sym} 1560 240 0 0 {name=Vt2 value="PWL(0 0 352n 0 352.1n \{vdd\})"}
+C {devices/vsource.sym} 1560 240 0 0 {name=Vt2 value="PWL(0 0 372n 0 372.1n \{vdd\})"}
 C {devices/lab_pin.sym} 1560 210 0 1 {name=l51 lab=t2}
 C {devices/lab_pin.sym} 1560 270 0 1 {name=l52 lab=0}
-C {devices/vsource.sym} 1820 240 0 0 {name=Vt1 value="PWL(0 0 352n 0 352.1n \{vdd\})"}
+C {devices/vsource.sym} 1820 240 0 0 {name=Vt1 value="PWL(0 0 372n 0 372.1n \{vdd\})"}
 C {devices/lab_pin.sym} 1820 210 0 1 {name=l53 lab=t1}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l54 lab=0}
-C {devices/vsource.sym} 0 480 0 0 {name=Vt0 value="PWL(0 0 352n 0 352.1n \{vdd\})"}
+C {devices/vsource.sym} 0 480 0 0 {name=Vt0 value="PWL(0 0 372n 0 372.1n \{vdd\})"}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l55 lab=t0}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l56 lab=0}
-C {devices/vsource.sym} 260 480 0 0 {name=Vr5 value="PWL(0 0 112n 0 112.1n \{vdd\} 172n \{vdd\} 172.1n 0 232n 0 232.1n \{vdd\} 292n \{vdd\} 292.1n 0 412n 0 412.1n \{vdd\})"}
+C {devices/vsource.sym} 260 480 0 0 {name=Vr5 value="PWL(0 0 132n 0 132.1n \{vdd\} 192n \{vdd\} 192.1n 0 252n 0 252.1n \{vdd\} 312n \{vdd\} 312.1n 0 432n 0 432.1n \{vdd\})"}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l57 lab=r5}
 C {devices/lab_pin.sym} 260 510 0 1 {name=l58 lab=0}
-C {devices/vsource.sym} 520 480 0 0 {name=Vr4 value="PWL(0 0 232n 0 232.1n \{vdd\} 352n \{vdd\} 352.1n 0 412n 0 412.1n \{vdd\})"}
+C {devices/vsource.sym} 520 480 0 0 {name=Vr4 value="PWL(0 0 252n 0 252.1n \{vdd\} 372n \{vdd\} 372.1n 0 432n 0 432.1n \{vdd\})"}
 C {devices/lab_pin.sym} 520 450 0 1 {name=l59 lab=r4}
 C {devices/lab_pin.sym} 520 510 0 1 {name=l60 lab=0}
-C {devices/vsource.sym} 780 480 0 0 {name=Vr3 value="PWL(0 0 232n 0 232.1n \{vdd\} 352n \{vdd\} 352.1n 0 412n 0 412.1n \{vdd\})"}
+C {devices/vsource.sym} 780 480 0 0 {name=Vr3 value="PWL(0 0 252n 0 252.1n \{vdd\} 372n \{vdd\} 372.1n 0 432n 0 432.1n \{vdd\})"}
 C {devices/lab_pin.sym} 780 450 0 1 {name=l61 lab=r3}
 C {devices/lab_pin.sym} 780 510 0 1 {name=l62 lab=0}
-C {devices/vsource.sym} 1040 480 0 0 {name=Vr2 value="PWL(0 0 232n 0 232.1n \{vdd\} 352n \{vdd\} 352.1n 0 412n 0 412.1n \{vdd\})"}
+C {devices/vsource.sym} 1040 480 0 0 {name=Vr2 value="PWL(0 0 252n 0 252.1n \{vdd\} 372n \{vdd\} 372.1n 0 432n 0 432.1n \{vdd\})"}
 C {devices/lab_pin.sym} 1040 450 0 1 {name=l63 lab=r2}
 C {devices/lab_pin.sym} 1040 510 0 1 {name=l64 lab=0}
-C {devices/vsource.sym} 1300 480 0 0 {name=Vr1 value="PWL(0 0 232n 0 232.1n \{vdd\} 352n \{vdd\} 352.1n 0 412n 0 412.1n \{vdd\})"}
+C {devices/vsource.sym} 1300 480 0 0 {name=Vr1 value="PWL(0 0 252n 0 252.1n \{vdd\} 372n \{vdd\} 372.1n 0 432n 0 432.1n \{vdd\})"}
 C {devices/lab_pin.sym} 1300 450 0 1 {name=l65 lab=r1}
 C {devices/lab_pin.sym} 1300 510 0 1 {name=l66 lab=0}
-C {devices/vsource.sym} 1560 480 0 0 {name=Vr0 value="PWL(0 0 232n 0 232.1n \{vdd\} 352n \{vdd\} 352.1n 0 412n 0 412.1n \{vdd\})"}
+C {devices/vsource.sym} 1560 480 0 0 {name=Vr0 value="PWL(0 0 252n 0 252.1n \{vdd\} 372n \{vdd\} 372.1n 0 432n 0 432.1n \{vdd\})"}
 C {devices/lab_pin.sym} 1560 450 0 1 {name=l67 lab=r0}
 C {devices/lab_pin.sym} 1560 510 0 1 {name=l68 lab=0}
 C {devices/capa.sym} 1820 480 0 0 {name=Cop value=10f}
@@ -116,7 +116,7 @@ value="
 * Start from zero (uic): the operating point of the 13 level-shifter latches fails to
 * converge at some corners, and the first 10 ns of tracking settle every node.
 .option reltol=3e-4 klu
-.tran 0.2n 482n uic
+.tran 0.2n 502n uic
 .save v(clk) v(op) v(on)
 .control
 run

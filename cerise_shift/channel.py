@@ -42,16 +42,20 @@ LEAVES_FULLY_ON = (0.9, "fall")
 # phases of the order bench, a warm-up cycle and then one cycle for each quadrant
 ORDER_PHASES = (0.0, 0.0, 90.0, 180.0, 270.0)
 
+# cycles at the common mode that start the codes benches, which the figures skip
+WARM_UP = 1
+
 DATA_FILES = {"codes": "codes.txt", "order": "order.txt"}
 
 
 class Cycle(NamedTuple):
-    """Configuration, input and code words of one codes bench cycle"""
+    """Configuration, input, code words and purpose (warm-up, offset, response or memory) of one codes bench cycle"""
 
     configuration: int
     input: str
     t: str
     r: str
+    purpose: str
 
 
 class Word(NamedTuple):
@@ -101,13 +105,20 @@ def configuration_index(group, source):
 
 
 def codes_schedule():
-    """Cycles of the codes bench: the offset, then an own and an other cycle of each configuration"""
+    """Cycles of the codes bench: the warm-up and the offset, an own and an other cycle of each configuration,
+    and a full-scale and a common-mode cycle of the base configuration for the memory"""
     table = configurations()
-    cycles = [Cycle(0, "offset", *words(table[0]))]
+    base = words(table[0])
+    cycles = [Cycle(0, "offset", *base, "warm-up")] * WARM_UP + [Cycle(0, "offset", *base, "offset")]
     for index, sources in enumerate(table):
         t, r = words(sources)
-        cycles += [Cycle(index, "own", t, r), Cycle(index, "other", t, r)]
-    return cycles
+        cycles += [Cycle(index, "own", t, r, "response"), Cycle(index, "other", t, r, "response")]
+    return cycles + [Cycle(0, "own", *base, "memory"), Cycle(0, "offset", *base, "memory")]
+
+
+def measured_cycles():
+    """Cycles of the codes bench after the warm-up, one for each held output"""
+    return codes_schedule()[WARM_UP:]
 
 
 def order_schedule():
@@ -156,8 +167,11 @@ def clock_edge(edges, nominal):
     return float(near[0]) if near.size else None
 
 
-def held_outputs(trace, cycles):
-    """OP and ON of each cycle, read READ_BEFORE_FALL ahead of the CLK fall that ends its hold"""
+def held_outputs(trace, cycles, warm_up=0):
+    """OP and ON of each cycle after the warm-up, read READ_BEFORE_FALL ahead of the CLK fall that ends its hold
+
+    Every one of the cycles, the warm-up included, must end in a CLK fall.
+    """
     time = trace["time"]
     falls = measure.crossings(time, trace["v(clk)"], clock_level(trace) / 2, "fall")
 
@@ -168,9 +182,9 @@ def held_outputs(trace, cycles):
         raise MissingCycle(missing, len(falls))
 
     # read both plates by interpolation
-    reads = np.array(ends) - READ_BEFORE_FALL
+    reads = np.array(ends[warm_up:]) - READ_BEFORE_FALL
     if reads[0] < time[0]:
-        raise DataError(f"the run starts at {time[0] * 1e9:g} ns, after the read of cycle 0")
+        raise DataError(f"the run starts at {time[0] * 1e9:g} ns, after the read of cycle {warm_up}")
     return np.column_stack([np.interp(reads, time, trace["v(op)"]), np.interp(reads, time, trace["v(on)"])])
 
 
@@ -181,21 +195,53 @@ def responses(held, offset):
     return np.stack([op - on, 2 * op, -2 * on], axis=-1)
 
 
-def configuration_responses(held):
-    """Responses of every configuration to the own and the other input, each indexed [configuration, measurement]"""
-    schedule = codes_schedule()
+def measured_held(held):
+    """Held outputs of the codes bench after the warm-up, checked against its schedule"""
+    schedule = measured_cycles()
     held = np.asarray(held, dtype=float)
     if len(held) != len(schedule):
-        raise ValueError(f"{len(held)} held outputs for a schedule of {len(schedule)} cycles")
+        raise ValueError(f"{len(held)} held outputs for a schedule of {len(schedule)} cycles after the warm-up")
+    return schedule, held
 
-    # subtract the offset cycle from every cycle
-    offset = next(reading for cycle, reading in zip(schedule, held) if cycle.input == "offset")
+
+def offset_reading(schedule, held):
+    return next(reading for cycle, reading in zip(schedule, held) if cycle.purpose == "offset")
+
+
+def configuration_responses(held):
+    """Responses of every configuration to the own and the other input, each indexed [configuration, measurement]
+
+    held holds the cycles after the warm-up.
+    """
+    schedule, held = measured_held(held)
+
+    # subtract the offset cycle from every response cycle
+    offset = offset_reading(schedule, held)
     shape = (len(configurations()), len(MEASUREMENTS))
     tables = {"own": np.zeros(shape), "other": np.zeros(shape)}
     for cycle, reading in zip(schedule, held):
-        if cycle.input != "offset":
+        if cycle.purpose == "response":
             tables[cycle.input][cycle.configuration] = responses(reading, offset)
     return tables["own"], tables["other"]
+
+
+def memory_shares(held):
+    """Response of the common-mode cycle after the full-scale one, in percent of the full-scale response,
+    indexed by measurement
+
+    A measurement whose full-scale response is below DEAD_GAIN counts as 100 %.
+    """
+    schedule, held = measured_held(held)
+    offset = offset_reading(schedule, held)
+    full, after = [reading for cycle, reading in zip(schedule, held) if cycle.purpose == "memory"]
+
+    # divide the response that remains by the full-scale one
+    full_response = responses(full, offset)
+    after_response = responses(after, offset)
+    dead = np.abs(full_response) < DEAD_GAIN
+    with np.errstate(divide="ignore", invalid="ignore"):
+        shares = 100.0 * after_response / full_response
+    return np.where(dead, 100.0, shares)
 
 
 # complex gains
@@ -224,7 +270,7 @@ def superposed_gains(own, other, t, r, role):
 
 
 def direct_gains(held, role):
-    """Complex gains of words run directly, from their offset, own and other cycles in turn
+    """Complex gains of words run directly, from their offset, own and other cycles in turn after the warm-up
 
     The result is indexed [word, measurement].
     """
@@ -302,15 +348,26 @@ def zero_code_phase(gains):
     return worst_deg
 
 
+def memory_figure(held):
+    """Worst absolute memory in percent over the measurements, with each measurement's signed share printed"""
+    shares = memory_shares(held)
+    readings = [f"{MEASUREMENT_NAMES[name]} {share:+.5g} %" for name, share in zip(MEASUREMENTS, shares)]
+    print(f"memory: {', '.join(readings)}")
+    index = int(np.argmax(np.abs(shares)))
+    print(f"worst memory {shares[index]:+.5g} % on the {MEASUREMENT_NAMES[MEASUREMENTS[index]]} output")
+    return float(abs(shares[index]))
+
+
 def codes_figures(trace):
-    """phase_err_deg, gain_err_db and phase_err_diff_deg of the codes bench"""
+    """phase_err_deg, gain_err_db, phase_err_diff_deg, zero_phase_deg and memory_pct of the codes bench"""
     run_ps = run_length_ps(trace)
     schedule = codes_schedule()
     try:
-        held = held_outputs(trace, len(schedule))
+        held = held_outputs(trace, len(schedule), WARM_UP)
     except MissingCycle as missing:
         print(f"missing cycle: {missing}, where the bench has {len(schedule)} cycles")
-        return {"phase_err_deg": run_ps, "gain_err_db": run_ps, "phase_err_diff_deg": run_ps, "zero_phase_deg": run_ps}
+        return {"phase_err_deg": run_ps, "gain_err_db": run_ps, "phase_err_diff_deg": run_ps, "zero_phase_deg": run_ps,
+                "memory_pct": run_ps}
 
     # find every code's gain and its errors
     gains = code_gains(*configuration_responses(held))
@@ -336,7 +393,8 @@ def codes_figures(trace):
         zero = gains[role_index, 0, differential]
         print(f"0 degree code in the {role} role: differential gain {abs(zero):.5f} "
               f"at {math.degrees(np.angle(zero)):.3f} deg")
-    return {"phase_err_deg": phase, "gain_err_db": gain, "phase_err_diff_deg": phase_diff, "zero_phase_deg": zero_phase}
+    return {"phase_err_deg": phase, "gain_err_db": gain, "phase_err_diff_deg": phase_diff, "zero_phase_deg": zero_phase,
+            "memory_pct": memory_figure(held)}
 
 
 # order figures

@@ -7,7 +7,7 @@ import shutil
 from typing import NamedTuple
 
 from cerise_shift import codegen
-from cerise_shift.channel import INPUTS, PERIOD, SELECTS, Word, codes_schedule, complement, order_schedule
+from cerise_shift.channel import INPUTS, PERIOD, SELECTS, WARM_UP, Word, codes_schedule, complement, order_schedule
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_SYMBOLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
@@ -475,19 +475,24 @@ def codes_bench():
     schedule = codes_schedule()
     stop = len(schedule) * PERIOD * 1e9 + 2
     return bench_sheet("Channel codes testbench",
-                       "The offset cycle, then an own-input and an other-input cycle of each of the 19 "
-                       "configurations, with codes and inputs changed during hold.",
+                       "A warm-up and an offset cycle with both inputs at the common mode, an own-input and an "
+                       "other-input cycle of each of the 19 configurations, and a full-scale own-input and a "
+                       "common-mode cycle of the base configuration for the memory, with codes and inputs changed "
+                       "during hold.",
                        schedule, [INPUTS[cycle.input] for cycle in schedule],
                        control("codes", stop, "codes.txt"))
 
 
 def codes_direct_bench():
-    words = [word for word in direct_words() for _ in range(3)]
-    inputs = [INPUTS[kind] for _ in direct_words() for kind in ("offset", "own", "other")]
+    # warm up on the first code at the common mode
+    words = [direct_words()[0]] * WARM_UP + [word for word in direct_words() for _ in range(3)]
+    inputs = [INPUTS["offset"]] * WARM_UP + [INPUTS[kind] for _ in direct_words()
+                                             for kind in ("offset", "own", "other")]
     stop = len(words) * PERIOD * 1e9 + 2
     return bench_sheet("Channel codes run directly",
-                       "Offset, own-input and other-input cycles of the 0, 45, 135 and 270 degree codes in the "
-                       "I and then the Q role, against which the superposition of the codes testbench is checked.",
+                       "A warm-up cycle at the common mode, then offset, own-input and other-input cycles of the "
+                       "0, 45, 135 and 270 degree codes in the I and then the Q role, against which the "
+                       "superposition of the codes testbench is checked.",
                        words, inputs, control("codes", stop, "codes_direct.txt"))
 
 

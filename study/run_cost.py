@@ -18,7 +18,7 @@ COST_LINES = {
 }
 
 # cycles of each channel testbench, the warm-up cycle included
-CYCLES = {"codes": 39, "order": 5, "sfdr": 65, "ripple": 33, "ripple_hv": 33}
+CYCLES = {"codes": 42, "order": 5, "sfdr": 65, "ripple": 33, "ripple_hv": 33}
 
 
 class CostError(Exception):

@@ -110,6 +110,12 @@ def run_main(main, bench, path, capsys):
     return code, values, notes, output.err
 
 
+def memory_readings(notes):
+    """Signed memory in percent of each measurement, from the memory line of the codes figures"""
+    line = next(note for note in notes if note.startswith("memory: "))
+    return {name: float(value) for name, value in re.findall(r"(\w[\w -]*?) ([-+][\d.e+-]+) %", line)}
+
+
 def within(spec, value):
     """Whether a value meets a row's bounds"""
     return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])

@@ -11,7 +11,7 @@ import pytest
 from cerise_shift import channel, codegen
 from cerise_shift.figures import read_wrdata
 
-from conftest import held_trace, run_main, run_module, waveform, within, write_wrdata
+from conftest import held_trace, memory_readings, run_main, run_module, waveform, within, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -19,8 +19,9 @@ PS = 1e-12
 NS = 1e-9
 PERIOD = 20 * NS
 
-# limits of the rows, read where they are kept
-ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/iq_sampler.limits.toml").read_text())["spec"]}
+# limits of the rows and the own rows, read where they are kept
+ROWS = {row["name"]: row for path in ("signoff/iq_sampler.limits.toml", "signoff/iq_sampler.toml")
+        for row in tomllib.loads((ROOT / path).read_text())["spec"]}
 
 VCM = 1.65
 VCMT = 1.0
@@ -117,13 +118,18 @@ def test_configurations_move_one_group_each():
 
 def test_codes_schedule():
     schedule = channel.codes_schedule()
-    assert len(schedule) == 39
-    assert schedule[0] == (0, "offset", "000000", "000000")
+    assert len(schedule) == 42
+    assert channel.WARM_UP == 1
+    assert schedule[0] == (0, "offset", "000000", "000000", "warm-up")
+    assert schedule[1] == (0, "offset", "000000", "000000", "offset")
     for index, sources in enumerate(channel.configurations()):
         t, r = channel.words(sources)
-        assert schedule[1 + 2 * index] == (index, "own", t, r)
-        assert schedule[2 + 2 * index] == (index, "other", t, r)
-    assert schedule[38] == (18, "other", "000001", "000001")
+        assert schedule[2 + 2 * index] == (index, "own", t, r, "response")
+        assert schedule[3 + 2 * index] == (index, "other", t, r, "response")
+    assert schedule[39] == (18, "other", "000001", "000001", "response")
+    assert schedule[40] == (0, "own", "000000", "000000", "memory")
+    assert schedule[41] == (0, "offset", "000000", "000000", "memory")
+    assert channel.measured_cycles() == schedule[1:]
 
 
 def test_input_levels_of_the_bench():
@@ -219,6 +225,18 @@ def test_ideal_array(codes):
     assert values["phase_err_deg"] == pytest.approx(0.0, abs=1e-6)
     assert values["phase_err_diff_deg"] == pytest.approx(0.0, abs=1e-6)
     assert values["gain_err_db"] == pytest.approx(0.0, abs=1e-6)
+    assert values["memory_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_warm_up_cycle_is_skipped(tmp_path, capsys):
+    print("warm-up cycle 1.9 mV off the offset cycle on OP and -2.4 mV on ON")
+    held = codes_held(Array(offset=(0.004, -0.006)))
+    held[0] = (held[0][0] + 0.0019, held[0][1] - 0.0024)
+    code, values, _, error = run("codes", write_wrdata(tmp_path / "codes.txt", codes_columns(held)), capsys)
+    assert code == 0, error
+    assert values["phase_err_deg"] == pytest.approx(0.0, abs=1e-6)
+    assert values["gain_err_db"] == pytest.approx(0.0, abs=1e-6)
+    assert values["memory_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_parasitic_capacitance_lowers_the_gain(codes):
@@ -265,8 +283,10 @@ def test_codes_take_the_worse_plate(codes, p_scale, n_scale, side):
 
 # superposition against direct runs
 
-def direct_held(array, code_words):
-    return [array.held(t, r, kind) for t, r in code_words for kind in ("offset", "own", "other")]
+def direct_held(array, code_words, warm_up=0):
+    """Held outputs of words run directly, after warm-up cycles on the first word at the common mode"""
+    warm = [array.held(*code_words[0], "offset")] * warm_up
+    return warm + [array.held(t, r, kind) for t, r in code_words for kind in ("offset", "own", "other")]
 
 
 @pytest.mark.parametrize("role", ["I", "Q"])
@@ -281,10 +301,11 @@ def test_superposition_matches_direct_runs(tmp_path, role):
 
     # run the 19 configurations and the four codes directly
     superposed_path = write_wrdata(tmp_path / "codes.txt", codes_columns(codes_held(array)))
-    direct_path = write_wrdata(tmp_path / "direct.txt", codes_columns(direct_held(array, code_words)))
-    held = channel.held_outputs(read_wrdata(superposed_path, channel.COLUMNS["codes"]), 39)
+    direct_path = write_wrdata(tmp_path / "direct.txt", codes_columns(direct_held(array, code_words, channel.WARM_UP)))
+    held = channel.held_outputs(read_wrdata(superposed_path, channel.COLUMNS["codes"]), 42, channel.WARM_UP)
     own, other = channel.configuration_responses(held)
-    direct = channel.direct_gains(channel.held_outputs(read_wrdata(direct_path, channel.COLUMNS["codes"]), 12), role)
+    direct_trace = read_wrdata(direct_path, channel.COLUMNS["codes"])
+    direct = channel.direct_gains(channel.held_outputs(direct_trace, 13, channel.WARM_UP), role)
     for (t, r), gains in zip(code_words, direct):
         superposed = channel.superposed_gains(own, other, t, r, role)
         print(f"T {t} R {r}: direct {gains[0]:.5f}, superposed {superposed[0]:.5f}")
@@ -340,19 +361,116 @@ def test_gain_limit(codes, offset, expected):
     assert passes("gain_error", values["gain_err_db"]) is expected
 
 
+# memory cycles
+
+def memory_columns(op_share, on_share, array=None, **changes):
+    """Columns of a codes run whose last cycle keeps op_share and on_share, in percent, of the full-scale cycle"""
+    held = codes_held(array or Array(offset=(0.013, -0.021)))
+    offset, full = held[channel.WARM_UP], held[-2]
+    held[-1] = tuple(level + share / 100 * (reading - level)
+                     for level, reading, share in zip(offset, full, (op_share, on_share)))
+    return codes_columns(held, **changes)
+
+
+@pytest.fixture
+def memory(tmp_path, capsys):
+    def measure_memory(op_share, on_share, **changes):
+        path = write_wrdata(tmp_path / "codes.txt", memory_columns(op_share, on_share, **changes))
+        code, values, notes, error = run("codes", path, capsys)
+        assert code == 0, error
+        return values, notes
+    return measure_memory
+
+
+@pytest.mark.parametrize("offset, expected", [(-0.001, True), (0.001, False)])
+def test_memory_limit(memory, offset, expected):
+    target = limit("memory") + offset
+    print(f"both plates keep {target:g} % of the full-scale cycle")
+    values, notes = memory(target, target)
+    assert values["memory_pct"] == pytest.approx(target, abs=1e-9)
+    assert passes("memory", values["memory_pct"]) is expected
+
+    # keep the other figures of the codes testbench as they were
+    assert values["phase_err_deg"] == pytest.approx(0.0, abs=1e-6)
+    assert values["gain_err_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("op_share, on_share, side", [
+    (0.04, 0.03, "OP"),
+    (0.03, 0.04, "ON"),
+    (-0.04, 0.03, "OP"),
+    (0.03, -0.04, "ON"),
+], ids=["OP worse", "ON worse", "OP worse and negative", "ON worse and negative"])
+def test_memory_takes_the_worse_plate(memory, op_share, on_share, side):
+    print(f"OP keeps {op_share:+g} %, ON keeps {on_share:+g} %")
+    values, notes = memory(op_share, on_share)
+    readings = memory_readings(notes)
+
+    # The plates move by the same 0.5 V in opposite directions, so the differential share is their mean.
+    assert readings["single-ended OP"] == pytest.approx(op_share, abs=1e-9)
+    assert readings["single-ended ON"] == pytest.approx(on_share, abs=1e-9)
+    assert readings["differential"] == pytest.approx((op_share + on_share) / 2, abs=1e-9)
+    assert values["memory_pct"] == pytest.approx(0.04, abs=1e-9)
+    assert any(note.startswith("worst memory -0.04 %" if min(op_share, on_share) < 0 else "worst memory +0.04 %")
+               and f"single-ended {side}" in note for note in notes)
+
+
+def test_memory_of_a_plate_that_does_not_move(codes):
+    print("ON stops moving, so its memory cannot be read")
+    values, notes = codes(Array(on_stuck=True))
+    assert memory_readings(notes)["single-ended ON"] == 100.0
+    assert values["memory_pct"] == 100.0
+    assert not passes("memory", values["memory_pct"])
+
+
+@pytest.mark.parametrize("cycle", [40, 41], ids=["full-scale cycle", "common-mode cycle"])
+def test_missing_memory_cycle(memory, cycle):
+    print(f"CLK skips cycle {cycle}")
+    values, notes = memory(0.01, 0.01, skip_cycles=(cycle,))
+    assert values["memory_pct"] == CODES_RUN_PS
+    assert not passes("memory", values["memory_pct"])
+    assert any(f"cycle {cycle} " in note for note in notes)
+
+
+@pytest.mark.parametrize("case", ["not a number", "nan on OP", "short row", "time steps back"])
+def test_garbled_memory_cycle_is_refused(tmp_path, capsys, case):
+    path = tmp_path / "codes.txt"
+    lines = write_wrdata(tmp_path / "good.txt", memory_columns(0.01, 0.01)).read_text().splitlines()
+
+    # garble the row at 835 ns, inside the hold of the common-mode memory cycle
+    row = 1 + round(835 * NS / (0.25 * NS))
+    fields = lines[row].split()
+    assert float(fields[0]) == pytest.approx(835 * NS)
+    if case == "not a number":
+        fields[2] = fields[2].replace("e", "x", 1)
+    elif case == "nan on OP":
+        fields[2] = "nan"
+    elif case == "short row":
+        fields = fields[:3]
+    elif case == "time steps back":
+        fields[0] = lines[row - 2].split()[0]
+    garbled(path, "\n".join(lines[:row] + [" ".join(fields)] + lines[row + 1:]))
+    code, values, _, error = run("codes", path, capsys)
+    print(f"{case}: {error.strip()}")
+    assert code == 1
+    assert values == {}
+    assert error.strip()
+
+
 # missing cycles and unreadable codes data
 
-CODES_RUN_PS = 782000.0
+CODES_RUN_PS = 842000.0
 
 
 def test_missing_last_cycle(codes):
-    print("run ends after 38 CLK falls")
-    values, notes = codes(stop=770 * NS)
-    assert values == {"phase_err_deg": 770000.0, "gain_err_db": 770000.0, "phase_err_diff_deg": 770000.0,
-                      "zero_phase_deg": 770000.0}
-    assert any("cycle 38" in note and "38 times" in note for note in notes)
+    print("run ends after 41 CLK falls")
+    values, notes = codes(stop=830 * NS)
+    assert values == {"phase_err_deg": 830000.0, "gain_err_db": 830000.0, "phase_err_diff_deg": 830000.0,
+                      "zero_phase_deg": 830000.0, "memory_pct": 830000.0}
+    assert any("cycle 41" in note and "41 times" in note for note in notes)
     assert not passes("phase_error", values["phase_err_deg"])
     assert not passes("gain_error", values["gain_err_db"])
+    assert not passes("memory", values["memory_pct"])
 
 
 def test_missing_middle_cycle(codes):

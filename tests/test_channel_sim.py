@@ -50,14 +50,19 @@ def runs(tmp_path_factory):
         return codes.result(), direct.result()
 
 
+def codes_held(trace):
+    """Held outputs of the codes testbench after its warm-up"""
+    return channel.held_outputs(trace, len(channel.codes_schedule()), channel.WARM_UP)
+
+
 @pytest.fixture(scope="module")
 def differences(runs):
     """Worst phase and gain difference between the superposed and the direct response of each code, role and
     measurement"""
     codes, direct = runs
-    own, other = channel.configuration_responses(channel.held_outputs(codes, len(channel.codes_schedule())))
+    own, other = channel.configuration_responses(codes_held(codes))
     words = direct_words()
-    held = channel.held_outputs(direct, 3 * len(words))
+    held = channel.held_outputs(direct, channel.WARM_UP + 3 * len(words), channel.WARM_UP)
     worst_phase, worst_gain = 0.0, 0.0
     for index, word in enumerate(words):
         role = channel.ROLES[index % 2]
@@ -94,7 +99,7 @@ def test_zero_and_45_degree_gains_against_hand_calculation(runs):
     # code puts 16 units on each input, so its gain is sqrt(16^2 + 16^2) / 32 = 0.70711 of the 0 degree gain,
     # whatever C_p is.
     codes, _ = runs
-    own, other = channel.configuration_responses(channel.held_outputs(codes, len(channel.codes_schedule())))
+    own, other = channel.configuration_responses(codes_held(codes))
     zero = codegen.code(0.0)
     half = codegen.code(45.0)
     gain_zero = channel.superposed_gains(own, other, zero.t, zero.r_i, "I")[0]
