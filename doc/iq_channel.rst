@@ -507,11 +507,17 @@ with VDDL at 1.0 V, and the first 10 ns of tracking settle every node.
 Codes
 -----
 
-benches/iq_codes.sch runs 39 cycles: an offset cycle with both inputs at the
-common mode, then for each of the 19 configurations one cycle with the own
-input at +1 V differential and one with the other input. The base
-configuration has every group on OD, and each of the 18 others moves one group
-to OC, XD or XC. ``python3 -m cerise_shift.channel codes`` subtracts the offset
+benches/iq_codes.sch runs 42 cycles. A warm-up cycle and an offset cycle
+come first, both with the inputs at the common mode. Then, for each of the 19
+configurations, one cycle has the own input at +1 V differential and one has
+the other input. The base configuration has every group on OD, and each of the
+18 others moves one group to OC, XD or XC. Two memory cycles end the run. The
+figures skip the warm-up cycle, because the first cycle after the start from
+zero is not in steady state, and taken as the offset it would make the other
+input seem to leak into the 0 degree code. benches/iq_codes_direct.sch starts
+with a warm-up cycle for the same reason.
+
+``python3 -m cerise_shift.channel codes`` subtracts the offset
 cycle, adds the changes of each group to the base by superposition, and forms
 the complex gain of all 128 codes of a turn in both roles (I: own - j other,
 Q: own + j other). It reads the differential output and each top plate, the
@@ -520,6 +526,21 @@ code's ideal phase relative to the 0 degree code of the same role and
 measurement, and the 0 degree code must read 0 degrees on its own, which a
 pair of outputs taken the wrong way round would not. The gain error is the
 differential gain against the code's ideal gain, so C_p counts.
+
+The memory cycles measure how much of one sample the next one still holds,
+which the superposition would read as part of the present cycle. Both are in
+the base configuration. The first has the own input at +1 V differential, and
+the second has both inputs at the common mode. memory_pct is the held output of
+the second cycle less the offset, as a percentage of the held output of the
+first cycle less the offset. It is taken on the differential output and on
+each top plate, and the largest magnitude of the three is the figure, which
+the memory row holds. The command prints the signed share of each measurement
+and names the worst. A measurement that does not move in the full-scale cycle
+counts as 100 %. tests/test_memory_deck.py checks the figure against a deck in
+which each plate resets through 1 kohm into 2.2 pF (OP) or 2.0 pF (ON) for the
+10 ns that CLK is low, so each held plate keeps e^(-t/RC) of the one before.
+The deck read 1.0663 % on OP and 0.67714 % on ON against 1.0664 % and
+0.67717 % by hand.
 
 The superposition is checked against direct runs of the 0, 45, 135 and 270
 degree codes in both roles (benches/iq_codes_direct.sch, run by

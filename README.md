@@ -30,9 +30,9 @@ PDK=ihp-sg13g2 ngspice -b tgate_tracking.spice
 | benches/clock_timing.sch | `clock_path` | sampling and tracking edges, sampling-edge shift between VDDL 1.1 and 1.3 V, order margin, power | clock_sample_sigma, clock_sample_supply, clock_delay, clock_order, clock_low_supply, clock_power |
 | benches/ls_code_delay.sch | `ls_code` | worst edge from D to Q or QB | ls_code_delay |
 | benches/mim_array_steps.sch | `mim_array` | top-plate step of each group alone and of all together, with the top plate floating | array_gain, array_weight_error |
-| benches/iq_codes.sch | `iq_channel` | phase and gain error of all 128 codes in both channel roles, by superposition over 19 configurations | phase_error, gain_error |
+| benches/iq_codes.sch | `iq_channel` | phase and gain error of all 128 codes in both channel roles, by superposition over 19 configurations after a warm-up cycle, and the share of a full-scale sample that the next common-mode sample still holds (memory_pct) | phase_error, gain_error, memory |
 | benches/iq_order.sch | `iq_channel` | least interval between one switch fully off and the next starting to move, over all 24 selects | plate_order, low_logic_supply |
-| benches/iq_codes_direct.sch | `iq_channel` | four codes run directly in both roles, which tests/test_channel_sim.py compares with the superposition | none |
+| benches/iq_codes_direct.sch | `iq_channel` | four codes run directly in both roles after a warm-up cycle, which tests/test_channel_sim.py compares with the superposition | none |
 | benches/iq_sfdr.sch | `iq_channel` | SFDR of the 64-point FFT of the held output, Q role at 135 degrees, tones at 29/64 of the sample rate | sfdr |
 | benches/iq_ripple.sch | `iq_channel` | ripple spur with 100 mV at 3/32 of the sample rate on VDDL, Q role at 0 degrees, tones at 15/32 | ripple_spur |
 | benches/iq_ripple_hv.sch | `iq_channel` | the same with the ripple on VDDH | ripple_hv_spur |
