@@ -542,6 +542,11 @@ which each plate resets through 1 kohm into 2.2 pF (OP) or 2.0 pF (ON) for the
 The deck read 1.0663 % on OP and 0.67714 % on ON against 1.0664 % and
 0.67717 % by hand.
 
+On the schematic at tt the memory is 0.0074 %. On the reduced extraction,
+``signoff sim signoff/iq_sampler.toml codes`` read 0.0081 % at tt, 0.579 % at
+ss_hot (on OP) and 0.0030 % at ff_cold, so the memory row is open at ss_hot.
+The same runs read a phase error of 0.474 degrees at ss_hot.
+
 The superposition is checked against direct runs of the 0, 45, 135 and 270
 degree codes in both roles (benches/iq_codes_direct.sch, run by
 tests/test_channel_sim.py). The test runs both decks at tt on the schematic
@@ -550,11 +555,12 @@ asks that the two agree within 0.05 degrees and 0.01 dB for every code, role
 and measurement. On the earlier channel they agreed within 0.0151 degrees and
 0.0027 dB (``python3 -m pytest -rP tests/test_channel_sim.py``), against
 0.009 degrees and 0.0016 dB with the reference settings. On the present
-schematic (hold switches of 1 um a unit, HOLD delay at l 1.5 um) the test in
-``.ci/run`` on a clean clone read 0.0527 degrees at the 135 degree code in the
-I role on the single-ended SN, past the 0.05 degrees, and 0.0084 dB. The
-phase case stays in the test as a listed miss (an expected failure), and the
-gain case still gates; why the phase moved was not run apart.
+schematic (hold switches of 1 um a unit, HOLD delay at l 1.5 um) and without
+the warm-up cycle, the test read 0.0527 degrees at the 135 degree code in the
+I role on the single-ended SN, past the 0.05 degrees, and 0.0084 dB. With the
+warm-up cycle in both decks it reads 0.0244 degrees and 0.00296 dB, so the
+offset cycle at the start from zero accounted for the difference, and both
+cases gate.
 
 Order
 -----

@@ -78,11 +78,6 @@ def differences(runs):
     return worst_phase, worst_gain
 
 
-# Listed miss: with the hold switches at 1 um a unit and the HOLD delay at l 1.5 um, a CI run of the present
-# schematic read 0.0527 degrees at the 135 degree code, I role, single-ended SN, past the 0.05 asked. Its cause was
-# not run apart.
-@pytest.mark.xfail(raises=AssertionError, strict=False,
-                   reason="listed miss: superposition read 0.0527 deg from the direct run on the present schematic")
 def test_superposition_phase_against_direct_runs(differences):
     worst_phase, _ = differences
     assert worst_phase <= PHASE_DEG
