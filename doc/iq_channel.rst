@@ -507,11 +507,17 @@ with VDDL at 1.0 V, and the first 10 ns of tracking settle every node.
 Codes
 -----
 
-benches/iq_codes.sch runs 39 cycles: an offset cycle with both inputs at the
-common mode, then for each of the 19 configurations one cycle with the own
-input at +1 V differential and one with the other input. The base
-configuration has every group on OD, and each of the 18 others moves one group
-to OC, XD or XC. ``python3 -m cerise_shift.channel codes`` subtracts the offset
+benches/iq_codes.sch runs 42 cycles. A warm-up cycle and an offset cycle
+come first, both with the inputs at the common mode. Then, for each of the 19
+configurations, one cycle has the own input at +1 V differential and one has
+the other input. The base configuration has every group on OD, and each of the
+18 others moves one group to OC, XD or XC. Two memory cycles end the run. The
+figures skip the warm-up cycle, because the first cycle after the start from
+zero is not in steady state, and taken as the offset it would make the other
+input seem to leak into the 0 degree code. benches/iq_codes_direct.sch starts
+with a warm-up cycle for the same reason.
+
+``python3 -m cerise_shift.channel codes`` subtracts the offset
 cycle, adds the changes of each group to the base by superposition, and forms
 the complex gain of all 128 codes of a turn in both roles (I: own - j other,
 Q: own + j other). It reads the differential output and each top plate, the
@@ -521,6 +527,26 @@ measurement, and the 0 degree code must read 0 degrees on its own, which a
 pair of outputs taken the wrong way round would not. The gain error is the
 differential gain against the code's ideal gain, so C_p counts.
 
+The memory cycles measure how much of one sample the next one still holds,
+which the superposition would read as part of the present cycle. Both are in
+the base configuration. The first has the own input at +1 V differential, and
+the second has both inputs at the common mode. memory_pct is the held output of
+the second cycle less the offset, as a percentage of the held output of the
+first cycle less the offset. It is taken on the differential output and on
+each top plate, and the largest magnitude of the three is the figure, which
+the memory row holds. The command prints the signed share of each measurement
+and names the worst. A measurement that does not move in the full-scale cycle
+counts as 100 %. tests/test_memory_deck.py checks the figure against a deck in
+which each plate resets through 1 kohm into 2.2 pF (OP) or 2.0 pF (ON) for the
+10 ns that CLK is low, so each held plate keeps e^(-t/RC) of the one before.
+The deck read 1.0663 % on OP and 0.67714 % on ON against 1.0664 % and
+0.67717 % by hand.
+
+On the schematic at tt the memory is 0.0074 %. On the reduced extraction,
+``signoff sim signoff/iq_sampler.toml codes`` read 0.0081 % at tt, 0.579 % at
+ss_hot (on OP) and 0.0030 % at ff_cold, so the memory row is open at ss_hot.
+The same runs read a phase error of 0.474 degrees at ss_hot.
+
 The superposition is checked against direct runs of the 0, 45, 135 and 270
 degree codes in both roles (benches/iq_codes_direct.sch, run by
 tests/test_channel_sim.py). The test runs both decks at tt on the schematic
@@ -529,11 +555,12 @@ asks that the two agree within 0.05 degrees and 0.01 dB for every code, role
 and measurement. On the earlier channel they agreed within 0.0151 degrees and
 0.0027 dB (``python3 -m pytest -rP tests/test_channel_sim.py``), against
 0.009 degrees and 0.0016 dB with the reference settings. On the present
-schematic (hold switches of 1 um a unit, HOLD delay at l 1.5 um) the test in
-``.ci/run`` on a clean clone read 0.0527 degrees at the 135 degree code in the
-I role on the single-ended SN, past the 0.05 degrees, and 0.0084 dB. The
-phase case stays in the test as a listed miss (an expected failure), and the
-gain case still gates; why the phase moved was not run apart.
+schematic (hold switches of 1 um a unit, HOLD delay at l 1.5 um) and without
+the warm-up cycle, the test read 0.0527 degrees at the 135 degree code in the
+I role on the single-ended SN, past the 0.05 degrees, and 0.0084 dB. With the
+warm-up cycle in both decks it reads 0.0244 degrees and 0.00296 dB, so the
+offset cycle at the start from zero accounted for the difference, and both
+cases gate.
 
 Order
 -----
