@@ -424,8 +424,10 @@ class Settings(NamedTuple):
 
 # Each setting was proved against reltol 1e-4 with the Sparse solver by a second simulation at tt and one
 # extreme corner. The ripple testbench keeps both, because its spur lies on the numerical floor of the run.
+# The codes testbench went back to reltol 1e-4, because at 3e-4 one plate read 0.042 % of memory at ff_cold
+# where 1e-4 reads 0.005 %, too near the 0.05 % of its memory row.
 SETTINGS = {
-    "codes": Settings("reltol=3e-4 klu", 0.2),
+    "codes": Settings("reltol=1e-4 klu", 0.2),
     "order": Settings("reltol=2e-4 klu", 0.1),
     "sfdr": Settings("reltol=3e-4 klu", 0.2),
     "ripple": Settings("reltol=1e-4", 0.2),

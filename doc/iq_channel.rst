@@ -617,7 +617,7 @@ setting below was proved against them by a second simulation of the same deck.
      - Options
      - ``.tran`` step
    * - codes, codes_direct
-     - ``reltol=3e-4 klu``
+     - ``reltol=1e-4 klu``
      - 0.2 ns
    * - order
      - ``reltol=2e-4 klu``
@@ -652,6 +652,13 @@ extreme corner. The settings were chosen for these reasons:
   candidates below). The worst phase error is read on a single-ended plate,
   whose response is doubled to compare with the differential one, so an error
   of the held charge counts twice there.
+- The codes testbenches were first proved at reltol 3e-4, and went back to
+  reltol 1e-4 when the memory figure was added. On Magic's full netlist of
+  the channel at ff_cold, with the clock path and top-plate switch of build
+  step 6a, reltol 3e-4 read 0.042 % of memory on the ON plate and reltol 1e-4
+  read 0.005 %, and the held outputs show that the 3e-4 figure arises at the
+  sampling edge of two cycles with equal inputs, so it is numerical. At
+  3e-4 the numerical floor of the memory lies too near the row's 0.05 %.
 - The order testbench takes reltol 2e-4, because at reltol 3e-4 its margin
   moved by 5.0 ps at tt. Its figure takes the 10 % and 90 % crossings at the
   foot and the top of each edge, which are read between coarser time points,

@@ -18,14 +18,19 @@ inverter on VDDH. No stage powered from VDDL lies in this path (design review
 R1). The lv inverter on VDDL drives only the other pull-down M1B, whose edge
 starts tracking.
 
-At sampling, P1T falls first. P1B follows P1T through three inverters and its
-driver, and P2 rises only when P1B is off, because the NAND that makes P2 waits
-for P1BN. At tracking, Y falls first through M1B and turns P2 off. P1T rises
+At sampling, P1T falls first. P1B is the NAND of YB (Y inverted) and P2N,
+inverted, so it falls only when Y has risen through the weak load M2B, well
+after P1T, and P2 rises only when P1B is off, because the NAND that makes P2
+waits for P1BN. At tracking, Y falls first through M1B and turns P2 off. P1B
+rises as soon as P2 is off, because YB and P2N are then both high. P1T rises
 only when P2 is off and X is high, because the NAND that makes P1T waits for
-P2N, and P1B then follows P1T. P2 therefore opens before P1T and P1B close, and
-it is not derived from the rising edge of P1T (design review D4). No output
-needs a complement, because the top-plate and hold switches are single hv NMOS
-and each select driver makes its own complement from P1B.
+P2N, and a weak load pulls X up, so P1T closes after P1B. P2 therefore opens
+before P1T and P1B close, and it is not derived from the rising edge of P1T
+(design review D4). P1B does not wait for P1T either, so the selects of the
+channel close as soon as the hold switches are off and the inputs have the
+whole of the track phase to settle (*iq_channel*, section Track settling). No
+output needs a complement, because the top-plate and hold switches are single
+hv NMOS and each select driver makes its own complement from P1B.
 
 .. list-table:: Ports of ``clock_path`` and ``ls_code``
    :header-rows: 1
@@ -70,9 +75,9 @@ and each select driver makes its own complement from P1B.
    * - P1T driver
      - M6N 2 fingers of 2.0/0.45, M6P 4 fingers of 2.0/0.40
      - drives the top-plate switches (40 fF)
-   * - P1T to P1B delay
-     - three inverters, NMOS 0.5, 0.5 and 1.0 um, PMOS twice as wide
-     - sets the order of P1B after P1T
+   * - A3 = YB nand P2N
+     - YB inverter 0.5/0.45 and 1.0/0.40 on Y, NAND NMOS 2.0/0.45, PMOS 1.0/0.40
+     - keeps P1B off until Y is low and P2 is off
    * - P1B driver
      - M10N 2.0/0.45, M10P 2 fingers of 2.0/0.40
      - drives 24 select inputs (48 fF)
