@@ -129,7 +129,7 @@ above it, and the lv inverter sits outside the rings on the left, its PMOS in an
 n-well of its own on VDDL. Every net has a Metal4 track in the channel between
 the rings. NMOS terminals reach their tracks on Metal3 and PMOS terminals on
 Metal5, so the two rows never compete for a column. ``clock_path`` is
-44.1 x 30.1 um and ``ls_code`` 18.4 x 18.1 um. Both pass DRC, LVS and
+44.9 x 30.1 um and ``ls_code`` 18.4 x 18.1 um. Both pass DRC, LVS and
 extraction in ``signoff run signoff/primitives.toml``.
 
 Results after extraction
@@ -152,41 +152,41 @@ the later of the two, which is the tracking edge at every corner.
      - ff_cold
      - sf_cold
    * - sampling edge (ps)
-     - 288.8
-     - 413.8
-     - 313.4
-     - 212.8
-     - 268.2
+     - 281.8
+     - 404.4
+     - 305.9
+     - 207.2
+     - 261.6
    * - clock_delay, tracking edge (at most 2500 ps)
-     - 1239
-     - 1797
-     - 1263
-     - 894
-     - 1034
+     - 1282
+     - 1858
+     - 1315
+     - 927
+     - 1078
    * - clock_sample_supply (at most 0.27 ps/mV)
-     - 0.0004
-     - 0.0007
+     - 0.0003
+     - 0.0006
      - 0.0003
      - 0.0001
-     - 0.0011
+     - 0.0010
    * - clock_order (at least 50 ps)
-     - 272
-     - 387
-     - 290
-     - 204
-     - 227
+     - 261
+     - 367
+     - 279
+     - 197
+     - 219
    * - clock_power (at most 300 uW)
-     - 270.2
-     - 270.8
-     - 264.8
-     - 271.6
-     - 268.7
+     - 280.3
+     - 281.4
+     - 274.1
+     - 281.9
+     - 277.9
    * - clock_low_supply, stretch, VDDL and CLK at 1.0 V (at most 2500 ps)
      -
-     - 2224
-     - 1789
+     - 2353
+     - 1913
      -
-     - 1415
+     - 1516
    * - ls_code_delay (at most 2500 ps)
      - 1299
      - 1968
@@ -194,27 +194,31 @@ the later of the two, which is the tracking edge at every corner.
      - 871
      - 1198
 
-Every row is met. The closest are the tracking edge at ss_hot (72 % of its
-limit) and the stretch row at ss_hot (89 %).
+Every row is met. The closest are the tracking edge at ss_hot (74 % of its
+limit) and the stretch row at ss_hot (94 %). These figures are those of the
+clock path whose P1B follows Y and P2 (build step 6a). The earlier path, whose
+P1B followed P1T through three inverters, read a tracking edge of 1797 ps and
+a stretch figure of 2224 ps at ss_hot; the inverter that the new path hangs on
+Y, and the cell's 0.8 um of extra width, slow the tracking edge by 3 to 4 %.
 
 Mismatch
 --------
 
 The clock_sample_sigma row runs the clock testbench 40 times at tt with the
 kit's mismatch sections and seeds 1 to 40, and takes the sample sigma of the
-sampling edge: 1.47 ps against 3.3 ps. ``python3 study/samples.py`` reads the 40
+sampling edge: 1.40 ps against 3.3 ps. ``python3 study/samples.py`` reads the 40
 samples that the run left and gives their summary::
 
-   sample_ps over 40 samples
-   mean 288.99, sigma 1.470, least 286.02, greatest 292.10
-      286.02 to    286.78    1  #
-      286.78 to    287.54    5  #####
-      287.54 to    288.30   10  ##########
-      288.30 to    289.06    4  ####
-      289.06 to    289.82    8  ########
-      289.82 to    290.58    5  #####
-      290.58 to    291.34    6  ######
-      291.34 to    292.10    1  #
+   sample_ps over 40 samples in build/signoff/primitives/spec/clock
+   mean 282.04, sigma 1.396, least 278.49, greatest 284.65
+      278.49 to    279.26    2  ##
+      279.26 to    280.03    1  #
+      280.03 to    280.80    5  #####
+      280.80 to    281.57    3  ###
+      281.57 to    282.34   11  ###########
+      282.34 to    283.11    8  ########
+      283.11 to    283.88    7  #######
+      283.88 to    284.65    3  ###
 
 Ratio margin
 ============
