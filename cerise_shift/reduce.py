@@ -1,6 +1,7 @@
 """RC reduction of an extracted cell"""
 
 import argparse
+import fnmatch
 import heapq
 import math
 import pathlib
@@ -10,14 +11,25 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-# nets whose resistor network is shorted to one node
-MERGED_NETS = ("VSS", "VDDH", "VDDL", "VCM")
+# nets whose resistor network is shorted to one node, none unless asked
+MERGED_NETS = ()
+
+# Nets of the reset path (the top plates, the bottom plates of both arrays, the inputs and the top-plate reference)
+# keep every piece, resistor and device, because the memory is exponential in the reset time constant.
+RESET_NETS = ("OP", "ON", "PB*", "NB*", "AP", "AN", "BP", "BN", "VCMT")
+
+# Every device with a terminal on a net of the clock path's instance stays a device of its own, because the kit's MOS
+# subcircuits draw mismatch per instance in netlist order and m does not scale the width and length term.
+CLOCK_PREFIX = "xclk_"
+
+# nets whose pieces are shorted and whose fingers are joined, none until a second simulation allows them
+JOINED_NETS = ()
 
 THRESHOLD_PS = 1.0
 MAX_DEGREE = 6
 
-# resistors below this are shorted inside their net, which joins the fingers that Magic writes as devices of their
-# own; fingers whose terminals then meet become one device with m fingers
+# resistors below this are shorted inside a net that --join allows, which joins the fingers that Magic writes as
+# devices of their own; fingers whose terminals then meet become one device with m fingers
 JOIN_OHM = 50.0
 
 # supply nets that are not merged keep their resistor networks, which carry the drop of the drivers' current, so
@@ -240,6 +252,8 @@ class Report:
     dropped: float = 0.0
     devices: tuple = (0, 0)
     kept: dict = field(default_factory=lambda: {"degree": 0, "fill": 0, "coupled": 0})
+    protected: dict = field(default_factory=lambda: {"reset": 0, "clock": 0})
+    allowed: int = 0
 
 
 def port_resistances(resistors, port, terminals):
@@ -296,10 +310,23 @@ def summarise(network, net, terminals, merged):
     return NetSummary(len(pieces), len(own), min(resistances), float(np.median(resistances)), max(resistances), merged)
 
 
-def join_pieces(resistors, join_ohm, rename, supply_nets=(), supply_ohm=0.0):
-    """Map of each piece joined by resistors below join_ohm (below supply_ohm on the supply nets) to one node of its
-    group, a port or net name where the group holds one, and the greatest resistance from a group's node to its
-    farthest piece with the node"""
+def matching(nets, patterns, option, reset=frozenset()):
+    """Nets that the patterns name, case-insensitive, less those of the reset path; a pattern that names no net, or
+    only nets of the reset path, fails"""
+    found = set()
+    for pattern in patterns:
+        named = {net for net in nets if fnmatch.fnmatchcase(net, pattern.lower())}
+        if not named:
+            raise ReduceError(f"{option} {pattern} matches no net of the netlist")
+        if not named - reset:
+            raise ReduceError(f"{option} {pattern} names only nets of the reset path")
+        found |= named - reset
+    return found
+
+
+def join_pieces(resistors, limit, rename):
+    """Map of each piece joined by resistors below the limit of its net to one node of its group, a port or net name
+    where the group holds one, and the greatest resistance from a group's node to its farthest piece with the node"""
     parent = {}
 
     def find(node):
@@ -312,11 +339,14 @@ def join_pieces(resistors, join_ohm, rename, supply_nets=(), supply_ohm=0.0):
     shorted = []
     for first, second, amount in resistors:
         first, second = rename(first), rename(second)
-        limit = supply_ohm if net_of(first) in supply_nets else join_ohm
-        if amount >= limit or first == second:
+        if first == second:
             continue
         if net_of(first) != net_of(second):
-            raise ReduceError(f"a resistor of {amount:g} ohm joins nets {net_of(first)} and {net_of(second)}")
+            if amount < max(limit(net_of(first)), limit(net_of(second))):
+                raise ReduceError(f"a resistor of {amount:g} ohm joins nets {net_of(first)} and {net_of(second)}")
+            continue
+        if amount >= limit(net_of(first)):
+            continue
         shorted.append((first, second, amount))
         first, second = find(first), find(second)
         if first == second:
@@ -344,68 +374,92 @@ def join_pieces(resistors, join_ohm, rename, supply_nets=(), supply_ohm=0.0):
     return target, len(shorted), greatest
 
 
-def join_devices(devices, rename):
-    """Devices whose four terminals meet after renaming and whose parameters agree, as one device with m of them
-    and the mean diffusion geometry; the source and drain of a finger may be either way round"""
+def join_devices(devices, rename, allowed):
+    """Devices whose four terminals meet after renaming, whose parameters agree and whose terminals the allowed
+    function accepts, as one device with m of them and the mean diffusion geometry. The source and drain of a finger
+    may be either way round. Every device line comes out at the position of its first finger, and a device that is
+    not joined comes out as it went in."""
     swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
     groups = {}
-    for name, terminals, rest in devices:
-        terminals = [rename(node) for node in terminals]
+    for position, (name, terminals, rest) in enumerate(devices):
+        renamed = [rename(node) for node in terminals]
         parameters = [(key.lower(), value) for key, value in (item.split("=", 1) for item in rest if "=" in item)]
         keys = [key for key, _ in parameters]
         joinable = (len(terminals) == 4 and len(rest) == len(parameters) + 1 and "m" not in keys
-                    and all(key in keys for key in GEOMETRY))
+                    and all(key in keys for key in GEOMETRY) and allowed(terminals))
         if not joinable:
-            groups[(name,)] = [(name, terminals, rest, None)]
+            groups[(position,)] = [(name, renamed, rest, None, False)]
             continue
 
-        # a finger drawn the other way round brings its drain geometry to the source side
-        drain, gate, source, bulk = terminals
-        if source < drain:
+        # key each finger in one orientation, in which a finger drawn the other way round has its drain geometry
+        # on the source side
+        drain, gate, source, bulk = renamed
+        flipped = source < drain
+        if flipped:
             drain, source = source, drain
-            parameters = [(swap.get(key, key), value) for key, value in parameters]
-        fixed = tuple((key, value) for key, value in parameters if key not in GEOMETRY)
+        fixed = tuple(sorted((key, value) for key, value in parameters if key not in GEOMETRY))
         groups.setdefault((rest[0], fixed, drain, gate, source, bulk), []).append(
-            (name, [drain, gate, source, bulk], rest, parameters))
+            (name, renamed, rest, parameters, flipped))
 
     joined = []
     for members in groups.values():
-        name, terminals, rest, parameters = members[0]
+        name, terminals, rest, parameters, flipped = members[0]
         if len(members) == 1:
-            joined.append((name, terminals, rest if parameters is None else
-                           [rest[0], *(f"{key}={value}" for key, value in parameters)]))
+            joined.append((name, terminals, rest))
             continue
-        means = {key: sum(number(value, member[0]) for member in members for found, value in member[3] if found == key)
-                 / len(members) for key in GEOMETRY}
-        items = [f"{key}={means[key]:.6g}" if key in GEOMETRY else f"{key}={value}" for key, value in parameters]
+
+        # mean geometry in the orientation of the first finger
+        sums = dict.fromkeys(GEOMETRY, 0.0)
+        for member_name, _, _, member_parameters, member_flipped in members:
+            for key, value in member_parameters:
+                if key in GEOMETRY:
+                    sums[swap[key] if member_flipped != flipped else key] += number(value, member_name)
+        items = [f"{key}={sums[key] / len(members):.6g}" if key in GEOMETRY else f"{key}={value}"
+                 for key, value in parameters]
         joined.append((name, terminals, [rest[0], *items, f"m={len(members)}"]))
     return joined
 
 
 def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degree=MAX_DEGREE, fill=FILL,
-           shown_nets=(), join_ohm=0.0, supply_nets=(), supply_ohm=0.0):
-    """Merge the named nets to one node each, join pieces across resistors below join_ohm with the fingers that
-    then meet, and eliminate fast inner nodes, giving the graph, the renaming of device terminals and a report;
-    the joined devices replace those of the network"""
+           shown_nets=(), join_ohm=0.0, supply_nets=(), supply_ohm=0.0, reset_nets=RESET_NETS,
+           clock_prefix=CLOCK_PREFIX, joined_nets=JOINED_NETS):
+    """Merge the named nets to one node each, join pieces of the allowed nets across resistors below join_ohm with
+    the fingers that then meet, and eliminate fast inner nodes off the reset path, giving the graph, the renaming of
+    device terminals and a report; the joined devices replace those of the network"""
     report = Report()
     before = network.nodes()
     terminals = {node for _, nodes, _ in network.devices for node in nodes}
 
+    # nets of the reset path and the clock path, and the nets that may be merged or joined
+    present = {net_of(node) for node in before}
+    reset = matching(present, reset_nets, "--reset")
+    clock = {net for net in present if net.startswith(clock_prefix.lower())} if clock_prefix else set()
+    if clock_prefix and not clock:
+        raise ReduceError(f"--clock-prefix {clock_prefix} starts no net of the netlist")
+    merged = matching(present, merged_nets, "--merge", reset)
+    allowed = matching(present, joined_nets, "--join", reset)
+
+    # take a join threshold of 0 to join nothing, not even fingers that meet already
+    if join_ohm <= 0:
+        allowed = set()
+    supply = {name.lower() for name in supply_nets}
+
     # map every node of a merged net to the net's own name
-    merged = {name.lower() for name in merged_nets}
     target = {node: net_of(node) for node in before if net_of(node) in merged}
 
-    # join the pieces of each net across its smallest resistors
-    if join_ohm > 0:
-        joined, report.joined, report.joined_ohm = join_pieces(network.resistors, join_ohm,
-                                                               lambda node: target.get(node, node),
-                                                               {name.lower() for name in supply_nets}, supply_ohm)
-        target = {node: joined.get(target.get(node, node), target.get(node, node)) for node in before}
-        target = {node: other for node, other in target.items() if node != other}
+    # join the pieces of each allowed net across its smallest resistors
+    def limit(net):
+        if net not in allowed:
+            return 0.0
+        return supply_ohm if net in supply else join_ohm
+
+    joined, report.joined, report.joined_ohm = join_pieces(network.resistors, limit,
+                                                           lambda node: target.get(node, node))
+    target = {node: joined.get(target.get(node, node), target.get(node, node)) for node in before}
+    target = {node: other for node, other in target.items() if node != other}
 
     # resistance from each port to its devices, of the merged nets and of those asked for
-    present = {net_of(node) for node in before}
-    for net in sorted(merged & present) + sorted({name.lower() for name in shown_nets} & present - merged):
+    for net in sorted(merged) + sorted({name.lower() for name in shown_nets} & present - merged):
         network.node(net)
         report.nets[network.spelling[net]] = summarise(network, net, terminals, net in merged)
 
@@ -429,7 +483,8 @@ def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degr
 
     # eliminate the fastest candidate first, while one is below the threshold
     keep = set(network.ports) | {rename(node) for node in terminals}
-    candidates = {node for node in graph.conductance if is_piece(node) and node not in keep}
+    candidates = {node for node in graph.conductance if is_piece(node) and node not in keep
+                  and net_of(node) not in reset}
     queue = [(graph.time_constant(node), node) for node in candidates]
     heapq.heapify(queue)
     while queue:
@@ -458,11 +513,25 @@ def reduce(network, merged_nets=MERGED_NETS, threshold_ps=THRESHOLD_PS, max_degr
             if neighbour in candidates:
                 heapq.heappush(queue, (graph.time_constant(neighbour), neighbour))
 
-    # join the fingers whose terminals now meet
+    # count the devices that stay alone for the reset path and the clock path
+    for _, nodes, _ in network.devices:
+        nets = [net_of(node) for node in nodes]
+        if any(net in clock for net in nets):
+            report.protected["clock"] += 1
+        elif len(nets) == 4 and (nets[0] in reset or nets[2] in reset):
+            report.protected["reset"] += 1
+
+    # join the fingers whose terminals now meet, on allowed nets only
+    def joinable(nodes):
+        nets = [net_of(node) for node in nodes]
+        if any(net in clock for net in nets) or nets[0] in reset or nets[2] in reset:
+            return False
+        return all(net in allowed for net in nets)
+
     devices = len(network.devices)
-    if join_ohm > 0:
-        network.devices = join_devices(network.devices, rename)
+    network.devices = join_devices(network.devices, rename, joinable)
     report.devices = (devices, len(network.devices))
+    report.allowed = len(allowed)
 
     # count what stays
     after = set(network.ports) | {rename(node) for node in terminals} | graph.nodes()
@@ -498,6 +567,9 @@ def print_report(name, report, threshold_ps, max_degree, join_ohm=0.0):
     kept = report.kept
     print(f"{name}: eliminated {report.eliminated} nodes below {threshold_ps:g} ps, kept {kept['degree']} of more than "
           f"{max_degree} resistors, {kept['fill']} that add node pairs, {kept['coupled']} coupled to a neighbour")
+    protected = report.protected
+    print(f"{name}: {protected['reset']} devices on the reset path and {protected['clock']} on the clock path stay "
+          f"alone, and {report.allowed} nets allow joining")
     if report.joined:
         ohm, node = report.joined_ohm
         print(f"{name}: shorted {report.joined} resistors below {join_ohm:g} ohm, at most {ohm:.4g} ohm from a group's "
@@ -511,11 +583,27 @@ def print_report(name, report, threshold_ps, max_degree, join_ohm=0.0):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description=__doc__,
+        epilog="A net is named without its piece suffix (VSS for VSS__label42xt376), case-insensitive. --reset, "
+               "--merge and --join take shell patterns (PB* names PB0 to PB5). Each pattern must name a net of the "
+               "netlist, and for --merge and --join one off the reset path. Nets of the reset path are never merged, "
+               "joined or eliminated, and no device with its source or drain on one of them is joined, whatever the "
+               "other options name. A device with a terminal on a net that starts with --clock-prefix is never "
+               "joined. Fingers are joined only where every terminal lies on a net that --join allows.")
     parser.add_argument("source", type=pathlib.Path, help="flat RC netlist of one cell")
     parser.add_argument("target", type=pathlib.Path, help="reduced netlist to write")
+    parser.add_argument("--reset", nargs="*", default=list(RESET_NETS), metavar="NET",
+                        help=f"nets of the reset path, kept whole; give none to keep no net whole "
+                             f"(default {' '.join(RESET_NETS)})")
+    parser.add_argument("--clock-prefix", default=CLOCK_PREFIX, metavar="PREFIX",
+                        help="start of the flattened nets of the clock path's instance, whose devices are never "
+                             "joined; an empty string names no clock path (default %(default)s)")
     parser.add_argument("--merge", nargs="*", default=list(MERGED_NETS), metavar="NET",
-                        help=f"nets whose resistors are shorted (default {' '.join(MERGED_NETS)})")
+                        help="nets whose resistors are shorted (default none)")
+    parser.add_argument("--join", nargs="*", default=list(JOINED_NETS), metavar="NET",
+                        help="nets whose resistors below --join-ohm are shorted and whose fingers may be joined "
+                             "(default none)")
     parser.add_argument("--show", nargs="*", default=["VCMT"], metavar="NET",
                         help="nets to report without merging them (default VCMT)")
     parser.add_argument("--threshold-ps", type=float, default=THRESHOLD_PS,
@@ -523,10 +611,11 @@ def main(argv=None):
     parser.add_argument("--max-degree", type=int, default=MAX_DEGREE,
                         help="keep inner nodes with more resistors than this (default %(default)s)")
     parser.add_argument("--join-ohm", type=float, default=JOIN_OHM,
-                        help="short resistors below this inside their net and join the fingers that then meet; 0 "
-                             "joins nothing (default %(default)s)")
+                        help="short resistors below this inside the --join nets and join the fingers that then meet; "
+                             "0 joins nothing (default %(default)s)")
     parser.add_argument("--supply", nargs="*", default=list(SUPPLY_NETS), metavar="NET",
-                        help=f"nets whose pieces are joined only below --supply-ohm (default {' '.join(SUPPLY_NETS)})")
+                        help=f"nets of --join whose pieces are joined only below --supply-ohm "
+                             f"(default {' '.join(SUPPLY_NETS)})")
     parser.add_argument("--supply-ohm", type=float, default=SUPPLY_OHM,
                         help="join threshold of the --supply nets (default %(default)s)")
     parser.add_argument("--fill", type=int, default=FILL,
@@ -538,8 +627,11 @@ def main(argv=None):
         for option, value in (("--join-ohm", args.join_ohm), ("--supply-ohm", args.supply_ohm)):
             if not math.isfinite(value) or value < 0:
                 raise ReduceError(f"{option} {value:g} is not a resistance")
-        graph, rename, report = reduce(network, args.merge, args.threshold_ps, args.max_degree, args.fill,
-                                       args.show, args.join_ohm, args.supply, args.supply_ohm)
+        graph, rename, report = reduce(network, merged_nets=args.merge, threshold_ps=args.threshold_ps,
+                                       max_degree=args.max_degree, fill=args.fill, shown_nets=args.show,
+                                       join_ohm=args.join_ohm, supply_nets=args.supply, supply_ohm=args.supply_ohm,
+                                       reset_nets=args.reset, clock_prefix=args.clock_prefix,
+                                       joined_nets=args.join)
     except (OSError, UnicodeDecodeError, ReduceError) as error:
         print(f"{args.source}: {error}", file=sys.stderr)
         return 2
