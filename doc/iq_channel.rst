@@ -296,24 +296,99 @@ Reduced extraction
 
 Magic's RC netlist of the channel (``make`` writes it to
 build/extracted/magic/iq_channel.spice) holds 1,313 devices, every finger of a
-transistor as a device of its own, on 4,040 nodes with 10,617 resistors. The
-channel rows simulate build/extracted/iq_channel.rc.spice, which ``python3 -m
-cerise_shift.reduce`` writes from it with its defaults:
+transistor as a device of its own, on about 4,040 nodes with about 10,610
+resistors. The channel rows simulate build/extracted/iq_channel.rc.spice,
+which ``python3 -m cerise_shift.reduce`` writes from it. A reduction must be
+proved against the full netlist by a second simulation, so the command
+reduces only what its options name, and it keeps a few rules that no option
+can lift.
 
-- the resistor networks of VSS, VDDH, VDDL and VCM are shorted, each to its
-  port;
-- every other resistor below 50 ohm is shorted inside its net, and fingers
-  whose four terminals then meet, with the same model, width and length,
-  become one device with m fingers and the mean diffusion geometry;
-- an inner node whose time constant is below 1 ps is eliminated where that adds
-  no node pairs (none on the present channel).
+Rules
+-----
 
-The reduction keeps every port, every probed net and all 7,330 fF of
-capacitance. It leaves 708 devices (588 transistors, as many as the
-schematic, and 120 MIM units) on 1,013 nodes with 985 resistors
-(``make`` prints the counts). The largest group of joined pieces spans 154
-ohm, on PB5, the P-side bottom plate of the 16-unit group, across its 16
-transmission gates. A test checks that m=4 on
+A net is named without Magic's piece suffix (VSS for VSS__label42xt376), in
+either case, and ``--reset``, ``--merge`` and ``--join`` take shell patterns
+(PB* names PB0 to PB5). The reduction follows these rules:
+
+- The reset path is kept whole. Its nets (``--reset``, by default OP, ON,
+  PB*, NB*, AP, AN, BP, BN and VCMT) keep every piece and resistor, none of
+  their pieces is eliminated, and no device with its source or drain on one of
+  them is joined. The top-plate switches, the transmission gates and the hold
+  switches therefore stay as Magic wrote them. The memory is exponential in
+  the reset time constant, so a small change of the path's resistance shows in
+  the memory row.
+- No device of the clock path is joined. A clock-path device has a terminal on
+  a net whose flattened name starts with ``--clock-prefix`` (by default
+  ``xclk_``, the nets inside XCLK). The kit's MOS subcircuits draw their
+  mismatch per instance in netlist order, with a width and length term that m
+  does not scale, and the skew Monte Carlo must draw the same clock path on
+  both netlists.
+- A supply network (VSS, VDDH, VDDL, or VCM as a reference) is shorted to its
+  port only when ``--merge`` names it.
+- Fingers are joined only on the nets that ``--join`` names. On those nets
+  every resistor below 50 ohm (``--join-ohm``) is shorted, and fingers of the
+  same model and parameters whose four terminals then meet become one device
+  with m fingers and the mean diffusion geometry. A finger is joined only when
+  each of its terminals lies on a ``--join`` net, and a net that ``--merge``
+  shorts does not count unless ``--join`` names it too. The pieces of the
+  ``--supply`` nets (VSS and VDDH) are shorted only below ``--supply-ohm``,
+  which is 0 by default.
+- The devices keep Magic's order. Every device line is written at the position
+  of its first finger, in that finger's orientation, and a device that is not
+  joined is written as Magic wrote it. For one seed, both netlists draw the
+  same mismatch for every device before the first joined one.
+- An inner node off the reset path whose time constant is below 1 ps is
+  eliminated where that adds no node pairs.
+
+Every pattern must name a net of the netlist, and a ``--merge`` or ``--join``
+pattern must name one off the reset path, so a misspelt net fails the command
+instead of leaving a net unprotected or unreduced.
+
+By default ``--merge`` and ``--join`` name no net, and the reduction leaves the
+channel whole. To prove a join, add its nets to ``--join`` and compare the rows
+of a second simulation with the full netlist, one net or group of nets at a
+time. Note that Magic's order interleaves the clock path with the other
+devices, and its first clock-path device is the 21st of the netlist. A joined
+device ahead of a clock-path device therefore shifts that device's draws, so
+the skew Monte Carlo matches the full netlist only while no device before the
+clock path is joined.
+
+The command reports the counts. On the present channel they are:
+
+.. list-table:: Counts of the channel's netlist after the reduction
+   :header-rows: 1
+
+   * - Options
+     - Devices
+     - Nodes
+     - Resistors
+   * - Magic's full netlist
+     - 1,313
+     - 4,037
+     - 10,610
+   * - none (the defaults)
+     - 1,313
+     - 4,037
+     - 10,610
+   * - ``--join '*'``
+     - 1,270
+     - 3,199
+     - 9,516
+   * - ``--merge VSS VDDH VDDL VCM --join '*'``
+     - 1,153
+     - 1,847
+     - 2,746
+   * - ``--merge VSS VDDH VDDL VCM --join '*' --reset --clock-prefix ''``
+     - 708
+     - 1,015
+     - 987
+
+The last row is the former default, which shorted VSS, VDDH, VDDL and VCM,
+shorted every resistor below 50 ohm inside its net and joined the fingers that
+then met, the reset path and the clock path included. The figures in this
+document that name the reduced extraction were taken with it. Its largest
+group of joined pieces spans about 150 ohm on PB5, the P-side bottom plate of
+the 16-unit group, across its 16 transmission gates. A test checks that m=4 on
 one finger gives the current of one device of four fingers with four times
 its geometry (tests/test_reduce.py).
 
@@ -343,7 +418,7 @@ l 1 um, before the present one:
      - 68.5
      - the same
      - 173
-   * - the same, and fingers joined below 50 ohm (present default)
+   * - the same, and fingers joined below 50 ohm (former default)
      - 72.4
      - the same
      - 94
@@ -459,7 +534,7 @@ The codes testbench compares the same way:
      - 0.4602
      - 1,948
    * - present, ss_hot
-     - the same, and fingers joined below 50 ohm (present default)
+     - the same, and fingers joined below 50 ohm (former default)
      - 0.7585
      - 0.1919
      - 0.3563
@@ -484,15 +559,17 @@ testbench's Sparse solver, and no other solver was tried. The SFDR testbench
 at tt reads 73.44 dB on the full netlist against 72.26 dB on the reduced one,
 with the same largest spur at bin 23, in 3,048 against 1,069 CPU seconds.
 
-The reduction is therefore not proved. With the present channel it reads the
-binding order interval 6 to 9 ps longer than the full netlist, it passes the
-low_logic_supply stretch row at ss_cold where the full netlist misses the
+The former default is therefore not proved. With the present channel it reads
+the binding order interval 6 to 9 ps longer than the full netlist, it passes
+the low_logic_supply stretch row at ss_cold where the full netlist misses the
 select edges, and it reads the phase error at ss_hot 0.42 degrees lower, on
-the passing side of the row where the full netlist fails. The rows run on it
+the passing side of the row where the full netlist fails. The rows ran on it
 because the full netlist costs two to three times the CPU of every run
 (`Budget`_). The full-netlist runs above are the own check that stands in.
 They were run once here, by hand, and not in CI, and signoff/pending lists
 both the reduction's proof and the phase error of the full netlist as open.
+The rules above came from these findings, and no join under them has been
+through a second simulation yet.
 
 Testbenches
 ===========
