@@ -70,8 +70,11 @@ build/bench/%.spice: benches/%.sch $(SYMBOLS) | $(XSCHEM_HOME)/.xschem
 build/extracted/magic/iq_channel.spice: build/gds/iq_channel.gds build/netlist/iq_channel.spice signoff/iq_sampler.toml
 	signoff extract signoff/iq_sampler.toml iq_channel -D channel_netlist= --to $(@D) --out build/signoff/extract_magic
 
+# The former reduction, not proved against Magic's netlist: every supply merged, every net joined, nothing kept
+REDUCE_OPTIONS := --merge VSS VDDH VDDL VCM --join '*' --reset --clock-prefix ''
+
 build/extracted/%.rc.spice: build/extracted/magic/%.spice cerise_shift/reduce.py | $(INSTALLED)
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.reduce $< $@
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.reduce $< $@ $(REDUCE_OPTIONS)
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
