@@ -3,19 +3,18 @@
 import argparse
 import json
 import math
-import pathlib
 import re
-import subprocess
 import sys
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
+from channel_runs import CONFIG, ROOT, TOLERANCES, read_figures, sim_command, write_variant
+from channel_runs import RunError as SettingsError
+from channel_runs import simulate as run_command
 from run_cost import CostError, read_cost
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "iq_sampler.toml"
 STUDY_DIR = ROOT / "build" / "settings"
 RUNS_DIR = STUDY_DIR / "runs"
 
@@ -26,15 +25,6 @@ CORNERS = {
     "sfdr": ("tt", "ss_hot"),
     "ripple": ("tt", "ss_hot"),
     "ripple_hv": ("tt", "ss_hot"),
-}
-
-# agreement asked of the chosen settings
-TOLERANCES = {
-    "codes": {"phase_err_deg": 0.02, "gain_err_db": 0.005},
-    "order": {"order_ps": 5.0},
-    "sfdr": {"sfdr_db": 1.0},
-    "ripple": {"spur_dbfs": 1.0},
-    "ripple_hv": {"spur_dbfs": 1.0},
 }
 
 # settings of the testbenches before the cut
@@ -48,11 +38,6 @@ MAX_JOBS = 3
 TRAN = re.compile(r"^\.tran (\S+) (\S+)(?: 0 (\S+))? uic$", re.M)
 OPTION = re.compile(r"^\.options? .*$", re.M)
 SAVE = re.compile(r"^\.save .*\n", re.M)
-FIGURE = re.compile(r"^(\w+) = (.*)$")
-
-
-class SettingsError(Exception):
-    pass
 
 
 class Agreement(NamedTuple):
@@ -113,46 +98,14 @@ def candidate(options, step=None):
     return Variant(f"candidate {label}", folder, lambda text, bench: candidate_deck(text, bench, options, step))
 
 
-def variant_config(variant, configuration, deck_dir):
-    """A signoff configuration of the channel testbenches alone, with each deck taken from deck_dir"""
-    lines = [f'include = "{configuration["include"]}"', "", "[library]"]
-    lines += [f"{key} = {json.dumps(value)}" for key, value in configuration["library"].items()]
-    for cell in configuration["cell"]:
-        lines += ["", "[[cell]]"] + [f"{key} = {json.dumps(value)}" for key, value in cell.items()]
-    for bench in configuration["bench"]:
-        if bench["name"] not in CORNERS:
-            continue
-        deck = deck_dir.relative_to(ROOT) / pathlib.Path(bench["deck"]).name
-        entry = dict(bench, deck=str(deck))
-        lines += ["", "[[bench]]"] + [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
-    if "spice" in configuration:
-        lines += ["", "[spice]"] + [f"{key} = {json.dumps(value)}" for key, value in configuration["spice"].items()]
-    return (f"# {variant.name} settings of the channel testbenches, written by study/bench_settings.py\n"
-            + "\n".join(lines) + "\n")
-
-
-def write_if_changed(path, text):
-    """Write a file only when its text changes, so that a run that reads it meanwhile sees it whole"""
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-
-
 def prepare(variants, configuration_path=CONFIG):
     """Write the decks and configuration of each variant under build/settings/, and return the configurations"""
     configuration = tomllib.loads(configuration_path.read_text())
     paths = {}
     for variant in variants:
-        deck_dir = STUDY_DIR / variant.folder
-        deck_dir.mkdir(parents=True, exist_ok=True)
-        for bench in configuration["bench"]:
-            if bench["name"] not in CORNERS:
-                continue
-            source = ROOT / bench["deck"]
-            if not source.is_file():
-                raise SettingsError(f"{source.relative_to(ROOT)}: no deck, build it with make")
-            write_if_changed(deck_dir / source.name, variant.deck(source.read_text(), bench["name"]))
         path = STUDY_DIR / f"settings_{variant.folder}.toml"
-        write_if_changed(path, variant_config(variant, configuration, deck_dir))
+        comment = f"{variant.name} settings of the channel testbenches, written by study/bench_settings.py"
+        write_variant(configuration, CORNERS, variant.deck, STUDY_DIR / variant.folder, path, comment)
         paths[variant.folder] = path
     return paths
 
@@ -169,29 +122,6 @@ def run_folders(variant, bench, corner):
     nominal = spec / corner
     others = sorted(spec.glob(f"{corner}_*"))
     return [nominal] + others
-
-
-def read_figures(path):
-    """The figures that a post script printed as 'name = number'"""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SettingsError(f"{path}: no post-script log")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SettingsError(f"{path}: {name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise SettingsError(f"{path}: {name} = {text} is not finite")
-        if name in figures:
-            raise SettingsError(f"{path}: {name} is printed twice")
-        figures[name] = value
-    return figures
 
 
 def read_run(folder, expected_settings):
@@ -237,19 +167,10 @@ def compare(bench, reference, chosen, tolerances=TOLERANCES):
 def simulate(configuration, bench, corner, lock):
     """Run one testbench at one corner with signoff sim, which leaves its run folders"""
     out = output_dir(configuration.stem.removeprefix("settings_"), bench, corner)
-    command = ["signoff", "sim", str(configuration.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
-               "--out", str(out.relative_to(ROOT))]
-    with lock:
-        print(f"start {' '.join(command)}", flush=True)
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SettingsError("signoff is not on the path") from None
-    with lock:
-        print(f"done  {' '.join(command)} (exit {result.returncode})", flush=True)
-    if result.returncode != 0:
-        raise SettingsError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout[-2000:]}"
-                            f"{result.stderr[-2000:]}")
+    command = sim_command(configuration, bench, corner, out)
+    code, output = run_command(command, lock)
+    if code != 0:
+        raise SettingsError(f"{' '.join(command)} exited with {code}:\n{output[-4000:]}")
 
 
 def expected_settings(variant, bench):

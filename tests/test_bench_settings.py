@@ -3,6 +3,7 @@
 import pathlib
 import re
 import sys
+import tomllib
 
 import pytest
 
@@ -10,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "study"))
 
 import bench_settings  # noqa: E402
+import channel_runs  # noqa: E402
 from bench_settings import SettingsError  # noqa: E402
 
 # reference figures near those of the schematic
@@ -208,3 +210,18 @@ def test_candidates_of_other_settings_run_in_other_folders():
 
     # signoff takes a configuration's name from its file and refuses other characters
     assert all(re.fullmatch(r"[\w.+-]+", variant.folder) for variant in (first, second))
+
+
+# configurations
+
+def test_variant_configuration_keeps_the_netlist_variable():
+    configuration = tomllib.loads((ROOT / "signoff/iq_sampler.toml").read_text())
+    decks = {"order": "build/settings/chosen/iq_order.spice"}
+    text = channel_runs.variant_config("chosen settings", configuration, decks)
+    print(text)
+    written = tomllib.loads(text)
+
+    # signoff refuses -D channel_netlist=PATH when [vars] has no such entry
+    assert written["vars"] == configuration["vars"]
+    assert [bench["deck"] for bench in written["bench"]] == ["build/settings/chosen/iq_order.spice"]
+    assert written["cell"] == configuration["cell"]
