@@ -494,6 +494,37 @@ because the full netlist costs two to three times the CPU of every run
 They were run once here, by hand, and not in CI, and signoff/pending lists
 both the reduction's proof and the phase error of the full netlist as open.
 
+``python3 study/reduction_proof.py`` makes this comparison for every channel
+row. It runs each row's testbench at each of the row's corners through
+``signoff sim`` on both netlists (``-D channel_netlist=``), and the ripple
+testbenches once more with the ripple amplitude at zero, which gives the
+numerical floor of each netlist. It prints a line for each row, corner and
+figure with both figures, their difference, the tolerance, the limit and the
+verdict, and then the CPU seconds of every run. A line passes when:
+
+- the reduced figure lies within 0.02 degrees (phase error), 0.005 dB (gain
+  error), 0.01 % (memory), 1 dB (SFDR and ripple spur) or 5 ps (order margin)
+  of the full one, and on the same side of the row's limit;
+- for a ripple spur, the floor of both netlists lies at least 20 dB under the
+  limit, and the 1 dB holds only where the spur stands at least 20 dB over
+  its own floor on either netlist, because below that it is numerical noise.
+
+A missing run, a run without its figure or readable log, and a run made on
+another netlist or deck fail their line, and the command exits with 0 only
+when every line passes. The runs are written to build/proof/runs/, three at
+a time (``--jobs``) and each on one core. A run that finished on the present
+netlists and decks is read and not run again (``--rerun`` runs it again, and
+``--report`` only reads), so the command can be stopped and started again.
+Because a full-netlist run takes up to about 50 CPU minutes, you can run a
+part with ``--bench`` and ``--corner``, for example ``python3
+study/reduction_proof.py --bench order --corner tt``. Note that ``signoff
+sim`` runs the VDDL 1.0 V condition of the low_logic_supply row at every
+corner that it is given, so the order testbench also runs at 1.0 V at tt and
+ff_cold, where these runs are counted but not compared. That example gave
+188.9 ps on the full netlist and 194.9 ps on the reduced one (200.7 and 49.3
+CPU seconds on the shared machine), 6.0 ps apart, so plate_order fails the
+comparison at tt.
+
 Testbenches
 ===========
 

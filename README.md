@@ -147,7 +147,7 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 
 `iq_channel` is one channel of the sampler, drawn from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its layout (cerise_shift/channel_layout.py) places the cells as instances, the row of driver cells under a routing band, the six slices in a column above it with a lane of input and code buses at their left, and the two arrays beside the column with each top-plate switch under an outer corner. `signoff run signoff/iq_sampler.toml --only drc,lvs,pex` checks its layout, and `make rings` holds it to the guard-ring rule. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors. The simulator settings of the channel testbenches are held in one table of cerise_shift/schematic.py. `python3 study/bench_settings.py` compares them with the reference settings, and `python3 study/run_cost.py` prints the CPU of every run of the last `signoff run signoff/iq_sampler.toml`.
 
-The channel rows simulate a reduced form of Magic's RC extraction. `make` writes Magic's netlist to build/extracted/magic/iq_channel.spice and reduces it with `python3 -m cerise_shift.reduce build/extracted/magic/iq_channel.spice build/extracted/iq_channel.rc.spice`, which shorts the resistor networks of VSS, VDDH, VDDL and VCM, shorts every resistor below 50 ohm inside its net (`--join-ohm`), and joins the fingers that Magic writes as separate devices into one device with m fingers where their terminals then meet. signoff/iq_sampler.toml names the result as the channel's extracted netlist. Section "Reduced extraction" of *iq_channel* gives the reduction and its second simulation against the full netlist.
+The channel rows simulate a reduced form of Magic's RC extraction. `make` writes Magic's netlist to build/extracted/magic/iq_channel.spice and reduces it with `python3 -m cerise_shift.reduce build/extracted/magic/iq_channel.spice build/extracted/iq_channel.rc.spice`, which shorts the resistor networks of VSS, VDDH, VDDL and VCM, shorts every resistor below 50 ohm inside its net (`--join-ohm`), and joins the fingers that Magic writes as separate devices into one device with m fingers where their terminals then meet. signoff/iq_sampler.toml names the result as the channel's extracted netlist. Section "Reduced extraction" of *iq_channel* gives the reduction and its second simulation against the full netlist. `python3 study/reduction_proof.py` runs every channel row at its corners on both netlists and compares their figures row by row, and `--bench` and `--corner` run a part of it.
 
 `python3 -m cerise_shift.supply build/extracted/magic/iq_channel.spice` counts the wiring resistance of VSS and VDDH on Magic's full netlist. For each net it prints the number of MOS devices with a source or drain on the net and the greatest resistance from the port to such a terminal, with its device and node. It fails when a device lies more than 10 ohm (`--limit`) from the port and then lists every such device. Gate and body terminals do not count. `--net` names the nets to count instead of the supplies (`--net VCMT --net AP`), so the same command gives the path from VCMT to the top-plate switches and from each input to its transmission gates. A net that is not a port, a device with no resistor path to the port, a resistor between two nets or a line that cannot be read fails the count.
 
