@@ -458,7 +458,8 @@ def test_finished_runs_are_not_run_again(files, monkeypatch):
     files[1]["full"].write_text(FULL_NETLIST.replace("12.5", "12.6"))
     assert not proof.finished(jobs[0], *files)
     proof.run_all(jobs, configurations, *files)
-    assert commands[2:] == [commands[0]]
+    assert len(commands) == 3
+    assert f"channel_netlist={files[1]['full']}" in commands[2]
     proof.run_all(jobs, configurations, *files, rerun=True)
     assert len(commands) == 5
 
