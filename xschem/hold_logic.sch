@@ -64,17 +64,17 @@ C {devices/lab_pin.sym} 280 210 0 1 {name=l37 lab=HN}
 C {devices/lab_pin.sym} 240 240 0 1 {name=l38 lab=P2D}
 C {devices/lab_pin.sym} 280 270 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 280 240 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 240 0 0 {name=MH3P l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 240 0 0 {name=MH3P l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l41 lab=HOLDB}
 C {devices/lab_pin.sym} 500 240 0 1 {name=l42 lab=P2}
 C {devices/lab_pin.sym} 540 210 0 1 {name=l43 lab=VDDH}
 C {devices/lab_pin.sym} 540 240 0 1 {name=l44 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 240 0 0 {name=MH4P l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 240 0 0 {name=MH4P l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 1 {name=l45 lab=HOLDB}
 C {devices/lab_pin.sym} 760 240 0 1 {name=l46 lab=P2D}
 C {devices/lab_pin.sym} 800 210 0 1 {name=l47 lab=VDDH}
 C {devices/lab_pin.sym} 800 240 0 1 {name=l48 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 0 {name=MH5N l=0.45u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 0 {name=MH5N l=0.45u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 210 0 1 {name=l49 lab=HOLD}
 C {devices/lab_pin.sym} 1020 240 0 1 {name=l50 lab=HOLDB}
 C {devices/lab_pin.sym} 1060 270 0 1 {name=l51 lab=VSS}
