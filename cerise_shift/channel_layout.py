@@ -5,6 +5,7 @@ import klayout.db as db
 from cerise_shift.draw import layer, set_ports, snap, snap_up
 from cerise_shift.schematic import GROUPS, SOURCES
 from cerise_shift.strip import RING_WIDTH
+from cerise_shift.tech import RULES
 from cerise_shift.wiring import TOP_VIA_PAD, VIA_PAD, Placed, RoutingError, Wiring
 
 # row of driver cells, in um; five exits share the gap after the clock path, three the others
@@ -24,7 +25,7 @@ STRAP = 0.6
 WIRE = 0.3
 TRACK_PITCH = 0.6
 BAND_MARGIN = 1.0
-TRACK_WIDTH = {"VSS": 0.6, "VCM": 0.5, "P1T": 0.5, "VCMT": 0.5}
+TRACK_WIDTH = {"VSS": 0.6, "VCM": 0.5, "P1T": 0.5}
 
 # lane of vertical buses left of the column, from the column outwards
 LANE_CLEAR = 1.0
@@ -46,9 +47,14 @@ PLATE_DROP = 0.4
 PLATE_MARGIN = 1.0
 
 # top plate and switch below each array
-SWITCH_GAP = 2.5
+SWITCH_GAP = 1.0
 SWITCH_EXIT = 0.6
 FRAME_DROP = 2.6
+
+# VCMT runs on a TopMetal1 trunk from one switch to the other, well below the top plate's pad on each switch
+VCMT_WIDTH = 8.0
+VCMT_CLEAR = 4.0
+VCMT_LANDING = 2.0
 
 
 def iq_channel(layout, make, name="iq_channel"):
@@ -83,6 +89,7 @@ def iq_channel(layout, make, name="iq_channel"):
         _plates(wiring, placed, side)
         _switch(wiring, placed, band, side, ports)
         _array_supplies(wiring, placed, band, side)
+    _vcmt(wiring, placed, ports)
     tracks = band.draw(ports)
     _inner_labels(wiring, placed, lane, tracks)
 
@@ -123,7 +130,7 @@ def _plan(cells, slices, row):
     vddh_y = snap(vddl_y + RAIL + RAIL_GAP)
 
     # band tracks, the array and switch nets at the top
-    tracks = ["VSS", "VCM", "P1T", "VCMT", "HOLD", "P1BD", "P1BDB"]
+    tracks = ["VSS", "VCM", "P1T", "HOLD", "P1BD", "P1BDB"]
     tracks += [f"{word}{bit}" for bit in range(5, -1, -1) for word in CODE_PORTS]
     band_y = {}
     y = snap(vddh_y + RAIL / 2 + BAND_MARGIN)
@@ -167,12 +174,12 @@ def _plan(cells, slices, row):
     n_left = snap(column_right + PLATE_MARGIN + plate_span + PLATE_MARGIN)
     n_array = db.DTrans(db.DTrans.M90, db.DVector(n_left + array_box.right, snap(column_bottom - array_box.bottom)))
 
-    # each switch under its array's TOP port, its drain strap below the middle of the port
+    # each switch under its array's TOP port, its TopMetal1 pad below the middle of the port
     switches = {}
     arrays = {"P": p_array, "N": n_array}
     for side, trans in arrays.items():
         top_port = _port(array, "TOP")[1].transformed(trans)
-        strap = _port(switch, "TOP")[1]
+        strap = switch.dbbox_per_layer(layer(switch.layout(), "TopMetal1"))
         mirror = db.DTrans.M90 if side == "N" else db.DTrans.R0
         centre = db.DTrans(mirror) * strap.center()
         top = switch.dbbox().transformed(db.DTrans(mirror)).top
@@ -231,10 +238,7 @@ class Band:
             ends = self.ends[net]
             if len(ends) < 2:
                 raise RoutingError(f"the track of {net} has {len(ends)} ends")
-            track = self.wiring.line(net, "Metal3", (min(ends), y), (max(ends), y), TRACK_WIDTH.get(net, WIRE))
-            if net == "VCMT":
-                ports[net] = ("Metal3", db.DBox(track.left, track.bottom, track.left + PIN_LENGTH, track.top))
-            tracks[net] = track
+            tracks[net] = self.wiring.line(net, "Metal3", (min(ends), y), (max(ends), y), TRACK_WIDTH.get(net, WIRE))
         return tracks
 
 
@@ -473,28 +477,27 @@ def _bit(port):
 # switches and array supplies
 
 def _switch(wiring, placed, band, side, ports):
-    """Carry the top plate on TopMetal1 from the array's TOP port down to the switch's drain, and the switch's gate,
-    source and tie down to their tracks on Metal4"""
+    """Carry the top plate on TopMetal1 from the array's TOP port down to the switch's pad, and the switch's gate and
+    tie down to their tracks on Metal4"""
     top_net = "ON" if side == "P" else "OP"
     switch = placed[f"switch{side}"]
     outward = -1 if side == "P" else 1
+    dbu = wiring.dbu
 
-    # top plate: the array's bar continues down over the switch, then a stack down to the drain strap
+    # top plate: the array's bar continues down onto the switch's own TopMetal1 pad
     bar = placed[f"array{side}"].port("TOP")[1]
-    strap = switch.port("TOP")[1]
-    x, y = snap(strap.center().x), snap(strap.center().y)
-    half = TOP_VIA_PAD["TopMetal1"] / 2
-    plate = wiring.wire(top_net, "TopMetal1", db.DBox(bar.left, y - half, bar.right, bar.bottom + 0.1), joins=[bar])
-    wiring.stack(top_net, "Metal2", "TopMetal1", x, y, joins=[strap])
+    pad = switch.shapes("TopMetal1").bbox().to_dtype(dbu)
+    plate = wiring.wire(top_net, "TopMetal1", db.DBox(bar.left, pad.top - TOP_VIA_PAD["TopMetal1"], bar.right,
+                                                      bar.bottom + 0.1), joins=[bar, pad])
     ports[top_net] = ("TopMetal1", db.DBox(plate.left, plate.bottom, plate.right, plate.bottom + TOP_VIA_PAD["TopMetal1"]))
 
-    # gate outward of the strap's far side, source and tie on the near side, each on a Metal1 extension
+    # gate on the side towards the column, tie on the outer side, each on a Metal1 extension
     box = switch.box()
-    for port_name, net, slot in (("P1T", "P1T", 0), ("VCMT", "VCMT", 0), ("VSS", "VSS", 1)):
+    for port_name, net in (("P1T", "P1T"), ("VSS", "VSS")):
         port_box = switch.port(port_name)[1]
         direction = -outward if port_name == "P1T" else outward
         edge = box.right if direction > 0 else box.left
-        x = snap(edge + direction * (SWITCH_EXIT + slot * EXIT_PITCH))
+        x = snap(edge + direction * SWITCH_EXIT)
         y = snap(port_box.center().y)
         extension = db.DBox(min(port_box.left, x - VIA_PAD / 2), port_box.bottom, max(port_box.right, x + VIA_PAD / 2),
                             port_box.top)
@@ -502,6 +505,33 @@ def _switch(wiring, placed, band, side, ports):
         wiring.stack(net, "Metal1", "Metal4", x, y, joins=[port_box])
         wiring.line(net, "Metal4", (x, y), (x, band.y[net]), WIRE)
         band.join_from_above(net, x)
+
+
+def _vcmt(wiring, placed, ports):
+    """Join the source plates of both switches on a TopMetal1 trunk below them.
+
+    Each plate continues down on Metal4 to a landing on the trunk, with via arrays up to it. The trunk keeps
+    VCMT_CLEAR from the top plate's pad on each switch, because every fF there adds to C_p.
+    """
+    dbu = wiring.dbu
+    switches = [placed[f"switch{side}"] for side in ("P", "N")]
+    pads = [switch.shapes("TopMetal1").bbox().to_dtype(dbu) for switch in switches]
+    top = snap(min(pad.bottom for pad in pads) - VCMT_CLEAR)
+    plates = [switch.port("VCMT")[1] for switch in switches]
+    enclosure = TOP_VIA_PAD["TopMetal1"] / 2 - RULES["TV1.a"] / 2
+    left = min(plate.left for plate in plates) - enclosure
+    right = max(plate.right for plate in plates) + enclosure
+    trunk = wiring.wire("VCMT", "TopMetal1", db.DBox(left, top - VCMT_WIDTH, right, top))
+    ports["VCMT"] = ("TopMetal1", db.DBox(trunk.left, trunk.bottom, trunk.left + PIN_LENGTH, trunk.top))
+
+    # each plate's Metal4 down to a landing on the trunk, with Via4 and TopVia1 arrays
+    for switch, plate in zip(switches, plates):
+        stack = switch.shapes("Metal4").interacting(db.Region(plate.to_itype(dbu))).bbox().to_dtype(dbu)
+        landing = db.DBox(stack.left, top - enclosure - VCMT_LANDING, stack.right, top - enclosure)
+        wiring.wire("VCMT", "Metal4", db.DBox(stack.left, landing.bottom, stack.right, stack.top), joins=[stack])
+        wiring.wire("VCMT", "Metal5", landing)
+        wiring.cut_array("Via4", landing.enlarged(-RULES["V4.c1"], -RULES["V4.c1"]))
+        wiring.cut_array("TopVia1", landing.enlarged(-RULES["TV1.c"], -RULES["TV1.c"]))
 
 
 def _array_supplies(wiring, placed, band, side):

@@ -106,6 +106,36 @@ def cut_row(cell, layer_name, size, space, start, end, across, vertical=False, p
     return n
 
 
+# cut size and the pitch of an array across x and y, with the wider space of an array of more than three rows and
+# columns (V1.b1, Vn.b1) along y
+ARRAY_CUTS = {
+    "Via1": (RULES["V1.a"], RULES["V1.a"] + RULES["V1.b"], RULES["V1.a"] + RULES["V1.b1"]),
+    **{f"Via{k}": (RULES["Vn.a"], RULES["Vn.a"] + RULES["Vn.b"], RULES["Vn.a"] + RULES["Vn.b1"]) for k in (2, 3, 4)},
+    "TopVia1": (RULES["TV1.a"], RULES["TV1.a"] + RULES["TV1.b"], RULES["TV1.a"] + RULES["TV1.b"]),
+}
+
+
+def via_array(cell, layer_name, area):
+    """Fill a box with as many cuts of a via layer as its array rules allow, and return their count"""
+    size, pitch_x, pitch_y = ARRAY_CUTS[layer_name]
+    return cut_array(cell, layer_name, size, pitch_x, pitch_y, area)
+
+
+def cut_array(cell, layer_name, size, pitch_x, pitch_y, area):
+    """Place square cuts on a grid centred in a box, as many as fit, and return their count"""
+    columns = int(math.floor((area.width() - size) / pitch_x + 1e-9)) + 1
+    rows = int(math.floor((area.height() - size) / pitch_y + 1e-9)) + 1
+    if area.width() < size - 1e-9 or area.height() < size - 1e-9:
+        return 0
+    left = area.left + snap_down((area.width() - size - (columns - 1) * pitch_x) / 2)
+    bottom = area.bottom + snap_down((area.height() - size - (rows - 1) * pitch_y) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * pitch_x, bottom + j * pitch_y
+            box(cell, layer_name, x, y, x + size, y + size)
+    return columns * rows
+
+
 def contact_row(cell, start, end, across, vertical=False, pitch=None):
     return cut_row(cell, "Cont", RULES["Cnt.a"], RULES["Cnt.b"], start, end, across, vertical, pitch)
 

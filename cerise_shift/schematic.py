@@ -196,7 +196,7 @@ SOURCES = {
 COMPLEMENT = {"TQ": "TQB", "TQB": "TQ", "RQ": "RQB", "RQB": "RQ"}
 
 # switch widths in um
-TOP_SWITCH = (10.0, 4)
+TOP_SWITCH = (20.0, 8)
 HOLD_PER_UNIT = 1.0
 
 # widths in um of the hold logic: P1B buffer, P2 delay (with its length), HOLD NAND and HOLD driver, NMOS first

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from cerise_shift.draw import box, layer, ports, snap, snap_up
+from cerise_shift.draw import box, layer, ports, snap, snap_up, via_array
 from cerise_shift.tech import RULES
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
@@ -131,6 +131,13 @@ class Wiring:
         space = CUT_SPACE[name]
         grown = db.Region(cut.enlarged(space - 1e-6, space - 1e-6).to_itype(self.dbu))
         return (self.foreign[name] & grown).is_empty()
+
+    def cut_array(self, name, area):
+        """Fill a box with an array of cuts, which must keep its space to every placed cut"""
+        if not self.cut_free(name, area):
+            raise RoutingError(f"{name} array in {area} is too near a placed {name}")
+        if not via_array(self.cell, name, area):
+            raise RoutingError(f"no room for {name} in {area}")
 
     def cut_row(self, name, shape, pitch=0.5):
         """Cuts along the middle of a box, one a pitch, leaving out those too near a placed cut"""

@@ -20,7 +20,7 @@ Circuit
 Each side has one ``mim_array``. The P-side top plate is ON and the N-side
 top plate is OP, so OP - ON follows AP - AN at the 0 degree code (design
 review C3). While CLK is low the top plates are held at VCMT by one hv NMOS
-each (10/0.45 um in 4 fingers, gate P1T), and every group's bottom plate
+each (20/0.45 um in 8 fingers, gate P1T), and every group's bottom plate
 follows one of four sources through a transmission gate:
 
 ======  ===========  ============  =====  =====

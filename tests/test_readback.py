@@ -46,7 +46,7 @@ EXPECTED = {
     "select_s": {"ports": SELECT_PORTS, "nmos": 6, "pmos": 6},
     "select_l": {"ports": SELECT_PORTS, "nmos": 6, "pmos": 15},
     "hold_logic": {"ports": ("HOLD", "P1B", "P1BD", "P1BDB", "P2", "VDDH", "VSS"), "nmos": 11, "pmos": 18},
-    "top_switch": {"ports": ("P1T", "TOP", "VCMT", "VSS"), "nmos": 4, "pmos": 0},
+    "top_switch": {"ports": ("P1T", "TOP", "VCMT", "VSS"), "nmos": 8, "pmos": 0},
     "mim_unit": {"ports": ("BOT", "TOP"), "nmos": 0, "pmos": 0},
     "mim_array": {"ports": ("B16", "B1A", "B1B", "B2", "B4", "B8", "BD", "TOP", "VSS"), "nmos": 0, "pmos": 0},
     "slice_16": {"ports": SLICE_PORTS, "nmos": 160, "pmos": 188},
@@ -54,7 +54,7 @@ EXPECTED = {
     "slice_4": {"ports": SLICE_PORTS, "nmos": 58, "pmos": 56},
     "slice_2": {"ports": SLICE_PORTS, "nmos": 42, "pmos": 40},
     "slice_1": {"ports": SLICE_PORTS, "nmos": 34, "pmos": 32},
-    "iq_channel": {"ports": CHANNEL_LABELS, "nmos": 571, "pmos": 622, "thin": 26},
+    "iq_channel": {"ports": CHANNEL_LABELS, "nmos": 579, "pmos": 622, "thin": 26},
 }
 
 # label layer and the pin and drawn layers under it

@@ -10,7 +10,7 @@ C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=TOP}
 C {devices/ipin.sym} -600 20 0 0 {name=p2 lab=P1T}
 C {devices/iopin.sym} -600 40 0 0 {name=p3 lab=VCMT}
 C {devices/iopin.sym} -600 60 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MT l=0.45u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MT l=0.45u w=20u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=TOP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=P1T}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VCMT}

@@ -12,6 +12,8 @@ STRAP_LAYERS = ("Metal1", "Metal2")
 END_DIFFUSION = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
 INNER_DIFFUSION = RULES["Cnt.a"] + 2 * RULES["Cnt.f"]
 STRIPE = 0.26
+NARROW_STRIPE = RULES["Cnt.a"]
+NARROW_VIA_STRIPE = RULES["V1.a"] + 2 * RULES["V1.c"]
 GATE_BAR_GAP = 0.25
 GATE_BAR = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
 
@@ -34,17 +36,21 @@ MAX_WIDTH_TIED = 19.0
 
 
 def hv_mos(layout, kind, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2", gate_layer="Metal1",
-           tie=True, drain_y_um=None, pins=True, name=None):
+           tie=True, drain_y_um=None, pins=True, name=None, narrow=False):
     """sg13_hv_nmos or sg13_hv_pmos with w_um per finger, gate strap on top and an optional body tie below"""
     if not isinstance(kind, str) or kind not in ("nmos", "pmos"):
         raise ParameterError(f"kind must be nmos or pmos, not {kind!r}")
     return mos(layout, f"sg13_hv_{kind}", w_um, l_um, fingers, source_layer, drain_layer, gate_layer, tie, drain_y_um,
-               pins, name)
+               pins, name, narrow)
 
 
 def mos(layout, model, w_um, l_um, fingers, source_layer="Metal1", drain_layer="Metal2", gate_layer="Metal1",
-        tie=True, drain_y_um=None, pins=True, name=None):
-    """Any of the kit's four MOS models with w_um per finger, gate strap on top and an optional body tie below"""
+        tie=True, drain_y_um=None, pins=True, name=None, narrow=False):
+    """Any of the kit's four MOS models with w_um per finger, gate strap on top and an optional body tie below.
+
+    With narrow, each diffusion stripe keeps only as much Metal1 as its contacts (a Metal1 strap) or its Via1 (a
+    Metal2 strap) need, which leaves less capacitance between the stripes of source and drain.
+    """
     if not isinstance(model, str) or model not in MODELS:
         raise ParameterError(f"model must be one of {', '.join(MODELS)}, not {model!r}")
     kind, oxide = MODELS[model]
@@ -60,6 +66,9 @@ def mos(layout, model, w_um, l_um, fingers, source_layer="Metal1", drain_layer="
         w_um = at_least("w_um", w_um, MIN_WIDTH_TWO_M2, "M2.b between two Metal2 straps, V1.c1")
     else:
         w_um = at_least("w_um", w_um, MIN_WIDTH_ONE_M2, "M1.d and V1.c1 in a diffusion stripe")
+    stripes = {"Metal1": NARROW_STRIPE, "Metal2": NARROW_VIA_STRIPE} if narrow else {"Metal1": STRIPE, "Metal2": STRIPE}
+    if narrow:
+        w_um = at_least("w_um", w_um, snap_up(RULES["M1.d"] / NARROW_STRIPE + 0.04), "M1.d in a narrow stripe")
     if tie:
         at_most("w_um", w_um, MAX_WIDTH_TIED, "LU.a, LU.b with a tie strip")
     if drain_y_um is not None:
@@ -69,7 +78,8 @@ def mos(layout, model, w_um, l_um, fingers, source_layer="Metal1", drain_layer="
         if not VIA_MARGIN - 1e-9 <= drain_y_um <= w_um - VIA_MARGIN + 1e-9:
             raise ParameterError(f"drain_y_um {drain_y_um:g} um leaves the drain stripe (V1.c1)")
     name = name or cell_name(f"{kind}_{oxide}", w=w_um, l=l_um, f=fingers, s=source_layer[-1], d=drain_layer[-1], g=gate_layer[-1],
-                             t=int(bool(tie)), y=drain_y_um if drain_y_um is not None else "c", pins=int(bool(pins)))
+                             t=int(bool(tie)), y=drain_y_um if drain_y_um is not None else "c", pins=int(bool(pins)),
+                             **({"n": 1} if narrow else {}))
     if layout.has_cell(name):
         return layout.cell(name)
     cell = layout.create_cell(name)
@@ -114,12 +124,13 @@ def mos(layout, model, w_um, l_um, fingers, source_layer="Metal1", drain_layer="
         m2_rows = {"S": snap(w_um / 2)}
     for terminal, (strap, stripe_centres) in terminals.items():
         stripe_bottom = BOTTOM_BAR[0] if strap == "Metal1" else 0.02
+        stripe = stripes[strap]
         for centre in stripe_centres:
-            box(cell, "Metal1", centre - STRIPE / 2, stripe_bottom, centre + STRIPE / 2, w_um - 0.02)
+            box(cell, "Metal1", centre - stripe / 2, stripe_bottom, centre + stripe / 2, w_um - 0.02)
             contact_row(cell, RULES["Cnt.c"], w_um - RULES["Cnt.c"], centre, vertical=True)
         left, right = stripe_centres[0], stripe_centres[-1]
         if strap == "Metal1":
-            bar = box(cell, "Metal1", left - STRIPE / 2, BOTTOM_BAR[0], right + STRIPE / 2, BOTTOM_BAR[1])
+            bar = box(cell, "Metal1", left - stripe / 2, BOTTOM_BAR[0], right + stripe / 2, BOTTOM_BAR[1])
         else:
             y = m2_rows[terminal]
             for centre in stripe_centres:

@@ -47,7 +47,7 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 
 | function | parameters | limits |
 |---|---|---|
-| `mos` | model (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3), 0.40 um (Gat.a4) or 0.13 um (Gat.a1, Gat.a2), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
+| `mos` | model (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie, narrow stripes | l 0.45 um (Gat.a3), 0.40 um (Gat.a4) or 0.13 um (Gat.a1, Gat.a2), w 0.39 um per finger (0.84 um with both straps on Metal2, 0.60 um with narrow stripes), at most 19 um per finger with a tie |
 | `hv_mos` | kind (`nmos`, `pmos`) and the rest as `mos` | as `mos` |
 | `matched_pair` | model, width and length per finger, fingers of each device, pattern (one period of A and B letters, `ABBA` by default) | w 0.39 um (M1.d), l as `mos`, fingers a whole number of periods, a pattern with equal A and B counts, one centroid and a source/drain assignment |
 | `level_shifter` | pull-down and pull-up pairs (w per finger, l, fingers of each device, pattern), lv input inverter widths | as `matched_pair` and `mos` |
@@ -57,7 +57,7 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 | `mim_unit` | unit side, top-plate contact (left out for a dummy) | side 2.36 um (the TopMetal1 strap inside the MIM) to 75 um (MIM.g) |
 | `mim_array` | unit side, rows, columns, group map, dummy ring | as `mim_unit`, with every group of two or more units centred on the array and at most five groups in a row |
 
-The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`. An sg13_hv device is covered by ThickGateOx, an sg13_lv device is not, and the rings are drawn for hv devices only.
+The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `narrow=True` each diffusion stripe keeps only the Metal1 that its contacts (0.16 um) or its Via1 (0.21 um) need, which leaves less capacitance between source and drain. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`. An sg13_hv device is covered by ThickGateOx, an sg13_lv device is not, and the rings are drawn for hv devices only.
 
 The matched pair places devices A and B on one diffusion strip in a common-centroid pattern, with a dummy finger at each end whose gate and outer diffusion are on the common source S. A gates join on a poly bar above the strip and B gates on a poly bar below it, each brought out on a Metal2 strap (GA, GB) of the same length, and the drains join on Metal1 straps above (DA) and below (DB) the strip. With a drain at the ends of the pattern (`ABBA`) each dummy is an off device on that drain, which the schematic must hold. With a source at the ends (`AABBBBAA`) the dummies are shorted. Netgen drops a shorted device but the kit's KLayout LVS deck keeps it, so the schematic holds it too, as one NMOS of both dummy fingers with every terminal on S. The cells that carry dummies are:
 
@@ -108,7 +108,7 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `ls_code` | the static code-bit shifter: pull-downs of 2 fingers of 2.0/0.45 um, loads of 2 fingers of 0.39/0.80 um, output inverters | D Q QB VDDL VDDH VSS |
 | `select_s`, `select_l` | gated select driver: a three-input NAND to SELB and a three-input NOR to SEL, with NAND NMOS, NAND PMOS, NOR NMOS and NOR PMOS of 1, 3, 1 and 2 um (`select_s`) or 4, 12 (3 fingers), 4 and 6 (2 fingers) um (`select_l`) | P1BD P1BDB X Y XB YB SEL SELB VDDH VSS |
 | `hold_logic` | the P1B buffer (two inverters of 8/16 um), the P2 delay (two inverters of 0.5/1 um with l 1 um), the NAND of P2 and its delayed copy (4/8 um), and the HOLD inverter of 12/16 um; cerise_shift/schematic.py holds these sizes in HOLD_SIZES | P1B P2 P1BD P1BDB HOLD VDDH VSS |
-| `top_switch` | the top-plate switch of one side, an hv NMOS of 10/0.45 um in 4 fingers with its own p+ tie and no ring | TOP P1T VCMT VSS |
+| `top_switch` | the top-plate switch of one side, an hv NMOS of 20/0.45 um in 8 fingers with narrow stripes and no ring. Every drain stripe carries a column of three Via1 to Metal2, the two middle ones on up to a Metal5 plate with two TopVia1 under a TopMetal1 pad for the top plate. The sources join a Metal1 plate below the device, whose lower part holds via arrays up to Metal4 for VCMT, and the p+ tie lies below it | TOP P1T VCMT VSS |
 | `mim_unit` | one `cap_cmim` unit of 5.72 um with its plate straps | TOP BOT |
 | `mim_array` | one side of a channel: 32 units in groups of 16, 8, 4, 2, 1 and 1, common-centroid, in a ring of 28 dummy units | TOP B16 B8 B4 B2 B1A B1B BD VSS |
 | `slice_16`, `slice_8`, `slice_4`, `slice_2`, `slice_1` | the group slice of an N-unit group: four select drivers (`select_l` for 16 and 8 units, `select_s` for the others), eight `tgate_Nu` and two `hold_switch_Nu` | P1BD P1BDB TQ TQB RQ RQB AP AN BP BN HOLD VCM PB NB SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC VDDH VSS |
