@@ -269,7 +269,7 @@ def _row_wiring(wiring, placed, row, plan, band, ports):
         wiring.wire("VDDH", "Metal2", ring_top, joins=[ring_top])
         wiring.cut_row("Via1", ring_top)
         x = snap(ring_top.center().x)
-        wiring.line("VDDH", "Metal2", (x, ring_top.center().y), (x, vddh_y), STRAP, joins=[ring_top])
+        wiring.line("VDDH", "Metal2", (x, snap(ring_top.bottom + STRAP / 2)), (x, vddh_y), STRAP, joins=[ring_top])
 
     # VDDL rail below it, joined to the tie of each thin PMOS by a Metal3 riser
     vddl_y = plan["vddl_y"]

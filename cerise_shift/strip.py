@@ -80,11 +80,14 @@ class Strip(Router):
             elif entry["rail"] is not None:
                 self._rail_strap(cell, entry)
 
-        # terminals to tracks
+        # terminals to tracks, then more rail straps where there is room
         stubs = {net: [] for net in self.tracks}
         for entry in self.entries:
             for port_name, net in entry["nets"].items():
                 stubs[net].append(self._connect(cell, entry, port_name, self.tracks[net]))
+        for entry in self.entries:
+            if not entry["thin"] and entry["rail"] is not None:
+                self._rail_strap(cell, entry, first=False)
         for net, y in self.tracks.items():
             left = min(stubs[net]) - WIRE / 2 - STEP
             right = max(max(stubs[net]) + WIRE / 2 + STEP, left + MIN_TRACK)
@@ -203,11 +206,13 @@ class Strip(Router):
             return db.DBox(outer.left, inner.top, outer.right, outer.top)
         return db.DBox(outer.left, outer.bottom, outer.right, inner.bottom)
 
-    def _rail_strap(self, cell, entry):
+    def _rail_strap(self, cell, entry, first=True):
         layer_name, port_box = self._port(entry, entry["rail"])
         side = self._ring_side(entry["row"])
 
-        # strap a Metal1 rail straight to the ring, a Metal2 rail through a Metal3 stub
+        # strap a Metal1 rail straight to the ring, a Metal2 rail through Metal3 stubs
+        if layer_name == "Metal1" and not first:
+            return
         if layer_name == "Metal1":
             if entry["row"] == "pmos":
                 strap = db.DBox(port_box.left, port_box.top, port_box.right, side.bottom)
@@ -215,16 +220,24 @@ class Strip(Router):
                 strap = db.DBox(port_box.left, side.top, port_box.right, port_box.bottom)
             self.draw("Metal1", cell, strap)
             return
+
+        # The first pass takes one stub, nearest the middle of the port. Once the terminals have their stubs, the
+        # second pass adds one at every position still free, because each stub passes three single vias.
         y = port_box.center().y
-        for x in self.candidates(port_box):
+        stubs = 0
+        for x in self.candidates(port_box) if first else sorted(self.candidates(port_box)):
             stub = self.stub_box(x, y, side.center().y)
             pad_toward = self.pad_direction(x, side.center().y, "Metal1", "Metal3", y)
-            if self.free("Metal3", stub) and pad_toward is not None:
+            if self.free("Metal3", stub) and pad_toward is not None and self.pad_direction(
+                    x, y, layer_name, "Metal3", side.center().y) is not None:
                 self.stack(cell, x, y, layer_name, "Metal3", side.center().y)
                 self.stack(cell, x, side.center().y, "Metal1", "Metal3", pad_toward)
                 self.draw("Metal3", cell, stub)
-                return
-        raise RoutingError(f"no free place to strap {entry['rail']} of {entry['cell'].name} to its ring")
+                stubs += 1
+                if first:
+                    return
+        if first:
+            raise RoutingError(f"no free place to strap {entry['rail']} of {entry['cell'].name} to its ring")
 
     def _thin_straps(self, cell, entry, port_map, supplies):
         body = self._port(entry, "B")[1]
