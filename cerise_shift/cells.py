@@ -4,7 +4,9 @@ import klayout.db as db
 
 from cerise_shift.blocks import clock_path, hold_logic, ls_code, select
 from cerise_shift.channel_layout import iq_channel
-from cerise_shift.draw import atomic, box, contact_row, core_box, count, draw_ports, layer, ports, set_ports, snap, via_array
+from cerise_shift.draw import (
+    atomic, box, contact_row, core_box, count, draw_ports, layer, ports, set_ports, snap, via_array,
+)
 from cerise_shift.primitives.guard_ring import RING_CLEARANCE
 from cerise_shift.primitives.level_shifter import level_shifter
 from cerise_shift.primitives.mos import TIE

@@ -2,11 +2,12 @@
 
 import klayout.db as db
 
-from cerise_shift.draw import layer, set_ports, snap, snap_up
+from cerise_shift.draw import layer, set_ports, snap, snap_up, straps
+from cerise_shift.mesh import Cuts, free_spans, inside
 from cerise_shift.schematic import GROUPS, SOURCES
 from cerise_shift.strip import RING_WIDTH
 from cerise_shift.tech import RULES
-from cerise_shift.wiring import TOP_VIA_PAD, VIA_PAD, Placed, RoutingError, Wiring
+from cerise_shift.wiring import SPACE, TOP_VIA_PAD, VIA, VIA_PAD, Placed, RoutingError, Wiring
 
 # row of driver cells, in um; five exits share the gap after the clock path, three the others
 CODE_GAP = 3.0
@@ -16,10 +17,14 @@ EXIT_PITCH = 0.6
 PIN_DROP = 2.5
 PIN_LENGTH = 1.0
 
-# supply rails above and below the row
+# supply rails above and below the row; the VDDL rail lies above the aprons of the ring tops
 RAIL = 0.6
 RAIL_GAP = 1.0
 STRAP = 0.6
+VDDL_RAIL = 1.2
+
+# a riser on two vias side by side
+RISER = snap(2 * VIA + RULES["Vn.b"] + 2 * RULES["Vn.c1"])
 
 # routing band between the row and the column
 WIRE = 0.3
@@ -32,7 +37,6 @@ LANE_CLEAR = 1.0
 LANE_SPACE = 0.3
 BUS_WIDTH = {"VSS": 1.0, "VDDH": 1.0, "AP": 0.5, "AN": 0.5, "BP": 0.5, "BN": 0.5, "VCM": 0.5}
 SHARED_NETS = ("VSS", "VDDH", "AP", "AN", "BP", "BN", "VCM", "HOLD", "P1BD", "P1BDB")
-PINNED_NETS = ("AP", "AN", "BP", "BN", "VCM")
 CODE_PORTS = ("TQ", "TQB", "RQ", "RQB")
 
 # column of group slices, bottom to top in the order of the array's taps
@@ -55,6 +59,19 @@ FRAME_DROP = 2.6
 VCMT_WIDTH = 8.0
 VCMT_CLEAR = 4.0
 VCMT_LANDING = 2.0
+
+# supply mesh, in um: plates of Metal2 to Metal5 below the row and above each ring top, TopMetal1 straps over them,
+# and TopMetal2 trunks from the straps of the row up to those of the slices, VSS and VDDH side by side
+APRON = 2.2
+STRAP_MARGIN = 0.5
+TRUNK = 4.0
+TRUNK_SPACE = 2.0
+TRUNK_REACH = TRUNK + TRUNK_SPACE / 2 + 1.0
+CONNECTOR = 3.0
+
+# input and VCM trunks over the lane, and the TopMetal1 from each slice's strap out to them
+INPUT_TRUNK = 2.4
+INPUT_NETS = ("VCM", "AP", "AN", "BP", "BN")
 
 
 def iq_channel(layout, make, name="iq_channel"):
@@ -93,6 +110,12 @@ def iq_channel(layout, make, name="iq_channel"):
     tracks = band.draw(ports)
     _inner_labels(wiring, placed, lane, tracks)
 
+    # supply mesh and input trunks, whose cuts keep their space to every cut drawn so far
+    cuts = Cuts(cell)
+    row_straps = _row_mesh(wiring, cuts, placed, row, plan, ports)
+    _supply_trunks(wiring, cuts, placed, row_straps)
+    _input_trunks(wiring, cuts, placed, plan, ports)
+
     set_ports(cell, ports)
     for net, (layer_name, port_box) in ports.items():
         wiring.label(net, layer_name, port_box)
@@ -126,8 +149,8 @@ def _plan(cells, slices, row):
     boxes = {key: cell.dbbox().transformed(trans) for key, (cell, trans) in row["cells"].items()}
     row_top = max(found.top for found in boxes.values())
     row_bottom = min(found.bottom for found in boxes.values())
-    vddl_y = snap(row_top + RAIL_GAP + RAIL / 2)
-    vddh_y = snap(vddl_y + RAIL + RAIL_GAP)
+    vddl_y = snap(row_top + APRON + SPACE["Metal3"] + VDDL_RAIL / 2)
+    vddh_y = snap(vddl_y + VDDL_RAIL / 2 + RAIL_GAP + RAIL / 2)
 
     # band tracks, the array and switch nets at the top
     tracks = ["VSS", "VCM", "P1T", "HOLD", "P1BD", "P1BDB"]
@@ -271,17 +294,23 @@ def _row_wiring(wiring, placed, row, plan, band, ports):
         x = snap(ring_top.center().x)
         wiring.line("VDDH", "Metal2", (x, snap(ring_top.bottom + STRAP / 2)), (x, vddh_y), STRAP, joins=[ring_top])
 
-    # VDDL rail below it, joined to the tie of each thin PMOS by a Metal3 riser
+    # VDDL rail below it, joined to the tie of each thin PMOS by a Metal3 riser on two vias of each level
     vddl_y = plan["vddl_y"]
-    rail = wiring.line("VDDL", "Metal3", (left, vddl_y), (right, vddl_y), RAIL)
+    rail = wiring.line("VDDL", "Metal3", (left, vddl_y), (right, vddl_y), VDDL_RAIL)
     ports["VDDL"] = ("Metal3", db.DBox(rail.left, rail.bottom, rail.left + PIN_LENGTH, rail.top))
     for key in order:
         if key == "hold":
             continue
         tie = placed[key].port("VDDL")[1]
         x, y = snap(tie.center().x), snap(tie.center().y)
-        wiring.stack("VDDL", "Metal1", "Metal3", x, y, joins=[tie])
-        wiring.line("VDDL", "Metal3", (x, y), (x, vddl_y), WIRE)
+        offset = (VIA + RULES["Vn.b"]) / 2
+        for metal in ("Metal2", "Metal3"):
+            wiring.wire("VDDL", metal, db.DBox(x - RISER / 2, y - VIA_PAD / 2, x + RISER / 2, y + VIA_PAD / 2),
+                        joins=[tie])
+        for dx in (-offset, offset):
+            wiring.cut("Via1", x + dx, y)
+            wiring.cut("Via2", x + dx, y)
+        wiring.line("VDDL", "Metal3", (x, y), (x, vddl_y), RISER)
 
     # exits into the gaps, Metal4 along the track and Metal5 across the row
     def exit_x(key, side, slot):
@@ -383,7 +412,6 @@ def _lane(wiring, placed, plan, band, ports):
             reach[net] = (min(reach.get(net, (y, y))[0], y), max(reach.get(net, (y, y))[1], y))
 
     # buses, from the band, the VDDH rail or the lowest stub to the highest stub, or to the top edge for a pin
-    top_edge = snap(plan["column_top"] + BAND_MARGIN)
     buses = {}
     for net in plan["lane_nets"]:
         x = plan["bus_x"][net]
@@ -392,7 +420,7 @@ def _lane(wiring, placed, plan, band, ports):
             bottom = plan["vddh_y"]
         else:
             bottom = band.y.get(net, reach[net][0])
-        top = top_edge if net in PINNED_NETS else reach[net][1]
+        top = reach[net][1]
         bus = buses[net] = wiring.line(net, "Metal4", (x, bottom), (x, top), width)
         for stub_x, stub_y in joins[net]:
             wiring.via(net, "Metal3", "Metal4", stub_x, stub_y)
@@ -400,8 +428,6 @@ def _lane(wiring, placed, plan, band, ports):
             wiring.stack(net, "Metal2", "Metal4", x, bottom)
         elif net in band.y:
             band.join_from_above(net, x)
-        if net in PINNED_NETS:
-            ports[net] = ("Metal4", db.DBox(bus.left, top - PIN_LENGTH, bus.right, bus.top))
     return buses
 
 
@@ -565,6 +591,149 @@ def _array_supplies(wiring, placed, band, side):
     x = snap(pad.center().x)
     wiring.wire("VCM", "Metal4", db.DBox(x - WIRE / 2, band.y["VCM"], x + WIRE / 2, pad.top), joins=[pad])
     band.join_from_above("VCM", x)
+
+
+# supply mesh
+
+def _spans(wiring, net, layer_name, band, minimum):
+    """The x spans of a band where a plate of a net keeps its space on a layer"""
+    return free_spans(wiring.others(net, layer_name), band, SPACE[layer_name], wiring.dbu, minimum)
+
+
+def _mesh_plates(wiring, cuts, net, band, joins=()):
+    """Fill a band with plates of Metal2 to Metal5 wherever each keeps its space, joined by arrays of vias, and
+    return the Metal5 plates. The Metal2 plate is one box, which must fit; Metal3 and Metal4 keep SPACE from the
+    band's top, where the cells' own stubs may end."""
+    plates = {"Metal2": [wiring.wire(net, "Metal2", band, joins)]}
+    upper = db.DBox(band.left, band.bottom, band.right, band.top - SPACE["Metal3"])
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        area = band if metal == "Metal5" else upper
+        plates[metal] = [wiring.wire(net, metal, db.DBox(low, area.bottom, high, area.top))
+                         for low, high in _spans(wiring, net, metal, area, APRON)]
+    for via, lower, upper_metal in (("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"),
+                                    ("Via4", "Metal4", "Metal5")):
+        for below in plates[lower]:
+            for above in plates[upper_metal]:
+                overlap = below & above
+                if not overlap.empty() and overlap.width() > 0 and overlap.height() > 0:
+                    cuts.grid(via, inside(via, overlap))
+    for plate in plates["Metal5"]:
+        cuts.grid("TopVia1", db.DBox(plate.left + RULES["TV1.c"], plate.bottom + RULES["TV1.c"],
+                                     plate.right - RULES["TV1.c"], plate.top - RULES["TV1.c"]))
+    return plates["Metal5"]
+
+
+def _row_mesh(wiring, cuts, placed, row, plan, ports):
+    """Plates under the VSS rail and over each ring top, fed from TopMetal1 straps: VSS along the bottom of the row,
+    VDDH over the ring tops, and VDDL over its rail. Return the straps of VSS and VDDH for the trunks."""
+    order = row["order"]
+    vss_side = placed[order[0]].port("VSS")[1]
+    drop_x = _frame_x(placed["arrayP"].cell, placed["arrayP"].trans)
+    left, right = drop_x - RAIL / 2, plan["row_right"]
+
+    # VSS: plates under the rail
+    rail = db.DBox(left, vss_side.bottom, right, vss_side.top)
+    apron = db.DBox(left, snap(rail.bottom - APRON), right, rail.bottom)
+    _mesh_plates(wiring, cuts, "VSS", apron, joins=[rail])
+
+    # Close the gap to the Metal4 drop from the P-side array, which ends just above the plates.
+    wiring.wire("VSS", "Metal4", db.DBox(drop_x - WIRE, apron.top - SPACE["Metal4"], drop_x + WIRE, rail.center().y))
+
+    # VDDH: plates over each ring top
+    tops = {}
+    for key in order:
+        ring_top = _ring_top(placed[key], "VDDH")
+        tops[key] = db.DBox(ring_top.left, ring_top.top, ring_top.right, snap(ring_top.top + APRON))
+        _mesh_plates(wiring, cuts, "VDDH", tops[key], joins=[ring_top])
+
+    # The VSS strap runs over the lower half of the row and carries the pin. The VDDH strap runs over the upper half
+    # of the code shifters and the hold logic, and a pad over the clock path's plates joins it over the gap between.
+    others = [top for key, top in tops.items() if key != "clock"]
+    middle = snap((rail.top + min(top.bottom for top in others)) / 2)
+    vss = wiring.wire("VSS", "TopMetal1", db.DBox(left - STRAP_MARGIN, apron.bottom - STRAP_MARGIN,
+                                                  right + STRAP_MARGIN, snap(middle - SPACE["TopMetal1"] / 2)))
+    ports["VSS"] = ("TopMetal1", db.DBox(vss.left, vss.bottom, vss.left + PIN_LENGTH, vss.top))
+    straps = {"VSS": [vss], "VDDH": []}
+    clock = tops["clock"].enlarged(STRAP_MARGIN, STRAP_MARGIN)
+    strip = db.DBox(min(top.left for top in others) - STRAP_MARGIN, snap(middle + SPACE["TopMetal1"] / 2),
+                    max(top.right for top in others) + STRAP_MARGIN, max(top.top for top in others) + STRAP_MARGIN)
+    straps["VDDH"] = [wiring.wire("VDDH", "TopMetal1", clock), wiring.wire("VDDH", "TopMetal1", strip)]
+    ports["VDDH"] = ("TopMetal1", db.DBox(clock.left, clock.bottom, clock.left + PIN_LENGTH, clock.top))
+    connector = db.DBox(clock.right - CONNECTOR, strip.bottom, strip.left + CONNECTOR, clock.top)
+    wiring.wire("VDDH", "TopMetal1", connector)
+
+    # VDDL: the rail laminated up to Metal5 and a strap over it beside the connector
+    vddl = db.DBox(connector.right + SPACE["TopMetal1"] + STRAP_MARGIN, snap(plan["vddl_y"] - VDDL_RAIL / 2), right,
+                   snap(plan["vddl_y"] + VDDL_RAIL / 2))
+    below = [vddl]
+    for metal, via in (("Metal4", "Via3"), ("Metal5", "Via4")):
+        spans = [wiring.wire("VDDL", metal, db.DBox(low, vddl.bottom, high, vddl.top))
+                 for low, high in _spans(wiring, "VDDL", metal, vddl, TOP_VIA_PAD["Metal5"])]
+        for span in spans:
+            for under in below:
+                overlap = span & under
+                if overlap.width() > 0:
+                    cuts.row(via, overlap.left + RULES["Vn.c1"], overlap.right - RULES["Vn.c1"], vddl.center().y)
+        below = spans
+    for span in below:
+        cuts.row("TopVia1", span.left + RULES["TV1.c"], span.right - RULES["TV1.c"], vddl.center().y)
+    strap = wiring.wire("VDDL", "TopMetal1", vddl.enlarged(STRAP_MARGIN, (TOP_VIA_PAD["TopMetal1"] - VDDL_RAIL) / 2))
+    ports["VDDL"] = ("TopMetal1", db.DBox(strap.left, strap.bottom, strap.left + PIN_LENGTH, strap.top))
+    return straps
+
+
+def _supply_trunks(wiring, cuts, placed, row_straps):
+    """TopMetal2 trunks of VSS and VDDH side by side, from the row's straps up across the slices' straps, with
+    TopVia2 wherever a trunk crosses a strap of its net. The first pair crosses the selects of every slice, each
+    further pair those of the slices that reach further right."""
+    slices = [placed[f"slice{bit}"] for bit in SLICE_BITS]
+    ranges = []
+    for found in slices:
+        strap = straps(found.cell)["VSS"][0][1].transformed(found.trans)
+        ranges.append((strap.left + TRUNK_REACH, strap.right - TRUNK_REACH))
+    centres = []
+    edge = max(low for low, _ in ranges)
+    for right in sorted({high for _, high in ranges}):
+        if right - edge >= 2 * TRUNK + TRUNK_SPACE:
+            centres.append(snap((edge + right) / 2))
+            edge = snap(centres[-1] + 2 * TRUNK + 2 * TRUNK_SPACE)
+    for centre in centres:
+        for net, x in (("VSS", centre - (TRUNK + TRUNK_SPACE) / 2), ("VDDH", centre + (TRUNK + TRUNK_SPACE) / 2)):
+            crossed = [found for found, (low, high) in zip(slices, ranges) if low <= centre <= high]
+            landings = [strap for strap in row_straps[net] if strap.left < x < strap.right]
+            landings += [shape.transformed(found.trans) for found in crossed for _, shape in straps(found.cell)[net]]
+            trunk = wiring.wire(net, "TopMetal2", db.DBox(x - TRUNK / 2, min(shape.bottom for shape in landings),
+                                                          x + TRUNK / 2, max(shape.top for shape in landings)))
+            for landing in landings:
+                _land(cuts, trunk, landing)
+
+
+def _land(cuts, trunk, strap):
+    """TopVia2 where a TopMetal2 trunk crosses a TopMetal1 strap"""
+    overlap = trunk & strap
+    cuts.grid("TopVia2", overlap.enlarged(-RULES["TV2.c"], -RULES["TV2.c"]))
+
+
+def _input_trunks(wiring, cuts, placed, plan, ports):
+    """TopMetal2 trunks of the inputs and VCM over the lane, each joined to its net's strap in every slice by
+    TopMetal1 out from the slice's left edge; the pin of each is on that TopMetal1 of the top slice"""
+    right = snap(plan["column_left"] - LANE_CLEAR)
+    for k, net in enumerate(reversed(INPUT_NETS)):
+        x = snap(right - INPUT_TRUNK / 2 - k * (INPUT_TRUNK + TRUNK_SPACE))
+        landings = []
+        for bit in SLICE_BITS:
+            found = placed[f"slice{bit}"]
+            for _, shape in straps(found.cell)[net]:
+                strap = shape.transformed(found.trans)
+                landings.append(wiring.wire(net, "TopMetal1", db.DBox(x - INPUT_TRUNK / 2 - STRAP_MARGIN, strap.bottom,
+                                                                      strap.left + STRAP_MARGIN, strap.top),
+                                            joins=[strap]))
+        trunk = wiring.wire(net, "TopMetal2", db.DBox(x - INPUT_TRUNK / 2, min(shape.bottom for shape in landings),
+                                                      x + INPUT_TRUNK / 2, max(shape.top for shape in landings)))
+        for landing in landings:
+            _land(cuts, trunk, landing)
+        top = max(landings, key=lambda shape: shape.top)
+        ports[net] = ("TopMetal1", db.DBox(top.left, top.bottom, top.left + PIN_LENGTH, top.top))
 
 
 # labels of inner nets

@@ -112,6 +112,7 @@ ARRAY_CUTS = {
     "Via1": (RULES["V1.a"], RULES["V1.a"] + RULES["V1.b"], RULES["V1.a"] + RULES["V1.b1"]),
     **{f"Via{k}": (RULES["Vn.a"], RULES["Vn.a"] + RULES["Vn.b"], RULES["Vn.a"] + RULES["Vn.b1"]) for k in (2, 3, 4)},
     "TopVia1": (RULES["TV1.a"], RULES["TV1.a"] + RULES["TV1.b"], RULES["TV1.a"] + RULES["TV1.b"]),
+    "TopVia2": (RULES["TV2.a"], RULES["TV2.a"] + RULES["TV2.b"], RULES["TV2.a"] + RULES["TV2.b"]),
 }
 
 
@@ -155,6 +156,21 @@ def ports(cell):
     if text is None:
         return {}
     return {name: (layer_name, db.DBox(*coords)) for name, (layer_name, coords) in json.loads(text).items()}
+
+
+def set_straps(cell, straps):
+    """Store the straps of each net that a parent may land on, as lists of (layer, DBox) in um"""
+    table = {net: [[layer_name, [found.left, found.bottom, found.right, found.top]] for layer_name, found in shapes]
+             for net, shapes in straps.items()}
+    cell.set_property("straps", json.dumps(table))
+
+
+def straps(cell):
+    text = cell.property("straps")
+    if text is None:
+        return {}
+    return {net: [(layer_name, db.DBox(*coords)) for layer_name, coords in shapes]
+            for net, shapes in json.loads(text).items()}
 
 
 def draw_ports(cell, port_map):

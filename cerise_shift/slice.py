@@ -4,7 +4,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from cerise_shift.draw import ParameterError, draw_ports, layer, ports, set_ports, snap, snap_up, via1_row
+from cerise_shift.draw import (
+    ParameterError, box, draw_ports, layer, ports, set_ports, set_straps, snap, snap_down, snap_up, via1_row,
+)
+from cerise_shift.mesh import Cuts, free_spans, inside
 from cerise_shift.route import METALS, STEP, VIA, VIA_INSET, WIRE, Router, RoutingError
 from cerise_shift.schematic import COMPLEMENT, SOURCES
 from cerise_shift.strip import RING_WIDTH
@@ -36,6 +39,31 @@ PIN_VIA_X = CLEAR + WIRE / 2 + STEP
 # nets on lanes above the selects and below them, each with a pin stub at the left edge
 CODE_NETS = ("P1BD", "P1BDB", "TQ", "TQB", "RQ", "RQB")
 ANALOG_NETS = ("AP", "AN", "BP", "BN", "VCM", "HOLD")
+
+# TopMetal1 straps, in um. A strap that a TopMetal2 trunk lands on is as wide as a TopVia2 with its enclosure, and
+# the VSS strap overlaps its rail by VSS_OVERLAP.
+INPUTS = ("AP", "AN", "BP", "BN")
+LANDING = RULES["TV2.a"] + 2 * RULES["TV2.c"]
+TM1_SPACE = RULES["TM1.b"]
+VSS_OVERLAP = 0.25
+
+# feeds of the straps, in um: Metal4 and Metal5 bars over a port, Metal3 pads of the feeds on it, a Metal2 strap
+# raised above the port by the first of STRAP_RISES that leaves it no shorter, Metal5 risers and pads under three
+# TopVia1, one riser in every RISER_PITCH of a bar and one pad in every PAD_PITCH of a rail
+BAR = 0.8
+FEED = 0.7
+STRAP_RISES = (0.45, 0.3, 0.15, 0.0)
+FEED_PITCH = 1.6
+RISER = 3 * RULES["TV1.a"] + 2 * RULES["TV1.b"] + 2 * RULES["TV1.c"]
+TOP_PAD = RULES["TV1.a"] + 2 * RULES["TV1.c"]
+RISER_PITCH = 12.0
+PAD_PITCH = 4.0
+
+# a strip laid over a rail may leave TRIM of the rail's edge free for a lane that passes close
+TRIM = 0.05
+
+# The Metal2 strap over a port clears the VDDH line beside it by the plain space (Mn.b), because neither is wide.
+STRAP_SPACE = RULES["Mn.b"] + 0.01
 
 
 class SliceRouter(Router):
@@ -294,11 +322,16 @@ def group_slice(layout, name, select_cell, tgate_cell, hold_cell):
             columns[net].append(router.drop(cell, side.hold.port(port_name), *lanes[net]))
 
     # lanes from their first column to their last
+    lane_boxes = {}
     for net, (y, lane_layer) in lanes.items():
         left = min(columns[net]) - WIRE / 2 - STEP
         right = max(columns[net]) + WIRE / 2 + STEP
         lane = router.checked(lane_layer, cell, db.DBox(left, y - WIRE / 2, right, y + WIRE / 2), f"the lane of {net}")
+        lane_boxes[net] = lane
         port_map.setdefault(net, (lane_layer, lane))
+
+    # straps on the upper metals
+    found_straps = _mesh(router, cell, selects, sides, rails, lane_boxes)
 
     # origin at the lower left corner
     shift = db.DVector(0, -cell.dbbox().bottom)
@@ -306,7 +339,238 @@ def group_slice(layout, name, select_cell, tgate_cell, hold_cell):
     port_map = {net: (layer_name, found.moved(shift)) for net, (layer_name, found) in port_map.items()}
     set_ports(cell, port_map)
     draw_ports(cell, port_map)
+    set_straps(cell, {net: [(layer_name, found.moved(shift)) for layer_name, found in shapes]
+                      for net, shapes in found_straps.items()})
     return cell
+
+
+# straps
+
+def _mesh(router, cell, selects, sides, rails, lanes):
+    """TopMetal1 straps of the supplies, the inputs and VCM, and the vias that feed them from below.
+
+    VSS and VDDH run on straps over the selects, fed from the rails, which are laminated on Metal2 to Metal5 over the
+    selects' ring sides. Each input runs on a strap across the slice, fed from Metal4 and Metal5 bars over the A port
+    of each of its gates. VCM runs on a Metal5 lane along the bottom, fed from the hold switches, and has a
+    TopMetal1 pad at the left edge. Return the straps of each net.
+    """
+    cuts = Cuts(cell)
+    heights = _strap_heights(rails)
+    bounds = (CLEAR, max(side.hold.box().right for side in sides.values()))
+    found = {}
+
+    # supplies over the selects
+    left = min(placed.box().left for placed in selects.values())
+    right = max(placed.box().right for placed in selects.values())
+    vias = {"VSS": snap(heights["VSS"][1] - RULES["TV1.d"] - RULES["TV1.a"] / 2),
+            "VDDH": snap(sum(heights["VDDH"]) / 2)}
+    for net in ("VSS", "VDDH"):
+        bottom, top = heights[net]
+        for placed in selects.values():
+            band = db.DBox(placed.box().left, rails[net][0], placed.box().right, rails[net][1])
+            _laminate(router, cell, cuts, band, vias[net])
+        found[net] = [("TopMetal1", box(cell, "TopMetal1", left - RULES["TV1.d"], bottom, right + RULES["TV1.d"], top))]
+
+    # inputs, each across the slice from the left edge to its last gate
+    ends = {}
+    for side in sides.values():
+        for source, gate in side.gates.items():
+            net = side.inputs[source]
+            _input_bars(router, cell, cuts, gate.port("A")[1], heights[net], bounds)
+            ends[net] = max(ends.get(net, 0.0), gate.box().right)
+    for net in INPUTS:
+        bottom, top = heights[net]
+        found[net] = [("TopMetal1", box(cell, "TopMetal1", 0, bottom, ends[net], top))]
+
+    # VCM on Metal5 along the bottom, under the VSS strap's pads across the selects and taller beside them, joined to
+    # the Metal4 lane and to the hold switches, with a TopMetal1 pad beside the selects at the left edge
+    dbu = cell.layout().dbu
+    lane = lanes["VCM"]
+    floor = min(shape.bottom for shape in lanes.values())
+    width = max(shape.right for shape in lanes.values())
+    middle = db.DBox(0, floor, width, snap_down(vias["VSS"] - TOP_PAD / 2 - SPACE))
+    beside = [db.DBox(0, floor, left - SPACE, heights["VSS"][1]), db.DBox(right + SPACE, floor, width,
+                                                                         heights["VSS"][1])]
+    strips = []
+    for band in [middle] + beside:
+        strips += [router.draw("Metal5", cell, db.DBox(low, band.bottom, high, band.top))
+                   for low, high in free_spans(router.metal["Metal5"], band, SPACE, dbu, RISER)]
+    for strip in strips:
+        if strip.bottom < lane.bottom and strip.top > lane.top:
+            cuts.row("Via4", max(strip.left, lane.left) + RULES["Vn.c1"],
+                     min(strip.right, lane.right) - RULES["Vn.c1"], snap(lane.center().y))
+    for side in sides.values():
+        _hold_bars(router, cell, cuts, side.hold.port("S")[1], floor, strips, bounds)
+    pad = box(cell, "TopMetal1", 0, floor, snap(left - RULES["TV1.d"] - TM1_SPACE), heights["VSS"][1])
+    for strip in strips:
+        overlap = strip & pad
+        if overlap.width() > 0 and overlap.height() > 0:
+            cuts.grid("TopVia1", overlap.enlarged(-RULES["TV1.d"], -RULES["TV1.d"]))
+    found["VCM"] = [("TopMetal1", pad)]
+    return found
+
+
+def _strap_heights(rails):
+    """Bottom and top of each TopMetal1 strap: VSS just below its rail, then the inputs, then VDDH over its rail"""
+    vss_top = snap(rails["VSS"][0] + VSS_OVERLAP)
+    heights = {"VSS": (snap(vss_top - LANDING), vss_top)}
+    y = snap(vss_top + TM1_SPACE)
+    for net in INPUTS:
+        heights[net] = (y, snap(y + LANDING))
+        y = snap(y + LANDING + TM1_SPACE)
+    bottom = max(y, snap(sum(rails["VDDH"]) / 2 - LANDING / 2))
+    heights["VDDH"] = (bottom, snap(bottom + LANDING))
+    return heights
+
+
+def _laminate(router, cell, cuts, band, via_y):
+    """Lay strips of Metal2 to Metal5 over a rail wherever they fit, join them with rows of vias, and carry the
+    Metal5 strip out to rows of TopVia1 at via_y every PAD_PITCH"""
+    dbu = cell.layout().dbu
+    below = [(band.left, band.right)]
+    for metal, via in (("Metal2", "Via1"), ("Metal3", "Via2"), ("Metal4", "Via3"), ("Metal5", "Via4")):
+
+        # A lane may pass closer to the rail than its space, so a strip may leave the rail's edge free.
+        strip, spans = max(((trimmed, free_spans(router.metal[metal], trimmed, SPACE, dbu, 2 * RULES["Vn.c1"] + VIA))
+                            for trimmed in _trimmed(band)), key=lambda found: sum(high - low for low, high in found[1]))
+        for low, high in spans:
+            router.draw(metal, cell, db.DBox(low, strip.bottom, high, strip.top))
+        for low, high in spans:
+            for under_low, under_high in below:
+                start, end = max(low, under_low), min(high, under_high)
+                cuts.row(via, start + RULES["Vn.c1"], end - RULES["Vn.c1"], snap(band.center().y))
+        below = spans
+
+    # pads down or up to the TopVia1 rows
+    for low, high in below:
+        x = snap(low + RISER / 2)
+        while x + RISER / 2 <= high + 1e-9:
+            pad = db.DBox(x - RISER / 2, min(band.bottom, via_y - TOP_PAD / 2), x + RISER / 2,
+                          max(band.top, via_y + TOP_PAD / 2))
+            own = db.Region(db.DBox(low, band.bottom, high, band.top).to_itype(dbu))
+            if router.free("Metal5", pad, own=own):
+                router.draw("Metal5", cell, pad)
+                cuts.row("TopVia1", pad.left + RULES["TV1.c"], pad.right - RULES["TV1.c"], via_y)
+            x = snap(x + PAD_PITCH)
+
+
+def _trimmed(band):
+    """The band and the band narrowed by TRIM at either edge or both, which still enclose a via at its middle"""
+    return [db.DBox(band.left, band.bottom + low, band.right, band.top - high)
+            for low in (0.0, TRIM) for high in (0.0, TRIM)]
+
+
+def _port_bars(router, cell, cuts, port, bounds):
+    """Feed a Metal1 bar port from Metal4 and Metal5 bars over it, through a Metal2 strap with a row of Via1 on the
+    port and feeds of Via2 and Via3 on Metal3 pads wherever these fit, all between the x of bounds. Return the Metal5
+    bars."""
+    dbu = cell.layout().dbu
+    x = snap(port.center().x)
+    left = max(min(port.left, x - RISER / 2), bounds[0])
+    right = min(max(port.right, x + RISER / 2), bounds[1])
+
+    # Metal2 strap over the port, clear of the VDDH line at the height of the ties below, and raised above the port
+    # where that leaves it no shorter
+    own = router.metal["Metal2"].interacting(db.Region(port.to_itype(dbu)))
+    choices = []
+    for rise in STRAP_RISES:
+        strap = db.DBox(left, snap(port.bottom + RULES["Vn.c1"]), right, snap(port.top + rise))
+        spans = free_spans(router.metal["Metal2"] - own, strap, STRAP_SPACE, dbu, VIA + 2 * RULES["V1.c1"])
+        choices.append((sum(high - low for low, high in spans), strap, spans))
+    longest = max(length for length, _, _ in choices)
+    _, strap, spans = next(choice for choice in choices if choice[0] >= longest - 1e-9)
+    for low, high in spans:
+        router.draw("Metal2", cell, db.DBox(low, strap.bottom, high, strap.top))
+        cuts.row("Via1", max(low, port.left) + RULES["V1.c1"], min(high, port.right) - RULES["V1.c1"],
+                 snap(port.center().y))
+
+    # the port's stripes, which rise from its bar, take a column of Via1 each under the raised strap
+    stripes = router.metal["Metal1"].merged().interacting(db.Region(port.to_itype(dbu)))
+    above = db.DBox(port.left, port.top, port.right, strap.top)
+    for low, high in spans:
+        area = db.Region(db.DBox(max(low, above.left), above.bottom, min(high, above.right), above.top).to_itype(dbu))
+        for piece in (stripes & area).each():
+            stripe = piece.bbox().to_dtype(dbu)
+            if stripe.width() < stripe.height():
+                _column(cuts, "Via1", stripe)
+
+    # Metal4 and Metal5 bars over the strap where both fit, joined by Via4, at least as long as a riser
+    y = snap(strap.center().y)
+    bar = db.DBox(left, y - BAR / 2, right, y + BAR / 2)
+    bars = []
+    for low, high in free_spans(router.metal["Metal4"], bar, SPACE, dbu, BAR):
+        for start, end in free_spans(router.metal["Metal5"], db.DBox(low, bar.bottom, high, bar.top), SPACE, dbu, BAR):
+            shape = db.DBox(start, bar.bottom, end, bar.top)
+            router.draw("Metal4", cell, shape)
+            bars.append(router.draw("Metal5", cell, shape))
+            cuts.grid("Via4", inside("Via4", shape))
+
+    # feeds on Metal3 pads under the bars, as many as fit, two cuts wide or else one where the columns crowd, with
+    # two rows of Via2 where the strap is tall enough
+    offset = (VIA + RULES["Vn.b"]) / 2
+    rows = (-offset, offset) if strap.height() >= 2 * offset + VIA + 2 * RULES["Vn.c"] - 1e-9 else (0.0,)
+    for columns in ((-offset, offset), (0.0,)):
+        width = FEED if len(columns) > 1 else WIRE
+        for low, high in spans:
+            for shape in bars:
+                start, end = max(low, shape.left), min(high, shape.right)
+                x = snap(start + width / 2)
+                while x + width / 2 <= end + 1e-9:
+                    pad = db.DBox(x - width / 2, y - FEED / 2, x + width / 2, y + FEED / 2)
+                    if not router.free("Metal3", pad):
+                        x = snap(x + STEP)
+                        continue
+                    router.draw("Metal3", cell, pad)
+                    for dx in columns:
+                        for dy in rows:
+                            cuts.place("Via2", x + dx, y + dy)
+                        for dy in (-offset, offset):
+                            cuts.place("Via3", x + dx, y + dy)
+                    x = snap(x + FEED_PITCH)
+
+    # The port's own column to its lane, found through its vias, takes Via3 to a bar wherever it passes under one.
+    drawn = {name: db.Region(cell.shapes(layer(cell.layout(), name))) for name in ("Via1", "Via2")}
+    metal2 = router.metal["Metal2"].interacting(drawn["Via1"] & stripes)
+    column = router.metal["Metal3"].interacting(drawn["Via2"].interacting(metal2))
+    pieces = [db.DBox(low, strap.bottom, high, strap.top) for low, high in spans]
+    for via, shapes in (("Via3", bars), ("Via2", pieces)):
+        for shape in shapes:
+            for piece in (column & db.Region(shape.to_itype(dbu))).each():
+                _column(cuts, via, piece.bbox().to_dtype(dbu))
+    return bars
+
+
+def _column(cuts, via, found):
+    """A column of cuts up the middle of a narrow upright box, with the end enclosure at its top and bottom"""
+    bottom, top = found.bottom + RULES["Vn.c1"], found.top - RULES["Vn.c1"]
+    pitch = VIA + RULES["Vn.b"]
+    for k in range(int((top - bottom - VIA) / pitch + 1e-9) + 1 if top - bottom >= VIA - 1e-9 else 0):
+        cuts.place(via, found.center().x, bottom + VIA / 2 + k * pitch)
+
+
+def _input_bars(router, cell, cuts, port, strap, bounds):
+    """Feed a gate's A port from its input's strap through risers on Metal5 with TopVia1 under the strap"""
+    dbu = cell.layout().dbu
+    via_y = snap(sum(strap) / 2)
+    for bar in _port_bars(router, cell, cuts, port, bounds):
+        count = max(1, round(bar.width() / RISER_PITCH))
+        for k in range(count):
+            x = snap(bar.left + (k + 0.5) * bar.width() / count)
+            riser = db.DBox(x - RISER / 2, min(bar.bottom, via_y - TOP_PAD / 2), x + RISER / 2,
+                            max(bar.top, via_y + TOP_PAD / 2))
+            if router.free("Metal5", riser, own=db.Region(bar.to_itype(dbu))):
+                router.draw("Metal5", cell, riser)
+                cuts.row("TopVia1", riser.left + RULES["TV1.c"], riser.right - RULES["TV1.c"], via_y)
+
+
+def _hold_bars(router, cell, cuts, port, floor, strips, bounds):
+    """Feed a hold switch's S port from the VCM strips on Metal5 below it"""
+    dbu = cell.layout().dbu
+    for bar in _port_bars(router, cell, cuts, port, bounds):
+        riser = db.DBox(bar.left, floor, bar.right, bar.top)
+        own = db.Region([shape.to_itype(dbu) for shape in strips + [bar]])
+        if router.free("Metal5", riser, own=own):
+            router.draw("Metal5", cell, riser)
 
 
 def _place(layout, select_cell, tgate_cell, hold_cell):

@@ -32,6 +32,10 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
 }
 
 # rule values in um, named as in the kit's design rule deck
@@ -71,6 +75,7 @@ RULES = {
     "M4.d": 0.144,
     "Vn.a": 0.19,
     "Vn.b": 0.22,
+    "Vn.c": 0.005,
     "Vn.c1": 0.05,
     "Vn.b1": 0.29,
     "pSD.b": 0.31,
@@ -104,6 +109,13 @@ RULES = {
     "TV1.d": 0.42,
     "TM1.a": 1.64,
     "TM1.b": 1.64,
+    "TV2.a": 0.90,
+    "TV2.b": 1.06,
+    "TV2.c": 0.50,
+    "TV2.d": 0.50,
+    "TM2.a": 2.00,
+    "TM2.b": 2.00,
+    "TM2.bR": 5.00,
     "V4.c1": 0.05,
 }
 

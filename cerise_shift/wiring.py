@@ -5,13 +5,13 @@ import klayout.db as db
 from cerise_shift.draw import box, layer, ports, snap, snap_up, via_array
 from cerise_shift.tech import RULES
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
-        ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1"}
+        ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1", ("TopMetal1", "TopMetal2"): "TopVia2"}
 
 # spaces kept to every other net, with the wide-metal space (M1.e, Mn.e) everywhere
 SPACE = {"Metal1": RULES["M1.e"], "Metal2": RULES["M2.e"], "Metal3": RULES["M2.e"], "Metal4": RULES["M2.e"],
-         "Metal5": RULES["M2.e"], "TopMetal1": RULES["TM1.b"]}
+         "Metal5": RULES["M2.e"], "TopMetal1": RULES["TM1.b"], "TopMetal2": RULES["TM2.b"]}
 
 # cuts and their enclosures: a square pad of the lower and the upper metal around each cut, larger inside a stack
 # where the pad is a shape of its own (M2.d to M5.d)
@@ -20,9 +20,9 @@ VIA_PAD = snap(VIA + 2 * RULES["Vn.c1"])
 STACK_PAD = snap_up(RULES["M2.d"] ** 0.5)
 TOP_VIA = RULES["TV1.a"]
 TOP_VIA_PAD = {"Metal5": snap(TOP_VIA + 2 * RULES["TV1.c"]), "TopMetal1": RULES["TM1.a"]}
-CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 CUT_SPACE = {"Via1": RULES["V1.b"], "Via2": RULES["Vn.b"], "Via3": RULES["Vn.b"], "Via4": RULES["Vn.b"],
-             "TopVia1": RULES["TV1.b"]}
+             "TopVia1": RULES["TV1.b"], "TopVia2": RULES["TV2.b"]}
 
 
 class RoutingError(RuntimeError):
@@ -93,6 +93,14 @@ class Wiring:
         if self._near(own, nearby, space):
             return f"placed {layer_name} at {nearby.bbox().to_dtype(self.dbu)}"
         return ""
+
+    def others(self, net, layer_name):
+        """Everything on a layer that a wire of a net must keep its space to: placed metal and other nets' wires"""
+        found = self.foreign[layer_name].dup()
+        for other, region in self.drawn[layer_name].items():
+            if other != net:
+                found += region
+        return found
 
     def _near(self, own, others, space):
         """Whether any shape of others overlaps own or lies closer than space to it"""
