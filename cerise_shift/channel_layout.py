@@ -7,7 +7,7 @@ from cerise_shift.mesh import Cuts, free_spans, inside
 from cerise_shift.schematic import GROUPS, SOURCES
 from cerise_shift.strip import RING_WIDTH
 from cerise_shift.tech import RULES
-from cerise_shift.wiring import SPACE, TOP_VIA_PAD, VIA, VIA_PAD, Placed, RoutingError, Wiring
+from cerise_shift.wiring import METALS, SPACE, TOP_VIA_PAD, VIA, VIA_PAD, Placed, RoutingError, Wiring
 
 # row of driver cells, in um; five exits share the gap after the clock path, three the others
 CODE_GAP = 3.0
@@ -67,7 +67,12 @@ STRAP_MARGIN = 0.5
 TRUNK = 4.0
 TRUNK_SPACE = 2.0
 TRUNK_REACH = TRUNK + TRUNK_SPACE / 2 + 1.0
-CONNECTOR = 3.0
+BRIDGE = 3.0
+
+# A plate of the mesh keeps KEEP_OUT from the wires of the nets that set the order of the switches, because a few fF
+# on P2, driven by a 1 um NMOS, delay HOLD by tens of ps.
+TIMED_NETS = ("P1T", "P1B", "P2", "HOLD", "P1BD", "P1BDB")
+KEEP_OUT = 2.0
 
 # input and VCM trunks over the lane, and the TopMetal1 from each slice's strap out to them
 INPUT_TRUNK = 2.4
@@ -596,8 +601,15 @@ def _array_supplies(wiring, placed, band, side):
 # supply mesh
 
 def _spans(wiring, net, layer_name, band, minimum):
-    """The x spans of a band where a plate of a net keeps its space on a layer"""
-    return free_spans(wiring.others(net, layer_name), band, SPACE[layer_name], wiring.dbu, minimum)
+    """The x spans of a band where a plate of a net keeps its space on a layer, and KEEP_OUT from the wires of the
+    timed nets on every layer"""
+    others = wiring.others(net, layer_name)
+    grow = round((KEEP_OUT - SPACE[layer_name]) / wiring.dbu)
+    for metal in METALS:
+        for timed in TIMED_NETS:
+            if timed in wiring.drawn[metal]:
+                others += wiring.drawn[metal][timed].sized(grow)
+    return free_spans(others, band, SPACE[layer_name], wiring.dbu, minimum)
 
 
 def _mesh_plates(wiring, cuts, net, band, joins=()):
@@ -646,24 +658,24 @@ def _row_mesh(wiring, cuts, placed, row, plan, ports):
         tops[key] = db.DBox(ring_top.left, ring_top.top, ring_top.right, snap(ring_top.top + APRON))
         _mesh_plates(wiring, cuts, "VDDH", tops[key], joins=[ring_top])
 
-    # The VSS strap runs over the lower half of the row and carries the pin. The VDDH strap runs over the upper half
-    # of the code shifters and the hold logic, and a pad over the clock path's plates joins it over the gap between.
-    others = [top for key, top in tops.items() if key != "clock"]
-    middle = snap((rail.top + min(top.bottom for top in others)) / 2)
-    vss = wiring.wire("VSS", "TopMetal1", db.DBox(left - STRAP_MARGIN, apron.bottom - STRAP_MARGIN,
-                                                  right + STRAP_MARGIN, snap(middle - SPACE["TopMetal1"] / 2)))
+    # TopMetal1 straps over the plates: VSS, which carries the pin, and VDDH over the code shifters and the hold
+    # logic and over the clock path. A TopMetal2 bridge joins the two VDDH straps over the gap between the clock path
+    # and the hold logic, where P1B and P2 leave on Metal5.
+    vss = wiring.wire("VSS", "TopMetal1", (apron + rail).enlarged(STRAP_MARGIN, STRAP_MARGIN))
     ports["VSS"] = ("TopMetal1", db.DBox(vss.left, vss.bottom, vss.left + PIN_LENGTH, vss.top))
-    straps = {"VSS": [vss], "VDDH": []}
+    others = [top for key, top in tops.items() if key != "clock"]
     clock = tops["clock"].enlarged(STRAP_MARGIN, STRAP_MARGIN)
-    strip = db.DBox(min(top.left for top in others) - STRAP_MARGIN, snap(middle + SPACE["TopMetal1"] / 2),
-                    max(top.right for top in others) + STRAP_MARGIN, max(top.top for top in others) + STRAP_MARGIN)
-    straps["VDDH"] = [wiring.wire("VDDH", "TopMetal1", clock), wiring.wire("VDDH", "TopMetal1", strip)]
+    strip = db.DBox(min(top.left for top in others), min(top.bottom for top in others), max(top.right for top in others),
+                    max(top.top for top in others)).enlarged(STRAP_MARGIN, STRAP_MARGIN)
+    straps = {"VSS": [vss], "VDDH": [wiring.wire("VDDH", "TopMetal1", clock), wiring.wire("VDDH", "TopMetal1", strip)]}
     ports["VDDH"] = ("TopMetal1", db.DBox(clock.left, clock.bottom, clock.left + PIN_LENGTH, clock.top))
-    connector = db.DBox(clock.right - CONNECTOR, strip.bottom, strip.left + CONNECTOR, clock.top)
-    wiring.wire("VDDH", "TopMetal1", connector)
+    bridge = wiring.wire("VDDH", "TopMetal2", db.DBox(clock.right - BRIDGE, strip.bottom, strip.left + BRIDGE,
+                                                      clock.top))
+    for strap in straps["VDDH"]:
+        _land(cuts, bridge, strap)
 
-    # VDDL: the rail laminated up to Metal5 and a strap over it beside the connector
-    vddl = db.DBox(connector.right + SPACE["TopMetal1"] + STRAP_MARGIN, snap(plan["vddl_y"] - VDDL_RAIL / 2), right,
+    # VDDL: the rail laminated up to Metal5 and a strap over it beside the clock path
+    vddl = db.DBox(strip.left + STRAP_MARGIN, snap(plan["vddl_y"] - VDDL_RAIL / 2), right,
                    snap(plan["vddl_y"] + VDDL_RAIL / 2))
     below = [vddl]
     for metal, via in (("Metal4", "Via3"), ("Metal5", "Via4")):

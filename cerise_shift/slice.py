@@ -367,8 +367,12 @@ def _mesh(router, cell, selects, sides, rails, lanes):
     for net in ("VSS", "VDDH"):
         bottom, top = heights[net]
         for placed in selects.values():
-            band = db.DBox(placed.box().left, rails[net][0], placed.box().right, rails[net][1])
-            _laminate(router, cell, cuts, band, vias[net])
+
+            # The VDDH laminate keeps to the lower edge of its rail, away from the code and select lanes above it.
+            low, high = rails[net]
+            if net == "VDDH":
+                high = snap(low + VIA + 2 * RULES["V1.c"])
+            _laminate(router, cell, cuts, db.DBox(placed.box().left, low, placed.box().right, high), vias[net])
         found[net] = [("TopMetal1", box(cell, "TopMetal1", left - RULES["TV1.d"], bottom, right + RULES["TV1.d"], top))]
 
     # inputs, each across the slice from the left edge to its last gate
@@ -382,23 +386,22 @@ def _mesh(router, cell, selects, sides, rails, lanes):
         bottom, top = heights[net]
         found[net] = [("TopMetal1", box(cell, "TopMetal1", 0, bottom, ends[net], top))]
 
-    # VCM on Metal5 along the bottom, under the VSS strap's pads across the selects and taller beside them, joined to
-    # the Metal4 lane and to the hold switches, with a TopMetal1 pad beside the selects at the left edge
+    # VCM on Metal5 along the bottom, above its Metal4 lane and clear of the HOLD lane below that, under the VSS
+    # strap's pads across the selects and taller beside them, joined to the hold switches, with a TopMetal1 pad beside
+    # the selects at the left edge
     dbu = cell.layout().dbu
-    lane = lanes["VCM"]
-    floor = min(shape.bottom for shape in lanes.values())
+    floor = snap(lanes["VCM"].top + SPACE)
     width = max(shape.right for shape in lanes.values())
     middle = db.DBox(0, floor, width, snap_down(vias["VSS"] - TOP_PAD / 2 - SPACE))
     beside = [db.DBox(0, floor, left - SPACE, heights["VSS"][1]), db.DBox(right + SPACE, floor, width,
                                                                          heights["VSS"][1])]
     strips = []
-    for band in [middle] + beside:
+    for band in beside:
         strips += [router.draw("Metal5", cell, db.DBox(low, band.bottom, high, band.top))
                    for low, high in free_spans(router.metal["Metal5"], band, SPACE, dbu, RISER)]
-    for strip in strips:
-        if strip.bottom < lane.bottom and strip.top > lane.top:
-            cuts.row("Via4", max(strip.left, lane.left) + RULES["Vn.c1"],
-                     min(strip.right, lane.right) - RULES["Vn.c1"], snap(lane.center().y))
+    own = db.Region([shape.to_itype(dbu) for shape in strips])
+    strips += [router.draw("Metal5", cell, db.DBox(low, middle.bottom, high, middle.top))
+               for low, high in free_spans(router.metal["Metal5"] - own, middle, SPACE, dbu, RISER)]
     for side in sides.values():
         _hold_bars(router, cell, cuts, side.hold.port("S")[1], floor, strips, bounds)
     pad = box(cell, "TopMetal1", 0, floor, snap(left - RULES["TV1.d"] - TM1_SPACE), heights["VSS"][1])
@@ -431,7 +434,8 @@ def _laminate(router, cell, cuts, band, via_y):
     for metal, via in (("Metal2", "Via1"), ("Metal3", "Via2"), ("Metal4", "Via3"), ("Metal5", "Via4")):
 
         # A lane may pass closer to the rail than its space, so a strip may leave the rail's edge free.
-        strip, spans = max(((trimmed, free_spans(router.metal[metal], trimmed, SPACE, dbu, 2 * RULES["Vn.c1"] + VIA))
+        strip, spans = max(((trimmed, free_spans(router.metal[metal], trimmed, SPACE, dbu,
+                                                 max(2 * RULES["Vn.c1"] + VIA, RULES["M2.d"] / trimmed.height())))
                             for trimmed in _trimmed(band)), key=lambda found: sum(high - low for low, high in found[1]))
         for low, high in spans:
             router.draw(metal, cell, db.DBox(low, strip.bottom, high, strip.top))
@@ -455,9 +459,9 @@ def _laminate(router, cell, cuts, band, via_y):
 
 
 def _trimmed(band):
-    """The band and the band narrowed by TRIM at either edge or both, which still enclose a via at its middle"""
-    return [db.DBox(band.left, band.bottom + low, band.right, band.top - high)
-            for low in (0.0, TRIM) for high in (0.0, TRIM)]
+    """The band and the band narrowed by TRIM at either edge or both, where it still encloses a via at its middle"""
+    trims = (0.0, TRIM) if band.height() - 2 * TRIM >= VIA + 2 * RULES["V1.c"] - 1e-9 else (0.0,)
+    return [db.DBox(band.left, band.bottom + low, band.right, band.top - high) for low in trims for high in trims]
 
 
 def _port_bars(router, cell, cuts, port, bounds):
@@ -528,16 +532,23 @@ def _port_bars(router, cell, cuts, port, bounds):
                             cuts.place("Via3", x + dx, y + dy)
                     x = snap(x + FEED_PITCH)
 
-    # The port's own column to its lane, found through its vias, takes Via3 to a bar wherever it passes under one.
-    drawn = {name: db.Region(cell.shapes(layer(cell.layout(), name))) for name in ("Via1", "Via2")}
-    metal2 = router.metal["Metal2"].interacting(drawn["Via1"] & stripes)
-    column = router.metal["Metal3"].interacting(drawn["Via2"].interacting(metal2))
+    # The port's own column to its lane takes Via3 to a bar wherever it passes under one.
+    column = _column_of(router, cell, port)
     pieces = [db.DBox(low, strap.bottom, high, strap.top) for low, high in spans]
     for via, shapes in (("Via3", bars), ("Via2", pieces)):
         for shape in shapes:
             for piece in (column & db.Region(shape.to_itype(dbu))).each():
                 _column(cuts, via, piece.bbox().to_dtype(dbu))
     return bars
+
+
+def _column_of(router, cell, port):
+    """The Metal3 column that joins a Metal1 port to its lane, found through the vias on the port's own Metal1"""
+    dbu = cell.layout().dbu
+    metal1 = router.metal["Metal1"].merged().interacting(db.Region(port.to_itype(dbu)))
+    drawn = {name: db.Region(cell.shapes(layer(cell.layout(), name))) for name in ("Via1", "Via2")}
+    metal2 = router.metal["Metal2"].interacting(drawn["Via1"] & metal1)
+    return router.metal["Metal3"].interacting(drawn["Via2"].interacting(metal2))
 
 
 def _column(cuts, via, found):
