@@ -30,7 +30,7 @@ RISER = snap(2 * VIA + RULES["Vn.b"] + 2 * RULES["Vn.c1"])
 WIRE = 0.3
 TRACK_PITCH = 0.6
 BAND_MARGIN = 1.0
-TRACK_WIDTH = {"VSS": 0.6, "VCM": 0.5, "P1T": 0.5}
+TRACK_WIDTH = {"VSS": 0.6, "VCM": 0.5, "P1T": 0.5, "VCMT": 0.5}
 
 # lane of vertical buses left of the column, from the column outwards
 LANE_CLEAR = 1.0
@@ -111,7 +111,7 @@ def iq_channel(layout, make, name="iq_channel"):
         _plates(wiring, placed, side)
         _switch(wiring, placed, band, side, ports)
         _array_supplies(wiring, placed, band, side)
-    _vcmt(wiring, placed, ports)
+    _vcmt(wiring, placed, band, ports)
     tracks = band.draw(ports)
     _inner_labels(wiring, placed, lane, tracks)
 
@@ -158,7 +158,8 @@ def _plan(cells, slices, row):
     vddh_y = snap(vddl_y + VDDL_RAIL / 2 + RAIL_GAP + RAIL / 2)
 
     # band tracks, the array and switch nets at the top
-    tracks = ["VSS", "VCM", "P1T", "HOLD", "P1BD", "P1BDB"]
+    # The VCMT track shields HOLD from P1T, and its load on P1T keeps P1T from turning on early.
+    tracks = ["VSS", "VCM", "P1T", "VCMT", "HOLD", "P1BD", "P1BDB"]
     tracks += [f"{word}{bit}" for bit in range(5, -1, -1) for word in CODE_PORTS]
     band_y = {}
     y = snap(vddh_y + RAIL / 2 + BAND_MARGIN)
@@ -538,11 +539,11 @@ def _switch(wiring, placed, band, side, ports):
         band.join_from_above(net, x)
 
 
-def _vcmt(wiring, placed, ports):
-    """Join the source plates of both switches on a TopMetal1 trunk below them.
+def _vcmt(wiring, placed, band, ports):
+    """Join the source plates of both switches on a TopMetal1 trunk below them and on the band track.
 
-    Each plate continues down on Metal4 to a landing on the trunk, with via arrays up to it. The trunk keeps
-    VCMT_CLEAR from the top plate's pad on each switch, because every fF there adds to C_p.
+    Each plate continues down on Metal4 to a landing on the trunk, with via arrays up to it, and on to the track. The
+    trunk keeps VCMT_CLEAR from the top plate's pad on each switch, because every fF there adds to C_p.
     """
     dbu = wiring.dbu
     switches = [placed[f"switch{side}"] for side in ("P", "N")]
@@ -563,6 +564,11 @@ def _vcmt(wiring, placed, ports):
         wiring.wire("VCMT", "Metal5", landing)
         wiring.cut_array("Via4", landing.enlarged(-RULES["V4.c1"], -RULES["V4.c1"]))
         wiring.cut_array("TopVia1", landing.enlarged(-RULES["TV1.c"], -RULES["TV1.c"]))
+
+        # Carry on down to the band track.
+        x = snap(stack.center().x)
+        wiring.line("VCMT", "Metal4", (x, landing.bottom), (x, band.y["VCMT"]), WIRE, joins=[stack])
+        band.join_from_above("VCMT", x)
 
 
 def _array_supplies(wiring, placed, band, side):
