@@ -113,7 +113,7 @@ Layout
 cerise_shift/channel_layout.py draws the layout (``make build/gds/iq_channel.gds``)
 from the signed-off cells. Every position follows from the boxes and ports of
 the cells, so a change in a cell moves the rest with it. The channel is 427.73
-by 220.17 um, 94,173 um2 (``make build/gds/iq_channel.gds`` prints the size).
+by 225.39 um, 96,404 um2 (``make build/gds/iq_channel.gds`` prints the size).
 
 Floorplan
 ---------
@@ -134,6 +134,12 @@ bottom corner of its array, where TOP leaves the array, and the output pin is
 there. The clock path lies under the lane, so that no exit of the row rises
 into the band where the lane's buses come down to their tracks.
 
+The upper metals carry the reset path and the supplies. A TopMetal1 trunk of
+VCMT runs over the band from one switch to the other. TopMetal2 trunks of the
+inputs and VCM run over the lane, and pairs of TopMetal2 trunks of VSS and VDDH
+run over the column of slices down to TopMetal1 straps over the row
+(`Supply mesh`_).
+
 Nets
 ----
 
@@ -145,40 +151,56 @@ Nets
      - Route
    * - ON, OP
      - TopMetal1
-     - the array's TOP bar continues 5.5 um down to a via stack on the
-       switch's drain strap; 9.1 um2 of TopMetal1 outside the array
+     - the array's TOP bar continues 1.0 um down onto the switch's own
+       TopMetal1 pad over its drains; 6.0 um2 of TopMetal1 outside the array
+       and the switch
    * - bottom plates
      - Metal4, Metal5
      - from each tap bus to its slice's PB or NB pin, see below
    * - AP, AN, BP, BN
-     - Metal4, Metal3
-     - lane buses from the top edge down to the bottom slice, with a Metal3
-       wire from each bus to the slice's pin stub
+     - TopMetal2, TopMetal1
+     - a TopMetal2 trunk over the lane for each input, with TopVia2 onto
+       TopMetal1 out to the input's strap in every slice, which feeds the A port
+       of each of its gates; the Metal4 lane buses still join the slices' pin
+       stubs
    * - code bits, P1BD, P1BDB, HOLD
      - Metal4, Metal5, Metal3
      - from their cell's track sideways on Metal4, up on Metal5 to the band,
        along the band and up a lane bus to the slices that use them
-   * - P1T, VCMT
+   * - P1T
      - Metal3, Metal4
-     - band tracks from one switch to the other, down to each switch on Metal4;
+     - band track from one switch to the other, down to each switch on Metal4;
        P1T comes up from the clock path on Metal5
+   * - VCMT
+     - TopMetal1, Metal4, Metal3
+     - a trunk 8 um wide over the band from one switch to the other, 4 um below
+       the top plate's pad on each switch; each switch's source plate comes down
+       on Metal4 to arrays of Via4 and TopVia1 on the trunk, and on to a band
+       track between P1T and HOLD
    * - P1B, P2
      - Metal4, Metal5
      - in the gap between the clock path and the hold logic; P2 of the hold
        logic drops on Metal5 below the row, because its track is shared
    * - VCM
-     - Metal4, Metal3
-     - lane bus to the band, and down on Metal4 from the dummy bottom plate tab
-       at the inner bottom corner of each array (BD)
+     - TopMetal2 to Metal3
+     - a TopMetal2 trunk over the lane with TopVia2 onto each slice's TopMetal1
+       pad, which feeds the slice's Metal5 lane to its hold switches; the lane
+       bus to the band, and down on Metal4 from the dummy bottom plate tab at the
+       inner bottom corner of each array (BD)
    * - VSS
-     - Metal2 to TopMetal1
-     - rail on the substrate ring sides of the row, lane bus, band track, each
-       switch's tie, and the inner side of each array's dummy frame through a
-       TopVia1 below the array
-   * - VDDH, VDDL
-     - Metal2, Metal3
-     - rails above the row, VDDH joined to the top of every n-well ring and down
-       from its lane bus, VDDL to the tie of every thin PMOS
+     - Metal2 to TopMetal2
+     - mesh of `Supply mesh`_; rail on the substrate ring sides of the row, lane
+       bus, band track, each switch's tie, and the inner side of each array's
+       dummy frame through a TopVia1 below the array
+   * - VDDH
+     - Metal2 to TopMetal2
+     - mesh of `Supply mesh`_; rail above the row joined to the top of every
+       n-well ring, and down from its lane bus
+   * - VDDL
+     - Metal3 to TopMetal1
+     - rail of 1.2 um above the row, laminated on Metal4 and Metal5 under a
+       TopMetal1 strap right of the clock path, joined to the tie of every thin
+       PMOS by a Metal3 riser on two vias of each level
 
 Bottom plates
 -------------
@@ -203,8 +225,8 @@ others 0.5 um.
      - Layer
      - Place
    * - AP, AN, BP, BN, VCM
-     - Metal4
-     - top ends of their lane buses, at the top edge
+     - TopMetal1
+     - over their trunks, on the TopMetal1 out to the top slice
    * - OP, ON
      - TopMetal1
      - over the switch under the outer bottom corner of each array
@@ -212,14 +234,14 @@ others 0.5 um.
      - Metal5
      - below the row, at the bottom edge
    * - VCMT
-     - Metal3
-     - left end of its band track
+     - TopMetal1
+     - left end of its trunk
    * - VSS
-     - Metal2
-     - left end of the row's VSS rail
+     - TopMetal1
+     - left end of the strap over the lower half of the row
    * - VDDH, VDDL
-     - Metal2, Metal3
-     - left ends of their rails above the row
+     - TopMetal1
+     - left ends of the pad over the clock path and of the VDDL strap
 
 P1T (on its band track), HOLD (at the top of its lane bus) and the 24 selects
 and their complements (SEL5_OD to SELB0_XC, on their lanes in each slice) are
@@ -228,13 +250,144 @@ the 48 select labels lies on the net of the gates of its own source's
 transmission gates, and P1T and HOLD on the gates of the top-plate and hold
 switches.
 
+Supply mesh
+-----------
+
+VSS and VDDH reach every driver through straps on the upper metals, and so do
+the inputs and VCM. Under the row's VSS rail and over the top side of each
+n-well ring, plates of Metal2 to Metal5, 2.2 um tall and joined by arrays of
+vias, carry TopVia1 up to TopMetal1 straps. The VSS strap covers the plates
+and the rail along the whole row. VDDH has one strap over the clock path and
+one over the code shifters and the hold logic, joined by a TopMetal2 bridge
+over the gap between them, where P1B and P2 leave on Metal5. Every plate keeps
+2 um from the wires of P1T, P1B, P2, HOLD, P1BD and P1BDB (``TIMED_NETS`` in
+cerise_shift/channel_layout.py), because a few fF on P2, driven by a 1 um
+NMOS, delay HOLD by tens of ps. The VDDL rail is 1.2 um wide, laminated on
+Metal4 and Metal5 and covered by a TopMetal1 strap from the code shifters to
+the right end of the row.
+
+In each slice the VSS and VDDH rails are laminated on Metal2 to Metal5 over
+the ring sides of the selects, with a row of vias between each pair of metals,
+and a Metal5 pad every 4 um carries three TopVia1 up to a TopMetal1 strap over
+the selects. Three pairs of TopMetal2 trunks, 4 um wide with VSS and VDDH side
+by side, run from the row's straps up over the column, with TopVia2 wherever a
+trunk crosses a strap of its own net. The first pair crosses the selects of
+every slice, and the other two those of the slices that reach further right.
+In the code shifters and the clock path, the Metal2 source bar of each matched
+pair reaches its ring through a Metal3 stub at every free place along it.
+
+Each input has a TopMetal1 strap across every slice. The A port of each of its
+gates is covered by a Metal2 strap with a row of Via1, which feeds Metal4 and
+Metal5 bars through Metal3 pads wherever the columns leave room, and Metal5
+risers carry three TopVia1 up to the input's strap. VCM runs on Metal5 along
+the bottom of each slice, above its Metal4 lane, and rises onto bars over each
+hold switch. One TopMetal2 trunk for each input and for VCM runs over the lane,
+joined by TopMetal1 to the net's strap (or to the VCM pad at the slice's left
+edge) in every slice.
+
+The table gives, for each net, the greatest resistance from its pin to the
+source or drain of a device on it. It is counted on Magic's full RC netlist
+(``make build/extracted/magic/iq_channel.spice``) as the effective resistance
+from the pin's node through the net's resistors to the device's terminal.
+The first column is the channel before the mesh, with the 10/0.45 um switch.
+
+.. list-table:: Resistance from the pin to the farthest device, in ohm
+   :header-rows: 1
+
+   * - Net
+     - Devices
+     - Before
+     - Now
+   * - VSS
+     - every device
+     - 83.6
+     - 24.0
+   * - VDDH
+     - every device
+     - 96.0
+     - 31.5
+   * - VDDL
+     - lv inverters
+     - 74.8
+     - 27.1
+   * - VCMT
+     - top-plate switches
+     - 115.1
+     - 4.8
+   * - OP, ON
+     - top-plate switch drains
+     - 41.0
+     - 11.8
+   * - AP, AN
+     - transmission gates
+     - 135.2, 144.4
+     - 12.9, 14.1
+   * - BP, BN
+     - transmission gates
+     - 138.2, 147.4
+     - 13.8, 16.3
+   * - VCM
+     - hold switches
+     - 145.2
+     - 38.5
+
+Every select driver lies within 10 ohm of its supply pins (9.6 ohm on VSS and
+8.4 ohm on VDDH at worst), and so do the hold logic's devices on VDDH. Leaving
+out the dummies, whose gate is on the supply, 113 of the 210 devices on VSS
+and 205 of the 263 on VDDH are within 10 ohm. The others belong to the code
+shifters, the clock path and the hold logic, whose own cells already put more
+than 10 ohm between the ring and the device. The source stripe of a 0.39 um
+load or of a 0.5 um inverter holds one contact, about 18 ohm in Magic's deck.
+Extracted alone with ``parasitics = "rc"`` and counted from its own ring,
+``ls_code`` reaches 19.0 ohm on VSS and 29.8 ohm on VDDH, ``clock_path`` 19.0
+and 30.8 ohm, and ``hold_logic`` 18.3 ohm on VSS, so the mesh adds at most
+5 ohm to any of them.
+
+The top-plate stack keeps 11.8 ohm, because every metal above Metal2 on the
+top plate adds to C_p (`Top-plate parasitics`_). Each drain stripe takes
+2.4 ohm in its seven contacts and 3.0 ohm in its column of three Via1, and only
+the two middle stripes carry their columns on up to Metal5. VCM reaches the
+hold switches on the far side of the 1, 2 and 4-unit slices at 36 to 39 ohm,
+through the slice's Metal5 strip under the selects, because the slice holds no
+room for a seventh TopMetal1 strap.
+
+The mesh removes most of the supply resistance that delayed the select edges
+on Magic's full netlist (`Second simulation`_). The VCMT band track is kept
+between P1T and HOLD as a shield. Without it P1T lies beside HOLD and carries
+less load, and the order margin at ff_cold read 50.2 ps. The order testbench
+on the full netlist (``signoff sim signoff/iq_sampler.toml order --corner
+ss_cold,ff_cold -D channel_netlist=build/extracted/magic/iq_channel.spice``)
+reads:
+
+.. list-table:: Order testbench on Magic's full netlist, with the mesh
+   :header-rows: 1
+
+   * - Corner
+     - order_ps
+     - Binding interval
+   * - ss_cold
+     - 116.8
+     - HOLD fully off to P1T starting to turn on
+   * - ss_cold, VDDL 1.0 V
+     - 130.0
+     - the same
+   * - ff_cold
+     - 57.8
+     - the same
+   * - ff_cold, VDDL 1.0 V
+     - 59.0
+     - the same
+
+At ss_cold with VDDL at 1.0 V every select, including the XD selects of groups
+3 to 0, now turns on after a code change.
+
 Sign-off
 --------
 
 ``signoff run signoff/iq_sampler.toml --only drc,lvs,pex`` passes on the
 channel: no DRC violation, 602 devices and 24 ports matched by LVS with the
-inner labels in place, and 7,302 fF and 10,397 resistors of wiring in the RC
-extraction. ``make rings`` passes on it with 510 devices, 400 of them ringed
+inner labels in place, and 9,035 fF and 907 resistors of wiring in the reduced
+RC extraction. ``make rings`` passes on it with 510 devices, 400 of them ringed
 and 110 exempt switch devices.
 
 Top-plate parasitics
@@ -262,41 +415,42 @@ command fails when the worse node is over the channel's 32 fF.
      - Gain
    * - OP
      - 11.82
-     - 3.41
-     - 1.78
+     - 6.83
+     - 3.04
      - 10.00
-     - 27.01
-     - -0.1599 dB
+     - 31.68
+     - -0.1873 dB
    * - ON
      - 11.82
-     - 3.41
-     - 1.78
+     - 6.83
+     - 3.04
      - 10.00
-     - 27.01
-     - -0.1599 dB
+     - 31.68
+     - -0.1873 dB
 
-Both nodes are 5.0 fF inside the limit. The gain is that of the 0 degree code
-with the units at 0.9 of their typical area. The codes testbench at ff_cold
-on the reduced extraction reads that code at a differential gain of 0.98166
-(-0.1605 dB, `Results on the extracted channel`_), 0.0006 dB from the count.
+Both nodes are 0.32 fF inside the limit. The gain is that of the 0 degree code
+with the units at 0.9 of their typical area. The codes testbench has not been
+run on this layout. On the layout with the switch of 10/0.45 um (C_p 27.01 fF)
+it read that code at a differential gain of 0.98166 (-0.1605 dB, `Results on
+the extracted channel`_), 0.0006 dB from the count.
 
-Two hand counts check the split. The switch's four fingers on the node have
-1.9 um2 of drain area, 11.52 um of STI edge and 10 um of gate edge. At 1 V of
-reverse bias the model's junction capacitances at tt give 1.67 fF, and the full
-overlap oxide over 10 um gives 2.51 fF, 4.18 fF in all. The AC run gives
-3.48 fF at tt, 17 % less, because the overlap is depleted with the gate 1 V
-below the drain. The wiring by hand is the TopMetal1 bar below the array,
-8.96 um2 and 12.56 um of free edge at 5.65 aF/um2 and 37.4 aF/um (0.52 fF),
-and the switch's own straps, 1.11 fF in its signed-off extraction, 1.63 fF in
-all against 1.78 fF extracted. The rest is the via stack and the bar's
-coupling to the switch's gate and source straps below it.
+Two hand counts check the split. The switch's eight fingers on the node have
+3.8 um2 of drain area, 23.04 um of STI edge and 20 um of gate edge, twice those
+of the four-finger switch. At 1 V of reverse bias the model's junction
+capacitances at tt give 3.34 fF, and the full overlap oxide over 20 um gives
+5.02 fF, 8.36 fF in all. The AC run gives 6.97 fF at tt, 17 % less, because the
+overlap is depleted with the gate 1 V below the drain. The wiring is almost all
+the switch's own: its narrow stripes, via columns and TopMetal1 pad hold
+2.95 fF in its signed-off extraction (0.75 fF to P1T, 1.56 fF to VCMT and
+0.64 fF to VSS), against 3.04 fF extracted in the channel, where 6.0 um2 of the
+array's TopMetal1 bar lies outside the array.
 
 Reduced extraction
 ==================
 
 Magic's RC netlist of the channel (``make`` writes it to
-build/extracted/magic/iq_channel.spice) holds 1,313 devices, every finger of a
-transistor as a device of its own, on 4,040 nodes with 10,617 resistors. The
+build/extracted/magic/iq_channel.spice) holds 1,321 devices, every finger of a
+transistor as a device of its own, on 4,162 nodes with 14,385 resistors. The
 channel rows simulate build/extracted/iq_channel.rc.spice, which ``python3 -m
 cerise_shift.reduce`` writes from it with its defaults:
 
@@ -308,10 +462,10 @@ cerise_shift.reduce`` writes from it with its defaults:
 - an inner node whose time constant is below 1 ps is eliminated where that adds
   no node pairs (none on the present channel).
 
-The reduction keeps every port, every probed net and all 7,330 fF of
+The reduction keeps every port, every probed net and all 9,035 fF of
 capacitance. It leaves 708 devices (588 transistors, as many as the
-schematic, and 120 MIM units) on 1,013 nodes with 985 resistors
-(``make`` prints the counts). The largest group of joined pieces spans 154
+schematic, and 120 MIM units) on 966 nodes with 907 resistors
+(``make`` prints the counts). The largest group of joined pieces spans 142
 ohm, on PB5, the P-side bottom plate of the 16-unit group, across its 16
 transmission gates. A test checks that m=4 on
 one finger gives the current of one device of four fingers with four times
@@ -381,7 +535,7 @@ leave out. Joining fingers costs about 5 ps of this interval, shorting VDDL
 and VCM about 3 ps more, and the VSS and VDDH networks the rest. The CPU seconds were counted on a machine shared with other runs, so they
 compare only roughly. On that finding the HOLD delay went to l 1.5 um
 (``HOLD_SIZES`` in cerise_shift/schematic.py), which delays the HOLD rise and
-not its fall. With it, the full netlist reads (same method, present channel):
+not its fall. With it, the full netlist reads (same method, on the channel before the supply mesh):
 
 .. list-table:: Order testbench on Magic's full netlist, HOLD delay at l 1.5 um
    :header-rows: 1
@@ -484,7 +638,7 @@ testbench's Sparse solver, and no other solver was tried. The SFDR testbench
 at tt reads 73.44 dB on the full netlist against 72.26 dB on the reduced one,
 with the same largest spur at bin 23, in 3,048 against 1,069 CPU seconds.
 
-The reduction is therefore not proved. With the present channel it reads the
+The reduction is therefore not proved. On the channel before the supply mesh it reads the
 binding order interval 6 to 9 ps longer than the full netlist, it passes the
 low_logic_supply stretch row at ss_cold where the full netlist misses the
 select edges, and it reads the phase error at ss_hot 0.42 degrees lower, on
@@ -1155,7 +1309,7 @@ Results on the extracted channel
 ================================
 
 The figures below come from one whole ``signoff run signoff/iq_sampler.toml``
-on the present channel (HOLD delay at l 1.5 um), with every channel row on
+on the channel before the supply mesh (HOLD delay at l 1.5 um), with every channel row on
 the reduced extraction, beside the same testbenches on the present schematic
 (``signoff sim signoff/iq_sampler.toml codes order sfdr ripple ripple_hv
 --schematic``). Both ran on commit caaa100. The run ended with every channel

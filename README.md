@@ -115,7 +115,7 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 
 The hold switch of an N-unit group is drawn by `hold_switch(layout, N)` in cerise_shift/cells.py as a cell named `hold_switch_Nu`, an hv NMOS of 1 um a unit with its own p+ tie, in fingers of at most 4 um as in the slice schematics. It is not signed off on its own.
 
-A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The gates and hold switches are tied to the supply rails, which run on the ring sides of the select drivers. The channel reaches every port from the left edge or from its own top cell:
+A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The gates and hold switches are tied to the supply rails, which run on the ring sides of the select drivers. Over each select driver the rails are laminated on Metal2 to Metal5, with a row of vias between each pair of metals, under TopMetal1 straps of VSS and VDDH. Each input has a TopMetal1 strap across the slice, which feeds the A port of each of its gates through Metal5 risers, Metal4 and Metal5 bars and arrays of vias, and VCM runs on a Metal5 lane along the bottom up to bars over the hold switches. The slice records these straps on its cell (`draw.straps`), so that the channel can land TopMetal2 trunks on them. The channel reaches every port from the left edge or from its own top cell:
 
 | ports | layer | position |
 |---|---|---|
@@ -124,13 +124,14 @@ A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are
 | NB | Metal5 | a stub from the N-side spine to the right edge |
 | SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC | Metal2 (SELB_XC on Metal4) | the lane above the select drivers, labelled in the top cell |
 | VSS, VDDH rails | Metal1 | 0.4 um wide across the whole band, VSS under the select drivers and VDDH over them, each at the height of its pin stub |
+| VSS, VDDH, AP, AN, BP, BN straps, VCM pad | TopMetal1 | VSS just below its rail, then AP, AN, BP and BN, each 1.9 um wide, and VDDH over its rail; VSS and VDDH span the select drivers, the inputs run from the left edge to their last gate, and the VCM pad lies at the left edge, from the VCM lane up to the top of the VSS strap |
 
-The slice routes on Metal1 to Metal4, and Metal5 holds only the PB and NB stubs and, inside each select driver, the driver's own PMOS stubs. The origin is at the lower left corner. `python3 -m cerise_shift.build build/gds slice_16 slice_8 slice_4 slice_2 slice_1` prints the sizes:
+The slice routes on Metal1 to Metal4. Metal5 holds the PB and NB stubs, the drivers' own PMOS stubs and the bars, risers and lanes of the straps, and TopMetal1 holds only the straps. The origin is at the lower left corner. `python3 -m cerise_shift.build build/gds slice_16 slice_8 slice_4 slice_2 slice_1` prints the sizes:
 
 | cell | width x height |
 |---|---|
-| `slice_16` | 228.02 x 27.38 um |
-| `slice_8` | 174.84 x 27.38 um |
+| `slice_16` | 231.34 x 27.38 um |
+| `slice_8` | 176.50 x 27.38 um |
 | `slice_4` | 122.20 x 23.38 um |
 | `slice_2` | 109.32 x 23.38 um |
 | `slice_1` | 102.88 x 23.38 um |
@@ -145,7 +146,7 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 
 ## The channel
 
-`iq_channel` is one channel of the sampler, drawn from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its layout (cerise_shift/channel_layout.py) places the cells as instances, the row of driver cells under a routing band, the six slices in a column above it with a lane of input and code buses at their left, and the two arrays beside the column with each top-plate switch under an outer corner. `signoff run signoff/iq_sampler.toml --only drc,lvs,pex` checks its layout, and `make rings` holds it to the guard-ring rule. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors. The simulator settings of the channel testbenches are held in one table of cerise_shift/schematic.py. `python3 study/bench_settings.py` compares them with the reference settings, and `python3 study/run_cost.py` prints the CPU of every run of the last `signoff run signoff/iq_sampler.toml`.
+`iq_channel` is one channel of the sampler, drawn from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its layout (cerise_shift/channel_layout.py) places the cells as instances, the row of driver cells under a routing band, the six slices in a column above it with a lane of input and code buses at their left, and the two arrays beside the column with each top-plate switch under an outer corner. TopMetal1 straps over the row and TopMetal2 trunks over the column and the lane bring VSS, VDDH, the inputs and VCM to every slice, and a TopMetal1 trunk joins the sources of both top-plate switches to VCMT. `signoff run signoff/iq_sampler.toml --only drc,lvs,pex` checks its layout, and `make rings` holds it to the guard-ring rule. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors. The simulator settings of the channel testbenches are held in one table of cerise_shift/schematic.py. `python3 study/bench_settings.py` compares them with the reference settings, and `python3 study/run_cost.py` prints the CPU of every run of the last `signoff run signoff/iq_sampler.toml`.
 
 The channel rows simulate a reduced form of Magic's RC extraction. `make` writes Magic's netlist to build/extracted/magic/iq_channel.spice and reduces it with `python3 -m cerise_shift.reduce build/extracted/magic/iq_channel.spice build/extracted/iq_channel.rc.spice`, which shorts the resistor networks of VSS, VDDH, VDDL and VCM, shorts every resistor below 50 ohm inside its net (`--join-ohm`), and joins the fingers that Magic writes as separate devices into one device with m fingers where their terminals then meet. signoff/iq_sampler.toml names the result as the channel's extracted netlist. Section "Reduced extraction" of *iq_channel* gives the reduction and its second simulation against the full netlist.
 
