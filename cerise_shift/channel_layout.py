@@ -2,10 +2,12 @@
 
 import klayout.db as db
 
-from cerise_shift.draw import layer, set_ports, snap, snap_up
+from cerise_shift.draw import layer, set_ports, snap, snap_up, straps
+from cerise_shift.mesh import Cuts, free_spans, inside
 from cerise_shift.schematic import GROUPS, SOURCES
 from cerise_shift.strip import RING_WIDTH
-from cerise_shift.wiring import TOP_VIA_PAD, VIA_PAD, Placed, RoutingError, Wiring
+from cerise_shift.tech import RULES
+from cerise_shift.wiring import METALS, SPACE, TOP_VIA_PAD, VIA, VIA_PAD, Placed, RoutingError, Wiring
 
 # row of driver cells, in um; five exits share the gap after the clock path, three the others
 CODE_GAP = 3.0
@@ -15,10 +17,14 @@ EXIT_PITCH = 0.6
 PIN_DROP = 2.5
 PIN_LENGTH = 1.0
 
-# supply rails above and below the row
+# supply rails above and below the row; the VDDL rail lies above the aprons of the ring tops
 RAIL = 0.6
 RAIL_GAP = 1.0
 STRAP = 0.6
+VDDL_RAIL = 1.2
+
+# a riser on two vias side by side
+RISER = snap(2 * VIA + RULES["Vn.b"] + 2 * RULES["Vn.c1"])
 
 # routing band between the row and the column
 WIRE = 0.3
@@ -31,7 +37,6 @@ LANE_CLEAR = 1.0
 LANE_SPACE = 0.3
 BUS_WIDTH = {"VSS": 1.0, "VDDH": 1.0, "AP": 0.5, "AN": 0.5, "BP": 0.5, "BN": 0.5, "VCM": 0.5}
 SHARED_NETS = ("VSS", "VDDH", "AP", "AN", "BP", "BN", "VCM", "HOLD", "P1BD", "P1BDB")
-PINNED_NETS = ("AP", "AN", "BP", "BN", "VCM")
 CODE_PORTS = ("TQ", "TQB", "RQ", "RQB")
 
 # column of group slices, bottom to top in the order of the array's taps
@@ -46,9 +51,32 @@ PLATE_DROP = 0.4
 PLATE_MARGIN = 1.0
 
 # top plate and switch below each array
-SWITCH_GAP = 2.5
+SWITCH_GAP = 1.0
 SWITCH_EXIT = 0.6
 FRAME_DROP = 2.6
+
+# VCMT runs on a TopMetal1 trunk from one switch to the other, well below the top plate's pad on each switch
+VCMT_WIDTH = 8.0
+VCMT_CLEAR = 4.0
+VCMT_LANDING = 2.0
+
+# supply mesh, in um: plates of Metal2 to Metal5 below the row and above each ring top, TopMetal1 straps over them,
+# and TopMetal2 trunks from the straps of the row up to those of the slices, VSS and VDDH side by side
+APRON = 2.2
+STRAP_MARGIN = 0.5
+TRUNK = 4.0
+TRUNK_SPACE = 2.0
+TRUNK_REACH = TRUNK + TRUNK_SPACE / 2 + 1.0
+BRIDGE = 3.0
+
+# A plate of the mesh keeps KEEP_OUT from the wires of the nets that set the order of the switches, because a few fF
+# on P2, driven by a 1 um NMOS, delay HOLD by tens of ps.
+TIMED_NETS = ("P1T", "P1B", "P2", "HOLD", "P1BD", "P1BDB")
+KEEP_OUT = 2.0
+
+# input and VCM trunks over the lane, and the TopMetal1 from each slice's strap out to them
+INPUT_TRUNK = 2.4
+INPUT_NETS = ("VCM", "AP", "AN", "BP", "BN")
 
 
 def iq_channel(layout, make, name="iq_channel"):
@@ -83,8 +111,15 @@ def iq_channel(layout, make, name="iq_channel"):
         _plates(wiring, placed, side)
         _switch(wiring, placed, band, side, ports)
         _array_supplies(wiring, placed, band, side)
+    _vcmt(wiring, placed, band, ports)
     tracks = band.draw(ports)
     _inner_labels(wiring, placed, lane, tracks)
+
+    # supply mesh and input trunks, whose cuts keep their space to every cut drawn so far
+    cuts = Cuts(cell)
+    row_straps = _row_mesh(wiring, cuts, placed, row, plan, ports)
+    _supply_trunks(wiring, cuts, placed, row_straps)
+    _input_trunks(wiring, cuts, placed, plan, ports)
 
     set_ports(cell, ports)
     for net, (layer_name, port_box) in ports.items():
@@ -119,10 +154,11 @@ def _plan(cells, slices, row):
     boxes = {key: cell.dbbox().transformed(trans) for key, (cell, trans) in row["cells"].items()}
     row_top = max(found.top for found in boxes.values())
     row_bottom = min(found.bottom for found in boxes.values())
-    vddl_y = snap(row_top + RAIL_GAP + RAIL / 2)
-    vddh_y = snap(vddl_y + RAIL + RAIL_GAP)
+    vddl_y = snap(row_top + APRON + SPACE["Metal3"] + VDDL_RAIL / 2)
+    vddh_y = snap(vddl_y + VDDL_RAIL / 2 + RAIL_GAP + RAIL / 2)
 
     # band tracks, the array and switch nets at the top
+    # The VCMT track shields HOLD from P1T, and its load on P1T keeps P1T from turning on early.
     tracks = ["VSS", "VCM", "P1T", "VCMT", "HOLD", "P1BD", "P1BDB"]
     tracks += [f"{word}{bit}" for bit in range(5, -1, -1) for word in CODE_PORTS]
     band_y = {}
@@ -167,12 +203,12 @@ def _plan(cells, slices, row):
     n_left = snap(column_right + PLATE_MARGIN + plate_span + PLATE_MARGIN)
     n_array = db.DTrans(db.DTrans.M90, db.DVector(n_left + array_box.right, snap(column_bottom - array_box.bottom)))
 
-    # each switch under its array's TOP port, its drain strap below the middle of the port
+    # each switch under its array's TOP port, its TopMetal1 pad below the middle of the port
     switches = {}
     arrays = {"P": p_array, "N": n_array}
     for side, trans in arrays.items():
         top_port = _port(array, "TOP")[1].transformed(trans)
-        strap = _port(switch, "TOP")[1]
+        strap = switch.dbbox_per_layer(layer(switch.layout(), "TopMetal1"))
         mirror = db.DTrans.M90 if side == "N" else db.DTrans.R0
         centre = db.DTrans(mirror) * strap.center()
         top = switch.dbbox().transformed(db.DTrans(mirror)).top
@@ -231,10 +267,7 @@ class Band:
             ends = self.ends[net]
             if len(ends) < 2:
                 raise RoutingError(f"the track of {net} has {len(ends)} ends")
-            track = self.wiring.line(net, "Metal3", (min(ends), y), (max(ends), y), TRACK_WIDTH.get(net, WIRE))
-            if net == "VCMT":
-                ports[net] = ("Metal3", db.DBox(track.left, track.bottom, track.left + PIN_LENGTH, track.top))
-            tracks[net] = track
+            tracks[net] = self.wiring.line(net, "Metal3", (min(ends), y), (max(ends), y), TRACK_WIDTH.get(net, WIRE))
         return tracks
 
 
@@ -265,19 +298,25 @@ def _row_wiring(wiring, placed, row, plan, band, ports):
         wiring.wire("VDDH", "Metal2", ring_top, joins=[ring_top])
         wiring.cut_row("Via1", ring_top)
         x = snap(ring_top.center().x)
-        wiring.line("VDDH", "Metal2", (x, ring_top.center().y), (x, vddh_y), STRAP, joins=[ring_top])
+        wiring.line("VDDH", "Metal2", (x, snap(ring_top.bottom + STRAP / 2)), (x, vddh_y), STRAP, joins=[ring_top])
 
-    # VDDL rail below it, joined to the tie of each thin PMOS by a Metal3 riser
+    # VDDL rail below it, joined to the tie of each thin PMOS by a Metal3 riser on two vias of each level
     vddl_y = plan["vddl_y"]
-    rail = wiring.line("VDDL", "Metal3", (left, vddl_y), (right, vddl_y), RAIL)
+    rail = wiring.line("VDDL", "Metal3", (left, vddl_y), (right, vddl_y), VDDL_RAIL)
     ports["VDDL"] = ("Metal3", db.DBox(rail.left, rail.bottom, rail.left + PIN_LENGTH, rail.top))
     for key in order:
         if key == "hold":
             continue
         tie = placed[key].port("VDDL")[1]
         x, y = snap(tie.center().x), snap(tie.center().y)
-        wiring.stack("VDDL", "Metal1", "Metal3", x, y, joins=[tie])
-        wiring.line("VDDL", "Metal3", (x, y), (x, vddl_y), WIRE)
+        offset = (VIA + RULES["Vn.b"]) / 2
+        for metal in ("Metal2", "Metal3"):
+            wiring.wire("VDDL", metal, db.DBox(x - RISER / 2, y - VIA_PAD / 2, x + RISER / 2, y + VIA_PAD / 2),
+                        joins=[tie])
+        for dx in (-offset, offset):
+            wiring.cut("Via1", x + dx, y)
+            wiring.cut("Via2", x + dx, y)
+        wiring.line("VDDL", "Metal3", (x, y), (x, vddl_y), RISER)
 
     # exits into the gaps, Metal4 along the track and Metal5 across the row
     def exit_x(key, side, slot):
@@ -379,7 +418,6 @@ def _lane(wiring, placed, plan, band, ports):
             reach[net] = (min(reach.get(net, (y, y))[0], y), max(reach.get(net, (y, y))[1], y))
 
     # buses, from the band, the VDDH rail or the lowest stub to the highest stub, or to the top edge for a pin
-    top_edge = snap(plan["column_top"] + BAND_MARGIN)
     buses = {}
     for net in plan["lane_nets"]:
         x = plan["bus_x"][net]
@@ -388,7 +426,7 @@ def _lane(wiring, placed, plan, band, ports):
             bottom = plan["vddh_y"]
         else:
             bottom = band.y.get(net, reach[net][0])
-        top = top_edge if net in PINNED_NETS else reach[net][1]
+        top = reach[net][1]
         bus = buses[net] = wiring.line(net, "Metal4", (x, bottom), (x, top), width)
         for stub_x, stub_y in joins[net]:
             wiring.via(net, "Metal3", "Metal4", stub_x, stub_y)
@@ -396,8 +434,6 @@ def _lane(wiring, placed, plan, band, ports):
             wiring.stack(net, "Metal2", "Metal4", x, bottom)
         elif net in band.y:
             band.join_from_above(net, x)
-        if net in PINNED_NETS:
-            ports[net] = ("Metal4", db.DBox(bus.left, top - PIN_LENGTH, bus.right, bus.top))
     return buses
 
 
@@ -473,28 +509,27 @@ def _bit(port):
 # switches and array supplies
 
 def _switch(wiring, placed, band, side, ports):
-    """Carry the top plate on TopMetal1 from the array's TOP port down to the switch's drain, and the switch's gate,
-    source and tie down to their tracks on Metal4"""
+    """Carry the top plate on TopMetal1 from the array's TOP port down to the switch's pad, and the switch's gate and
+    tie down to their tracks on Metal4"""
     top_net = "ON" if side == "P" else "OP"
     switch = placed[f"switch{side}"]
     outward = -1 if side == "P" else 1
+    dbu = wiring.dbu
 
-    # top plate: the array's bar continues down over the switch, then a stack down to the drain strap
+    # top plate: the array's bar continues down onto the switch's own TopMetal1 pad
     bar = placed[f"array{side}"].port("TOP")[1]
-    strap = switch.port("TOP")[1]
-    x, y = snap(strap.center().x), snap(strap.center().y)
-    half = TOP_VIA_PAD["TopMetal1"] / 2
-    plate = wiring.wire(top_net, "TopMetal1", db.DBox(bar.left, y - half, bar.right, bar.bottom + 0.1), joins=[bar])
-    wiring.stack(top_net, "Metal2", "TopMetal1", x, y, joins=[strap])
+    pad = switch.shapes("TopMetal1").bbox().to_dtype(dbu)
+    plate = wiring.wire(top_net, "TopMetal1", db.DBox(bar.left, pad.top - TOP_VIA_PAD["TopMetal1"], bar.right,
+                                                      bar.bottom + 0.1), joins=[bar, pad])
     ports[top_net] = ("TopMetal1", db.DBox(plate.left, plate.bottom, plate.right, plate.bottom + TOP_VIA_PAD["TopMetal1"]))
 
-    # gate outward of the strap's far side, source and tie on the near side, each on a Metal1 extension
+    # gate on the side towards the column, tie on the outer side, each on a Metal1 extension
     box = switch.box()
-    for port_name, net, slot in (("P1T", "P1T", 0), ("VCMT", "VCMT", 0), ("VSS", "VSS", 1)):
+    for port_name, net in (("P1T", "P1T"), ("VSS", "VSS")):
         port_box = switch.port(port_name)[1]
         direction = -outward if port_name == "P1T" else outward
         edge = box.right if direction > 0 else box.left
-        x = snap(edge + direction * (SWITCH_EXIT + slot * EXIT_PITCH))
+        x = snap(edge + direction * SWITCH_EXIT)
         y = snap(port_box.center().y)
         extension = db.DBox(min(port_box.left, x - VIA_PAD / 2), port_box.bottom, max(port_box.right, x + VIA_PAD / 2),
                             port_box.top)
@@ -502,6 +537,38 @@ def _switch(wiring, placed, band, side, ports):
         wiring.stack(net, "Metal1", "Metal4", x, y, joins=[port_box])
         wiring.line(net, "Metal4", (x, y), (x, band.y[net]), WIRE)
         band.join_from_above(net, x)
+
+
+def _vcmt(wiring, placed, band, ports):
+    """Join the source plates of both switches on a TopMetal1 trunk below them and on the band track.
+
+    Each plate continues down on Metal4 to a landing on the trunk, with via arrays up to it, and on to the track. The
+    trunk keeps VCMT_CLEAR from the top plate's pad on each switch, because every fF there adds to C_p.
+    """
+    dbu = wiring.dbu
+    switches = [placed[f"switch{side}"] for side in ("P", "N")]
+    pads = [switch.shapes("TopMetal1").bbox().to_dtype(dbu) for switch in switches]
+    top = snap(min(pad.bottom for pad in pads) - VCMT_CLEAR)
+    plates = [switch.port("VCMT")[1] for switch in switches]
+    enclosure = TOP_VIA_PAD["TopMetal1"] / 2 - RULES["TV1.a"] / 2
+    left = min(plate.left for plate in plates) - enclosure
+    right = max(plate.right for plate in plates) + enclosure
+    trunk = wiring.wire("VCMT", "TopMetal1", db.DBox(left, top - VCMT_WIDTH, right, top))
+    ports["VCMT"] = ("TopMetal1", db.DBox(trunk.left, trunk.bottom, trunk.left + PIN_LENGTH, trunk.top))
+
+    # each plate's Metal4 down to a landing on the trunk, with Via4 and TopVia1 arrays
+    for switch, plate in zip(switches, plates):
+        stack = switch.shapes("Metal4").interacting(db.Region(plate.to_itype(dbu))).bbox().to_dtype(dbu)
+        landing = db.DBox(stack.left, top - enclosure - VCMT_LANDING, stack.right, top - enclosure)
+        wiring.wire("VCMT", "Metal4", db.DBox(stack.left, landing.bottom, stack.right, stack.top), joins=[stack])
+        wiring.wire("VCMT", "Metal5", landing)
+        wiring.cut_array("Via4", landing.enlarged(-RULES["V4.c1"], -RULES["V4.c1"]))
+        wiring.cut_array("TopVia1", landing.enlarged(-RULES["TV1.c"], -RULES["TV1.c"]))
+
+        # Carry on down to the band track.
+        x = snap(stack.center().x)
+        wiring.line("VCMT", "Metal4", (x, landing.bottom), (x, band.y["VCMT"]), WIRE, joins=[stack])
+        band.join_from_above("VCMT", x)
 
 
 def _array_supplies(wiring, placed, band, side):
@@ -535,6 +602,156 @@ def _array_supplies(wiring, placed, band, side):
     x = snap(pad.center().x)
     wiring.wire("VCM", "Metal4", db.DBox(x - WIRE / 2, band.y["VCM"], x + WIRE / 2, pad.top), joins=[pad])
     band.join_from_above("VCM", x)
+
+
+# supply mesh
+
+def _spans(wiring, net, layer_name, band, minimum):
+    """The x spans of a band where a plate of a net keeps its space on a layer, and KEEP_OUT from the wires of the
+    timed nets on every layer"""
+    others = wiring.others(net, layer_name)
+    grow = round((KEEP_OUT - SPACE[layer_name]) / wiring.dbu)
+    for metal in METALS:
+        for timed in TIMED_NETS:
+            if timed in wiring.drawn[metal]:
+                others += wiring.drawn[metal][timed].sized(grow)
+    return free_spans(others, band, SPACE[layer_name], wiring.dbu, minimum)
+
+
+def _mesh_plates(wiring, cuts, net, band, joins=()):
+    """Fill a band with plates of Metal2 to Metal5 wherever each keeps its space, joined by arrays of vias, and
+    return the Metal5 plates. The Metal2 plate is one box, which must fit; Metal3 and Metal4 keep SPACE from the
+    band's top, where the cells' own stubs may end."""
+    plates = {"Metal2": [wiring.wire(net, "Metal2", band, joins)]}
+    upper = db.DBox(band.left, band.bottom, band.right, band.top - SPACE["Metal3"])
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        area = band if metal == "Metal5" else upper
+        plates[metal] = [wiring.wire(net, metal, db.DBox(low, area.bottom, high, area.top))
+                         for low, high in _spans(wiring, net, metal, area, APRON)]
+    for via, lower, upper_metal in (("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"),
+                                    ("Via4", "Metal4", "Metal5")):
+        for below in plates[lower]:
+            for above in plates[upper_metal]:
+                overlap = below & above
+                if not overlap.empty() and overlap.width() > 0 and overlap.height() > 0:
+                    cuts.grid(via, inside(via, overlap))
+    for plate in plates["Metal5"]:
+        cuts.grid("TopVia1", db.DBox(plate.left + RULES["TV1.c"], plate.bottom + RULES["TV1.c"],
+                                     plate.right - RULES["TV1.c"], plate.top - RULES["TV1.c"]))
+    return plates["Metal5"]
+
+
+def _row_mesh(wiring, cuts, placed, row, plan, ports):
+    """Plates under the VSS rail and over each ring top, fed from TopMetal1 straps: VSS along the bottom of the row,
+    VDDH over the ring tops, and VDDL over its rail. Return the straps of VSS and VDDH for the trunks."""
+    order = row["order"]
+    vss_side = placed[order[0]].port("VSS")[1]
+    drop_x = _frame_x(placed["arrayP"].cell, placed["arrayP"].trans)
+    left, right = drop_x - RAIL / 2, plan["row_right"]
+
+    # VSS: plates under the rail
+    rail = db.DBox(left, vss_side.bottom, right, vss_side.top)
+    apron = db.DBox(left, snap(rail.bottom - APRON), right, rail.bottom)
+    _mesh_plates(wiring, cuts, "VSS", apron, joins=[rail])
+
+    # Close the gap to the Metal4 drop from the P-side array, which ends just above the plates.
+    wiring.wire("VSS", "Metal4", db.DBox(drop_x - WIRE, apron.top - SPACE["Metal4"], drop_x + WIRE, rail.center().y))
+
+    # VDDH: plates over each ring top
+    tops = {}
+    for key in order:
+        ring_top = _ring_top(placed[key], "VDDH")
+        tops[key] = db.DBox(ring_top.left, ring_top.top, ring_top.right, snap(ring_top.top + APRON))
+        _mesh_plates(wiring, cuts, "VDDH", tops[key], joins=[ring_top])
+
+    # TopMetal1 straps over the plates: VSS, which carries the pin, and VDDH over the code shifters and the hold
+    # logic and over the clock path. A TopMetal2 bridge joins the two VDDH straps over the gap between the clock path
+    # and the hold logic, where P1B and P2 leave on Metal5.
+    vss = wiring.wire("VSS", "TopMetal1", (apron + rail).enlarged(STRAP_MARGIN, STRAP_MARGIN))
+    ports["VSS"] = ("TopMetal1", db.DBox(vss.left, vss.bottom, vss.left + PIN_LENGTH, vss.top))
+    others = [top for key, top in tops.items() if key != "clock"]
+    clock = tops["clock"].enlarged(STRAP_MARGIN, STRAP_MARGIN)
+    strip = db.DBox(min(top.left for top in others), min(top.bottom for top in others), max(top.right for top in others),
+                    max(top.top for top in others)).enlarged(STRAP_MARGIN, STRAP_MARGIN)
+    straps = {"VSS": [vss], "VDDH": [wiring.wire("VDDH", "TopMetal1", clock), wiring.wire("VDDH", "TopMetal1", strip)]}
+    ports["VDDH"] = ("TopMetal1", db.DBox(clock.left, clock.bottom, clock.left + PIN_LENGTH, clock.top))
+    bridge = wiring.wire("VDDH", "TopMetal2", db.DBox(clock.right - BRIDGE, strip.bottom, strip.left + BRIDGE,
+                                                      clock.top))
+    for strap in straps["VDDH"]:
+        _land(cuts, bridge, strap)
+
+    # VDDL: the rail laminated up to Metal5 and a strap over it beside the clock path
+    vddl = db.DBox(strip.left + STRAP_MARGIN, snap(plan["vddl_y"] - VDDL_RAIL / 2), right,
+                   snap(plan["vddl_y"] + VDDL_RAIL / 2))
+    below = [vddl]
+    for metal, via in (("Metal4", "Via3"), ("Metal5", "Via4")):
+        spans = [wiring.wire("VDDL", metal, db.DBox(low, vddl.bottom, high, vddl.top))
+                 for low, high in _spans(wiring, "VDDL", metal, vddl, TOP_VIA_PAD["Metal5"])]
+        for span in spans:
+            for under in below:
+                overlap = span & under
+                if overlap.width() > 0:
+                    cuts.row(via, overlap.left + RULES["Vn.c1"], overlap.right - RULES["Vn.c1"], vddl.center().y)
+        below = spans
+    for span in below:
+        cuts.row("TopVia1", span.left + RULES["TV1.c"], span.right - RULES["TV1.c"], vddl.center().y)
+    strap = wiring.wire("VDDL", "TopMetal1", vddl.enlarged(STRAP_MARGIN, (TOP_VIA_PAD["TopMetal1"] - VDDL_RAIL) / 2))
+    ports["VDDL"] = ("TopMetal1", db.DBox(strap.left, strap.bottom, strap.left + PIN_LENGTH, strap.top))
+    return straps
+
+
+def _supply_trunks(wiring, cuts, placed, row_straps):
+    """TopMetal2 trunks of VSS and VDDH side by side, from the row's straps up across the slices' straps, with
+    TopVia2 wherever a trunk crosses a strap of its net. The first pair crosses the selects of every slice, each
+    further pair those of the slices that reach further right."""
+    slices = [placed[f"slice{bit}"] for bit in SLICE_BITS]
+    ranges = []
+    for found in slices:
+        strap = straps(found.cell)["VSS"][0][1].transformed(found.trans)
+        ranges.append((strap.left + TRUNK_REACH, strap.right - TRUNK_REACH))
+    centres = []
+    edge = max(low for low, _ in ranges)
+    for right in sorted({high for _, high in ranges}):
+        if right - edge >= 2 * TRUNK + TRUNK_SPACE:
+            centres.append(snap((edge + right) / 2))
+            edge = snap(centres[-1] + 2 * TRUNK + 2 * TRUNK_SPACE)
+    for centre in centres:
+        for net, x in (("VSS", centre - (TRUNK + TRUNK_SPACE) / 2), ("VDDH", centre + (TRUNK + TRUNK_SPACE) / 2)):
+            crossed = [found for found, (low, high) in zip(slices, ranges) if low <= centre <= high]
+            landings = [strap for strap in row_straps[net] if strap.left < x < strap.right]
+            landings += [shape.transformed(found.trans) for found in crossed for _, shape in straps(found.cell)[net]]
+            trunk = wiring.wire(net, "TopMetal2", db.DBox(x - TRUNK / 2, min(shape.bottom for shape in landings),
+                                                          x + TRUNK / 2, max(shape.top for shape in landings)))
+            for landing in landings:
+                _land(cuts, trunk, landing)
+
+
+def _land(cuts, trunk, strap):
+    """TopVia2 where a TopMetal2 trunk crosses a TopMetal1 strap"""
+    overlap = trunk & strap
+    cuts.grid("TopVia2", overlap.enlarged(-RULES["TV2.c"], -RULES["TV2.c"]))
+
+
+def _input_trunks(wiring, cuts, placed, plan, ports):
+    """TopMetal2 trunks of the inputs and VCM over the lane, each joined to its net's strap in every slice by
+    TopMetal1 out from the slice's left edge; the pin of each is on that TopMetal1 of the top slice"""
+    right = snap(plan["column_left"] - LANE_CLEAR)
+    for k, net in enumerate(reversed(INPUT_NETS)):
+        x = snap(right - INPUT_TRUNK / 2 - k * (INPUT_TRUNK + TRUNK_SPACE))
+        landings = []
+        for bit in SLICE_BITS:
+            found = placed[f"slice{bit}"]
+            for _, shape in straps(found.cell)[net]:
+                strap = shape.transformed(found.trans)
+                landings.append(wiring.wire(net, "TopMetal1", db.DBox(x - INPUT_TRUNK / 2 - STRAP_MARGIN, strap.bottom,
+                                                                      strap.left + STRAP_MARGIN, strap.top),
+                                            joins=[strap]))
+        trunk = wiring.wire(net, "TopMetal2", db.DBox(x - INPUT_TRUNK / 2, min(shape.bottom for shape in landings),
+                                                      x + INPUT_TRUNK / 2, max(shape.top for shape in landings)))
+        for landing in landings:
+            _land(cuts, trunk, landing)
+        top = max(landings, key=lambda shape: shape.top)
+        ports[net] = ("TopMetal1", db.DBox(top.left, top.bottom, top.left + PIN_LENGTH, top.top))
 
 
 # labels of inner nets

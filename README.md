@@ -47,7 +47,7 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 
 | function | parameters | limits |
 |---|---|---|
-| `mos` | model (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie | l 0.45 um (Gat.a3), 0.40 um (Gat.a4) or 0.13 um (Gat.a1, Gat.a2), w 0.39 um per finger (0.84 um with both straps on Metal2), at most 19 um per finger with a tie |
+| `mos` | model (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), width per finger, length, fingers, gate, source and drain strap layer (Metal1 or Metal2), body tie, narrow stripes | l 0.45 um (Gat.a3), 0.40 um (Gat.a4) or 0.13 um (Gat.a1, Gat.a2), w 0.39 um per finger (0.84 um with both straps on Metal2, 0.60 um with narrow stripes), at most 19 um per finger with a tie |
 | `hv_mos` | kind (`nmos`, `pmos`) and the rest as `mos` | as `mos` |
 | `matched_pair` | model, width and length per finger, fingers of each device, pattern (one period of A and B letters, `ABBA` by default) | w 0.39 um (M1.d), l as `mos`, fingers a whole number of periods, a pattern with equal A and B counts, one centroid and a source/drain assignment |
 | `level_shifter` | pull-down and pull-up pairs (w per finger, l, fingers of each device, pattern), lv input inverter widths | as `matched_pair` and `mos` |
@@ -57,7 +57,7 @@ Each primitive is a function that returns a `klayout.db` cell. Lengths are in um
 | `mim_unit` | unit side, top-plate contact (left out for a dummy) | side 2.36 um (the TopMetal1 strap inside the MIM) to 75 um (MIM.g) |
 | `mim_array` | unit side, rows, columns, group map, dummy ring | as `mim_unit`, with every group of two or more units centred on the array and at most five groups in a row |
 
-The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`. An sg13_hv device is covered by ThickGateOx, an sg13_lv device is not, and the rings are drawn for hv devices only.
+The MOS cell has its gate strap (GatPoly and Metal1, with a Metal2 bar over it if asked) above the diffusion, a Metal1 strap below it and a Metal2 strap across it. With `narrow=True` each diffusion stripe keeps only the Metal1 that its contacts (0.16 um) or its Via1 (0.21 um) need, which leaves less capacitance between source and drain. With `tie=True` a tap strip below the device ties the body (p+ for an NMOS, n+ in the well for a PMOS), so the cell passes the latch-up rules on its own. Inside a ring, draw the device with `tie=False`. An sg13_hv device is covered by ThickGateOx, an sg13_lv device is not, and the rings are drawn for hv devices only.
 
 The matched pair places devices A and B on one diffusion strip in a common-centroid pattern, with a dummy finger at each end whose gate and outer diffusion are on the common source S. A gates join on a poly bar above the strip and B gates on a poly bar below it, each brought out on a Metal2 strap (GA, GB) of the same length, and the drains join on Metal1 straps above (DA) and below (DB) the strip. With a drain at the ends of the pattern (`ABBA`) each dummy is an off device on that drain, which the schematic must hold. With a source at the ends (`AABBBBAA`) the dummies are shorted. Netgen drops a shorted device but the kit's KLayout LVS deck keeps it, so the schematic holds it too, as one NMOS of both dummy fingers with every terminal on S. The cells that carry dummies are:
 
@@ -108,14 +108,14 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `ls_code` | the static code-bit shifter: pull-downs of 2 fingers of 2.0/0.45 um, loads of 2 fingers of 0.39/0.80 um, output inverters | D Q QB VDDL VDDH VSS |
 | `select_s`, `select_l` | gated select driver: a three-input NAND to SELB and a three-input NOR to SEL, with NAND NMOS, NAND PMOS, NOR NMOS and NOR PMOS of 1, 3, 1 and 2 um (`select_s`) or 4, 12 (3 fingers), 4 and 6 (2 fingers) um (`select_l`) | P1BD P1BDB X Y XB YB SEL SELB VDDH VSS |
 | `hold_logic` | the P1B buffer (two inverters of 8/16 um), the P2 delay (two inverters of 0.5/1 um with l 1.5 um), the NAND of P2 and its delayed copy (4/16 um), and the HOLD inverter of 24/16 um; cerise_shift/schematic.py holds these sizes in HOLD_SIZES | P1B P2 P1BD P1BDB HOLD VDDH VSS |
-| `top_switch` | the top-plate switch of one side, an hv NMOS of 10/0.45 um in 4 fingers with its own p+ tie and no ring | TOP P1T VCMT VSS |
+| `top_switch` | the top-plate switch of one side, an hv NMOS of 20/0.45 um in 8 fingers with narrow stripes and no ring. Every drain stripe carries a column of three Via1 to Metal2, the two middle ones on up to a Metal5 plate with two TopVia1 under a TopMetal1 pad for the top plate. The sources join a Metal1 plate below the device, whose lower part holds via arrays up to Metal4 for VCMT, and the p+ tie lies below it | TOP P1T VCMT VSS |
 | `mim_unit` | one `cap_cmim` unit of 5.72 um with its plate straps | TOP BOT |
 | `mim_array` | one side of a channel: 32 units in groups of 16, 8, 4, 2, 1 and 1, common-centroid, in a ring of 28 dummy units | TOP B16 B8 B4 B2 B1A B1B BD VSS |
 | `slice_16`, `slice_8`, `slice_4`, `slice_2`, `slice_1` | the group slice of an N-unit group: four select drivers (`select_l` for 16 and 8 units, `select_s` for the others), eight `tgate_Nu` and two `hold_switch_Nu` | P1BD P1BDB TQ TQB RQ RQB AP AN BP BN HOLD VCM PB NB SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC VDDH VSS |
 
 The hold switch of an N-unit group is drawn by `hold_switch(layout, N)` in cerise_shift/cells.py as a cell named `hold_switch_Nu`, an hv NMOS of 1 um a unit with its own p+ tie, in fingers of at most 4 um as in the slice schematics. It is not signed off on its own.
 
-A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The gates and hold switches are tied to the supply rails, which run on the ring sides of the select drivers. The channel reaches every port from the left edge or from its own top cell:
+A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are placed at the left in two rows of two, with the hold switch and the Metal3 spine that joins their B ports beside them, the four select drivers in a row in the middle, and the N-side gates, spine and hold switch, mirrored, at the right. Code and select nets run on lanes above the select drivers, and AP, AN, BP, BN, VCM and HOLD on lanes below them, so the analog inputs stay apart from the code nets. Every port is joined to its lane by a vertical Metal3 column, which the router of cerise_shift/route.py (shared with the strips) places at the first position that keeps the spacing to everything drawn, with a Metal2 jog where the column above a port is taken. The gates and hold switches are tied to the supply rails, which run on the ring sides of the select drivers. Over each select driver the rails are laminated on Metal2 to Metal5, with a row of vias between each pair of metals, under TopMetal1 straps of VSS and VDDH. Each input has a TopMetal1 strap across the slice, which feeds the A port of each of its gates through Metal5 risers, Metal4 and Metal5 bars and arrays of vias, and VCM runs on a Metal5 lane along the bottom up to bars over the hold switches. The slice records these straps on its cell (`draw.straps`), so that the channel can land TopMetal2 trunks on them. The channel reaches every port from the left edge or from its own top cell:
 
 | ports | layer | position |
 |---|---|---|
@@ -124,13 +124,14 @@ A group slice (cerise_shift/slice.py) is a horizontal band. The P-side gates are
 | NB | Metal5 | a stub from the N-side spine to the right edge |
 | SEL_OD SELB_OD SEL_OC SELB_OC SEL_XD SELB_XD SEL_XC SELB_XC | Metal2 (SELB_XC on Metal4) | the lane above the select drivers, labelled in the top cell |
 | VSS, VDDH rails | Metal1 | 0.4 um wide across the whole band, VSS under the select drivers and VDDH over them, each at the height of its pin stub |
+| VSS, VDDH, AP, AN, BP, BN straps, VCM pad | TopMetal1 | VSS just below its rail, then AP, AN, BP and BN, each 1.9 um wide, and VDDH over its rail; VSS and VDDH span the select drivers, the inputs run from the left edge to their last gate, and the VCM pad lies at the left edge, from the VCM lane up to the top of the VSS strap |
 
-The slice routes on Metal1 to Metal4, and Metal5 holds only the PB and NB stubs and, inside each select driver, the driver's own PMOS stubs. The origin is at the lower left corner. `python3 -m cerise_shift.build build/gds slice_16 slice_8 slice_4 slice_2 slice_1` prints the sizes:
+The slice routes on Metal1 to Metal4. Metal5 holds the PB and NB stubs, the drivers' own PMOS stubs and the bars, risers and lanes of the straps, and TopMetal1 holds only the straps. The origin is at the lower left corner. `python3 -m cerise_shift.build build/gds slice_16 slice_8 slice_4 slice_2 slice_1` prints the sizes:
 
 | cell | width x height |
 |---|---|
-| `slice_16` | 228.02 x 27.38 um |
-| `slice_8` | 174.84 x 27.38 um |
+| `slice_16` | 231.34 x 27.38 um |
+| `slice_8` | 176.50 x 27.38 um |
 | `slice_4` | 122.20 x 23.38 um |
 | `slice_2` | 109.32 x 23.38 um |
 | `slice_1` | 102.88 x 23.38 um |
@@ -145,7 +146,7 @@ The tracking testbench (benches/tgate_tracking.sch) measures the time for each g
 
 ## The channel
 
-`iq_channel` is one channel of the sampler, drawn from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its layout (cerise_shift/channel_layout.py) places the cells as instances, the row of driver cells under a routing band, the six slices in a column above it with a lane of input and code buses at their left, and the two arrays beside the column with each top-plate switch under an outer corner. `signoff run signoff/iq_sampler.toml --only drc,lvs,pex` checks its layout, and `make rings` holds it to the guard-ring rule. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors. The simulator settings of the channel testbenches are held in one table of cerise_shift/schematic.py. `python3 study/bench_settings.py` compares them with the reference settings, and `python3 study/run_cost.py` prints the CPU of every run of the last `signoff run signoff/iq_sampler.toml`.
+`iq_channel` is one channel of the sampler, drawn from the cells above: the P-side and N-side arrays, the top-plate switches, 48 transmission gates, the hold switches, the clock path, 12 code shifters and 24 select drivers. doc/iq_channel.rst describes it and its results. Its layout (cerise_shift/channel_layout.py) places the cells as instances, the row of driver cells under a routing band, the six slices in a column above it with a lane of input and code buses at their left, and the two arrays beside the column with each top-plate switch under an outer corner. TopMetal1 straps over the row and TopMetal2 trunks over the column and the lane bring VSS, VDDH, the inputs and VCM to every slice, and a TopMetal1 trunk joins the sources of both top-plate switches to VCMT. `signoff run signoff/iq_sampler.toml --only drc,lvs,pex` checks its layout, and `make rings` holds it to the guard-ring rule. Its schematic, the select drivers and the six channel testbenches are drawn by `python3 -m cerise_shift.schematic`, so edit cerise_shift/schematic.py and run that command, never the drawn files. `python3 -m cerise_shift.channel codes` (or `order`) and `python3 -m cerise_shift.spectrum sfdr` (or `ripple`, `ripple_hv`) print the figures of a channel testbench from its data file, and `python3 -m cerise_shift.netlist build/netlist/iq_channel.spice iq_channel` counts its transistors. The simulator settings of the channel testbenches are held in one table of cerise_shift/schematic.py. `python3 study/bench_settings.py` compares them with the reference settings, and `python3 study/run_cost.py` prints the CPU of every run of the last `signoff run signoff/iq_sampler.toml`.
 
 The channel rows simulate a reduced form of Magic's RC extraction. `make` writes Magic's netlist to build/extracted/magic/iq_channel.spice and reduces it with `python3 -m cerise_shift.reduce build/extracted/magic/iq_channel.spice build/extracted/iq_channel.rc.spice`. The reduction never shorts, joins or eliminates anything on the reset path (`--reset`, by default the top plates, the bottom plates, the inputs and VCMT) and never joins a device of the clock path (`--clock-prefix`). It shorts a supply network only where `--merge` names it, and it shorts resistors below 50 ohm (`--join-ohm`) and joins the fingers that then meet only on the nets that `--join` names. Every device is written at the position of its first finger in Magic's netlist. By default `--merge` and `--join` name no net, so the channel stays whole until a second simulation proves a join. Until then the Makefile (`REDUCE_OPTIONS`) still asks for the former reduction, which merges VSS, VDDH, VDDL and VCM, joins every net and keeps nothing whole, and which the second simulation does not prove. signoff/iq_sampler.toml names the result as the channel's extracted netlist. Section "Reduced extraction" of *iq_channel* gives the rules and the second simulation against the full netlist. `python3 study/reduction_proof.py` runs every channel row at its corners on both netlists and compares their figures row by row, and `--bench` and `--corner` run a part of it.
 
