@@ -200,6 +200,81 @@ to E5 from a reading of the plan with the work items for build steps 5 to 7.
      - The C_p count of the extracted channel (see `Results of build step 6`_), then of the block
      - 6, 7
 
+Findings after build step 6
+===========================
+
+M1 to M4 come from runs on the landed channel (a fresh-clone ``.ci/run``, and
+short ss_hot runs of the codes testbench on Magic's full RC netlist and on
+variants of it), and S1 to S5 from a reading of the plan with the work items
+for build steps 6a, 6b and 7. The review itself (*Design review of the I/Q
+sampler plan*, section Review after build step 6) names S1 to S5 R1 to R5;
+they are renamed here so that they do not clash with R1 to R12 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 12 25 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - M1
+     - On Magic's full RC netlist the phase error read 1.178 degrees at ss_hot (limit 1.0), against 0.759 on the reduced netlist. Every held sample kept 0.6 % of the one before: the selects closed 3.6 to 6 ns after the CLK fall, the floating bottom plates followed the top-plate reset, and the kick when the selects closed decayed through the top-plate switch with a time constant of 0.96 ns.
+     - Breaks phase_error after extraction
+     - The selects close as early as the order allows, the reset path is sized and routed for it, and the codes testbench measures the memory, held to at most 0.05 % on the full netlist.
+     - The memory row, and the codes row on the full netlist (see `Results of build step 6a`_)
+     - 6a
+   * - M2
+     - The offset cycle of the codes testbench was the first cycle after the start from zero. It read 1.9 mV off a steady common-mode cycle at ss_hot, which the superposition turned into a leak of the other input into the 0 degree code.
+     - Wrong figure
+     - A warm-up cycle comes before the offset cycle.
+     - The codes testbench (see `Results of build step 6a`_)
+     - 6a
+   * - M3
+     - K2 was wrong: the specification asks that CI end within 60 minutes, and 120 minutes is only where a run is cut off. A fresh-clone ``.ci/run`` took 43 minutes and 188 CPU minutes on 8 cores, and the ripple testbench took half of ngspice's time to resolve a spur that lies on the numerical floor, 45 dB under the limit.
+     - Breaks the CI limit
+     - The CI row is 60 minutes and 200 CPU minutes, with 120 as the goal. A setting is proved on the figures that it can move, and a testbench's numerical floor must stay 20 dB under its limit.
+     - The timed fresh-clone run of step 6b
+     - 6b
+   * - M4
+     - Up to about 100 ohm of VSS and VDDH wiring lay between a port and a driver. On the full netlist the XD selects of groups 3 to 0 never turned on after a code change at ss_cold with VDDL at 1.0 V, and the order margin was 6 to 9 ps shorter than on the reduced netlist.
+     - Breaks order and the 1.0 V row after extraction
+     - VSS and VDDH reach every driver through a mesh, at most 10 ohm from the port to any driver's source.
+     - ``python3 -m cerise_shift.supply`` on the full netlist, and the order and low_logic_supply rows on it (see `Results of build step 6a`_)
+     - 6a
+   * - S1
+     - Joining fingers alone moved the tt phase error by 0.063 degrees (tolerance 0.02) and the ss_cold order by 5.2 ps (tolerance 5), and the supplies behind a 10 ohm mesh still moved the order by about 4 ps.
+     - The reduction cannot be proved
+     - A supply is shorted only behind the mesh, where the comparison holds, and fingers are joined only on nets where a second simulation holds the join.
+     - The reduction's proof, step 6b
+     - 6b
+   * - S2
+     - The memory is exponential in the reset time constant, which the reduction shortened (0.80 against 0.96 ns), so a reduced 0.05 % can hide a full 0.08 %.
+     - A failing channel passes
+     - Nothing on the reset path is shorted or joined, and the memory must agree within 0.01 %.
+     - The reduction's rules (``python3 -m cerise_shift.reduce``, tests/test_reduce.py) and its proof, step 6b
+     - 6b
+   * - S3
+     - A 1 dB proof of the ripple spur cannot hold where the spur lies on the numerical floor, the reference deck stopped with "Timestep too small" on the full netlist, and a full-netlist pass of every row is about 640 CPU minutes.
+     - The reduction cannot be proved
+     - The ripple proof takes the floor of both netlists at least 20 dB under the limit, and 1 dB only where the spur stands 20 dB above the floor; the ripple deck must complete on the full netlist.
+     - The reduction's proof, step 6b
+     - 6b
+   * - S4
+     - Step 7 adds about 320 channel cycles, 95 to 150 CPU minutes, and the CI row left nothing for it.
+     - Breaks the CI limit
+     - Step 7 gets 60 CPU minutes of the 200, and step 6b aims at 140 for what is built now.
+     - The timed runs of steps 6b and 7
+     - 6b, 7
+   * - S5
+     - The kit's MOS subcircuits draw mismatch per instance, in netlist order from the seed, so a joined or reordered clock path draws a different circuit for the same sample.
+     - The skew Monte Carlo cannot be proved
+     - Clock-path devices are never joined, and the reduction writes the instances in the full netlist's order.
+     - The reduction's rules (tests/test_reduce.py), then the skew Monte Carlo, step 7
+     - 6b, 7
+
 Results of build step 2
 =======================
 

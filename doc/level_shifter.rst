@@ -152,17 +152,17 @@ the later of the two, which is the tracking edge at every corner.
      - ff_cold
      - sf_cold
    * - sampling edge (ps)
-     - 281.8
-     - 404.4
-     - 305.9
-     - 207.2
-     - 261.6
+     - 282.3
+     - 405.2
+     - 306.5
+     - 207.5
+     - 262.1
    * - clock_delay, tracking edge (at most 2500 ps)
-     - 1282
-     - 1858
-     - 1315
-     - 927
-     - 1078
+     - 1286
+     - 1865
+     - 1320
+     - 930
+     - 1082
    * - clock_sample_supply (at most 0.27 ps/mV)
      - 0.0003
      - 0.0006
@@ -176,27 +176,28 @@ the later of the two, which is the tracking edge at every corner.
      - 197
      - 219
    * - clock_power (at most 300 uW)
-     - 280.3
-     - 281.4
-     - 274.1
-     - 281.9
-     - 277.9
+     - 280.8
+     - 282.0
+     - 274.6
+     - 282.4
+     - 278.5
    * - clock_low_supply, stretch, VDDL and CLK at 1.0 V (at most 2500 ps)
      -
-     - 2353
-     - 1913
+     - 2363
+     - 1920
      -
-     - 1516
+     - 1522
    * - ls_code_delay (at most 2500 ps)
-     - 1299
-     - 1968
-     - 1382
-     - 871
-     - 1198
+     - 1315
+     - 1993
+     - 1398
+     - 881
+     - 1212
 
 Every row is met. The closest are the tracking edge at ss_hot (74 % of its
-limit) and the stretch row at ss_hot (94 %). These figures are those of the
-clock path whose P1B follows Y and P2 (build step 6a). The earlier path, whose
+limit) and the stretch row at ss_hot (95 %). These figures are those of the
+clock path whose P1B follows Y and P2, with the source bars of its pairs strapped
+to their rings at every free place (build step 6a). The earlier path, whose
 P1B followed P1T through three inverters, read a tracking edge of 1797 ps and
 a stretch figure of 2224 ps at ss_hot; the inverter that the new path hangs on
 Y, and the cell's 0.8 um of extra width, slow the tracking edge by 3 to 4 %.
@@ -210,15 +211,15 @@ sampling edge: 1.40 ps against 3.3 ps. ``python3 study/samples.py`` reads the 40
 samples that the run left and gives their summary::
 
    sample_ps over 40 samples in build/signoff/primitives/spec/clock
-   mean 282.04, sigma 1.396, least 278.49, greatest 284.65
-      278.49 to    279.26    2  ##
-      279.26 to    280.03    1  #
-      280.03 to    280.80    5  #####
-      280.80 to    281.57    3  ###
-      281.57 to    282.34   11  ###########
-      282.34 to    283.11    8  ########
-      283.11 to    283.88    7  #######
-      283.88 to    284.65    3  ###
+   mean 282.55, sigma 1.399, least 278.99, greatest 285.16
+      278.99 to    279.76    2  ##
+      279.76 to    280.53    1  #
+      280.53 to    281.30    5  #####
+      281.30 to    282.08    3  ###
+      282.08 to    282.85   11  ###########
+      282.85 to    283.62    8  ########
+      283.62 to    284.39    7  #######
+      284.39 to    285.16    3  ###
 
 Ratio margin
 ============
