@@ -32,34 +32,34 @@ C {devices/lab_pin.sym} 80 -100 0 1 {name=l21 lab=vcmt}
 C {devices/lab_pin.sym} -40 -200 0 0 {name=l22 lab=vddl}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l23 lab=vddh}
 C {devices/lab_pin.sym} -40 200 0 0 {name=l24 lab=vss}
-C {devices/vsource.sym} 260 0 0 0 {name=Vddl value="dc \{vdd\}"}
+C {devices/vsource.sym} 260 0 0 0 {name=Vddl value="PWL(0 0 1n \{vdd\})"}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l25 lab=vddl}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l26 lab=0}
-C {devices/vsource.sym} 520 0 0 0 {name=Vddh value="dc \{vddh\}"}
+C {devices/vsource.sym} 520 0 0 0 {name=Vddh value="PWL(0 0 1n \{vddh\})"}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l27 lab=vddh}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l28 lab=0}
 C {devices/vsource.sym} 780 0 0 0 {name=Vvss value="0"}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l30 lab=0}
-C {devices/vsource.sym} 1040 0 0 0 {name=Vvcm value="1.65"}
+C {devices/vsource.sym} 1040 0 0 0 {name=Vvcm value="PWL(0 0 1n 1.65)"}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l31 lab=vcm}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l32 lab=0}
-C {devices/vsource.sym} 1300 0 0 0 {name=Vvcmt value="1.0"}
+C {devices/vsource.sym} 1300 0 0 0 {name=Vvcmt value="PWL(0 0 1n 1.0)"}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l33 lab=vcmt}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l34 lab=0}
 C {devices/vsource.sym} 1560 0 0 0 {name=Vclk value="PULSE(0 \{vdd\} 10n 50p 50p 9.95n 20n)"}
 C {devices/lab_pin.sym} 1560 -30 0 1 {name=l35 lab=clk}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l36 lab=0}
-C {devices/vsource.sym} 1820 0 0 0 {name=Vap value="PWL(0 2.15)"}
+C {devices/vsource.sym} 1820 0 0 0 {name=Vap value="PWL(0 0 1n 2.15)"}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l37 lab=ap}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l38 lab=0}
-C {devices/vsource.sym} 0 240 0 0 {name=Van value="PWL(0 1.15)"}
+C {devices/vsource.sym} 0 240 0 0 {name=Van value="PWL(0 0 1n 1.15)"}
 C {devices/lab_pin.sym} 0 210 0 1 {name=l39 lab=an}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l40 lab=0}
-C {devices/vsource.sym} 260 240 0 0 {name=Vbp value="PWL(0 1.65)"}
+C {devices/vsource.sym} 260 240 0 0 {name=Vbp value="PWL(0 0 1n 1.65)"}
 C {devices/lab_pin.sym} 260 210 0 1 {name=l41 lab=bp}
 C {devices/lab_pin.sym} 260 270 0 1 {name=l42 lab=0}
-C {devices/vsource.sym} 520 240 0 0 {name=Vbn value="PWL(0 1.65)"}
+C {devices/vsource.sym} 520 240 0 0 {name=Vbn value="PWL(0 0 1n 1.65)"}
 C {devices/lab_pin.sym} 520 210 0 1 {name=l43 lab=bn}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l44 lab=0}
 C {devices/vsource.sym} 780 240 0 0 {name=Vt5 value="PWL(0 0 32n 0 32.1n \{vdd\} 52n \{vdd\} 52.1n 0 72n 0 72.1n \{vdd\})"}

@@ -7,7 +7,7 @@ import shutil
 from typing import NamedTuple
 
 from cerise_shift import codegen
-from cerise_shift.channel import INPUTS, PERIOD, SELECTS, WARM_UP, Word, codes_schedule, complement, order_schedule
+from cerise_shift.channel import INPUTS, PERIOD, SELECTS, VCM, WARM_UP, Word, codes_schedule, complement, order_schedule
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_SYMBOLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
@@ -361,9 +361,19 @@ SWITCH_AT = 12e-9
 EDGE = 0.1e-9
 
 
+# Every source ramps from 0 V to its first level over the first ns. Started from zero (uic) with the levels applied
+# at once, Magic's full netlist of the channel stopped at 1 to 2 ps with "Timestep too small".
+RAMP = 1e-9
+
+
+def ramp(level):
+    """PWL text that rises from 0 V to a level over RAMP and stays there"""
+    return f"PWL(0 0 {RAMP * 1e9:g}n {level})"
+
+
 def pwl(values, first_switch=SWITCH_AT):
     """PWL text that holds values[k] through cycle k and changes during the hold of the cycle before"""
-    points = [f"0 {values[0]}"]
+    points = ["0 0"] if values[0] in ("0", "0.0") else ["0 0", f"{RAMP * 1e9:g}n {values[0]}"]
     for k in range(1, len(values)):
         if values[k] == values[k - 1]:
             continue
@@ -375,28 +385,34 @@ def pwl(values, first_switch=SWITCH_AT):
 def bench_sheet(title, note, words, inputs, control, supplies=None):
     """The channel under test with its supplies, CLK, code and input sources, and 10 fF on each output
 
-    inputs is one dict of AP, AN, BP and BN levels a cycle, or one dict of source values for the whole run;
-    supplies may replace the value of vddl or vddh.
+    inputs is one dict of AP, AN, BP and BN levels a cycle, or one dict of tones about the common mode for the
+    whole run; ripples may add a tone to vddl or vddh.
     """
-    supplies = {"vddl": "dc \\{vdd\\}", "vddh": "dc \\{vddh\\}"} | (supplies or {})
+    ripples = supplies or {}
     sheet = Sheet(title, note)
     sheet.place("xschem/iq_channel.sym", "Xdut", CHANNEL_NETS)
 
-    def source(name, net, value):
-        sheet.place("devices/vsource.sym", name, {"p": net, "m": "0"}, f'value="{value}"')
+    def source(name, net, value, minus="0"):
+        sheet.place("devices/vsource.sym", name, {"p": net, "m": minus}, f'value="{value}"')
 
-    # supplies and references
-    source("Vddl", "vddl", supplies["vddl"])
-    source("Vddh", "vddh", supplies["vddh"])
+    # supplies and references, a ripple riding on its supply's ramp
+    for supply, level in (("vddl", "\\{vdd\\}"), ("vddh", "\\{vddh\\}")):
+        name = f"V{supply[1:]}"
+        if supply in ripples:
+            source(f"{name}_ripple", supply, ripples[supply], f"{supply}_dc")
+            source(name, f"{supply}_dc", ramp(level))
+        else:
+            source(name, supply, ramp(level))
     source("Vvss", "vss", "0")
-    source("Vvcm", "vcm", "1.65")
-    source("Vvcmt", "vcmt", "1.0")
+    source("Vvcm", "vcm", ramp(1.65))
+    source("Vvcmt", "vcmt", ramp(1.0))
     source("Vclk", "clk", "PULSE(0 \\{vdd\\} 10n 50p 50p 9.95n 20n)")
 
-    # inputs and code bits, one value a cycle
+    # inputs and code bits, one value a cycle, or tones riding on the ramp of the common mode
     for net in ("ap", "an", "bp", "bn"):
         if isinstance(inputs, dict):
-            source(f"V{net}", net, inputs[net])
+            source(f"V{net}", net, inputs[net], f"{net}_cm")
+            source(f"V{net}_cm", f"{net}_cm", ramp(f"{VCM:g}"))
         else:
             source(f"V{net}", net, pwl([f"{level[net]:g}" for level in inputs]))
     for word in ("t", "r"):
@@ -511,13 +527,13 @@ def order_bench():
 
 SAMPLE_RATE = 1 / PERIOD
 # ripple of 100 mV on one supply, 3/32 of the sample rate
-RIPPLE = "SIN(\\{{{supply}\\}} 0.1 {frequency:.10g})"
+RIPPLE = "SIN(0 0.1 {frequency:.10g})"
 
 
 def quadrature_inputs(tone_hz):
-    """Q role: the own input is VQ = sin, the other input VI = cos, each 0.5 V a side about 1.65 V"""
+    """Q role: the own input is VQ = sin, the other input VI = cos, each 0.5 V a side about the common mode"""
     def sine(phase_deg):
-        return f"SIN(1.65 0.5 {tone_hz:.10g} 0 0 {phase_deg:g})"
+        return f"SIN(0 0.5 {tone_hz:.10g} 0 0 {phase_deg:g})"
 
     return {"ap": sine(0), "an": sine(180), "bp": sine(90), "bn": sine(270)}
 
@@ -539,8 +555,7 @@ def sfdr_bench():
 def ripple_bench(supply):
     note = (f"The Q role at the 0 degree code, tones at 15/32 of the sample rate and 100 mV of ripple at 3/32 "
             f"on {supply.upper()}, a warm-up cycle and 32 samples.")
-    parameter = {"vddl": "vdd", "vddh": "vddh"}[supply]
-    ripple = RIPPLE.format(supply=parameter, frequency=3 / 32 * SAMPLE_RATE)
+    ripple = RIPPLE.format(frequency=3 / 32 * SAMPLE_RATE)
     bench = "ripple" if supply == "vddl" else "ripple_hv"
     return tone_bench(bench, f"Channel {supply.upper()} ripple testbench", note, 0.0, 15, 32, {supply: ripple})
 

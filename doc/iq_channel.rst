@@ -445,6 +445,83 @@ the switch's own: its narrow stripes, via columns and TopMetal1 pad hold
 0.64 fF to VSS), against 3.04 fF extracted in the channel, where 6.0 um2 of the
 array's TopMetal1 bar lies outside the array.
 
+Track settling
+==============
+
+At the start of tracking the top plate must settle from the previous sample
+before the next one is taken. HOLD opens first, and the bottom plates then
+float until their selects close, so they follow the top-plate reset. When the
+selects close they kick the top plate, which recovers through the top-plate
+switch. What is left of the kick at the sampling edge stays in the next
+sample, and the superposition of the codes testbench reads it as a part of
+the present cycle: a memory m adds up to about 6 m radians of phase error to a
+code built from six configuration cycles. The memory row holds the share at
+most 0.05 % at tt, ss_hot and ff_cold (memory_pct of the codes testbench,
+`Codes`_).
+
+On the first layout the selects closed 3.6 to 6 ns after the CLK fall at
+ss_hot, because P1B followed P1T, whose rise a weak load sets, through three
+inverters, the P1B buffer and the select gates. The top plate then recovered
+through a 10 um switch and about 160 ohm of VCMT and top-plate wiring with a
+time constant of 0.96 ns, and every held sample kept 0.6 % of the one before.
+On Magic's full netlist the phase error read 1.178 degrees at ss_hot. Four
+changes of build step 6a remove the memory:
+
+- P1B is the inverse of the NAND of YB (Y inverted) and P2N in the clock
+  path, so it closes as soon as P2 is off instead of after the P1T rise
+  (*Clock path and level shifters*, section Circuit). At ss_hot on the full
+  netlist SEL5_OD now starts to rise 2.53 ns after the CLK fall and is fully on
+  at 4.87 ns, 1.1 ns earlier than before, while HOLD is off at 1.5 ns.
+- The top-plate switch is 20/0.45 um in 8 fingers, twice its former width,
+  which halves its on-resistance and adds 3.4 fF to C_p.
+- The reset path is drawn wide. VCMT runs on a TopMetal1 trunk, the inputs on
+  TopMetal2 trunks, and the top plate reaches the switch through via arrays
+  (`Supply mesh`_ gives the resistances).
+- The HOLD driver is 24/16 um and the PMOS of its NAND 16 um, twice their
+  former width. With the supplies meshed, the clock path's P1T rose only 31 ps
+  after HOLD was fully off at ff_cold, and the wider driver restores the
+  interval to 206 ps.
+
+Each step was tried on Magic's netlist of the channel at ss_hot with a short
+deck of five cycles (a warm-up, an offset, a full-scale own-input cycle and two
+common-mode cycles, in the base configuration). The deck was written for the
+trial and is not kept. The first three rows ran at reltol 3e-4 and the last
+two at reltol 1e-4, both with KLU. Its memory, as the codes testbench defines
+it:
+
+.. list-table:: Memory at ss_hot on Magic's full netlist, short deck
+   :header-rows: 1
+
+   * - Channel
+     - Differential
+     - OP
+     - ON
+   * - first layout
+     - 0.612 %
+     - 0.776 %
+     - 0.448 %
+   * - P1B after Y and P2
+     - 0.208 %
+     - 0.275 %
+     - 0.141 %
+   * - the same, top-plate switch at m=2 in the netlist
+     - 0.024 %
+     - 0.043 %
+     - 0.005 %
+   * - drawn 20 um switch and reset path, without the mesh
+     - 0.0045 %
+     - 0.0038 %
+     - 0.0052 %
+   * - with the supply mesh
+     - 0.0048 %
+     - 0.0019 %
+     - 0.0077 %
+
+The same deck read 0.042 % on the ON plate at ff_cold at reltol 3e-4 and
+0.004 % at reltol 1e-4 on the same netlist, and the held outputs showed the
+3e-4 difference arising at the sampling edge of two cycles with equal inputs,
+so the codes testbench runs at reltol 1e-4 (`Simulator settings`_).
+
 Reduced extraction
 ==================
 
@@ -764,7 +841,11 @@ loads each output with 10 fF. The codes and order testbenches change codes
 and inputs 2 ns into the hold phase. A held output is read 1 ns before the CLK
 fall that ends its hold. Every testbench starts from zero (``uic``), because
 the operating point of the latches did not converge at ff_cold and at ss_cold
-with VDDL at 1.0 V, and the first 10 ns of tracking settle every node.
+with VDDL at 1.0 V, and the first 10 ns of tracking settle every node. Every
+source ramps from 0 V to its first level over the first nanosecond, and a tone
+or a ripple rides on the ramp of its level through a second source in series.
+With every level applied at once, Magic's full netlist of the channel stopped
+at 1 to 2 ps with "Timestep too small" at ss_hot and ss_cold.
 
 Codes
 -----

@@ -40,7 +40,7 @@ PATIENCE = 8
 
 MAX_JOBS = 3
 
-RIPPLE_SOURCE = re.compile(r"^(V\S*\s+\S+\s+\S+\s+SIN\(\s*\{(?:vdd|vddh)\}\s+)(\S+)(\s.*)$", re.M | re.I)
+RIPPLE_SOURCE = re.compile(r"^(V\S*_ripple\s+(?:vddl|vddh)\s+\S+\s+SIN\(\s*0\s+)(\S+)(\s.*)$", re.M | re.I)
 ELEMENT = re.compile(r"^[A-Za-z]")
 
 

@@ -96,9 +96,11 @@ cell = "iq_channel"
 corners = ["tt"]
 """
 RIPPLE_DECK = """* Channel ripple testbench
-Vddl vddl 0 SIN({vdd} 0.1 4687500)
-Vddh vddh 0 dc {vddh}
-Vap ap 0 SIN(1.65 0.5 23437500 0 0 0)
+Vddl_ripple vddl vddl_dc SIN(0 0.1 4687500)
+Vddl vddl_dc 0 PWL(0 0 1n {vdd})
+Vddh vddh 0 PWL(0 0 1n {vddh})
+Vap ap ap_cm SIN(0 0.5 23437500 0 0 0)
+Vap_cm ap_cm 0 PWL(0 0 1n 1.65)
 .tran 0.2n 662n uic
 """
 
@@ -478,7 +480,8 @@ def drawn_deck(name):
     schematic = (ROOT / "benches" / f"{name}.sch").read_text()
     sources = re.findall(r'\{name=(V\w+) value="([^"]*)"\}', schematic)
     assert sources, f"no sources in benches/{name}.sch"
-    lines = [f"{source} {source.lower()} 0 {value.replace(chr(92), '')}" for source, value in sources]
+    lines = [f"{source} {source.lower().removesuffix('_ripple')} 0 {value.replace(chr(92), '')}"
+             for source, value in sources]
     return f"* {name}\n" + "\n".join(lines) + "\n"
 
 
@@ -496,8 +499,9 @@ def test_floor_deck_sets_the_ripple_amplitude_to_zero(name, supply):
 
 
 @pytest.mark.parametrize("deck, count", [
-    (RIPPLE_DECK.replace("SIN({vdd} 0.1 4687500)", "dc {vdd}"), 0),
-    (RIPPLE_DECK.replace("dc {vddh}", "SIN({vddh} 0.1 4687500)"), 2),
+    (RIPPLE_DECK.replace("Vddl_ripple vddl vddl_dc SIN(0 0.1 4687500)\n", ""), 0),
+    (RIPPLE_DECK.replace("Vddh vddh 0 PWL(0 0 1n {vddh})",
+                         "Vddh_ripple vddh vddh_dc SIN(0 0.1 4687500)\nVddh vddh_dc 0 PWL(0 0 1n {vddh})"), 2),
 ])
 def test_deck_without_exactly_one_ripple_source_is_refused(deck, count):
     with pytest.raises(RunError, match=f"{count} supply sources"):
@@ -519,7 +523,7 @@ def test_floor_configuration_keeps_the_netlist_variable(tmp_path):
     assert floor["cell"][0]["extracted"] == "$channel_netlist"
     assert floor["patience"] == proof.PATIENCE
     assert [bench["name"] for bench in floor["bench"]] == ["ripple"]
-    assert "SIN({vdd} 0 4687500)" in pathlib.Path(floor["bench"][0]["deck"]).read_text()
+    assert "Vddl_ripple vddl vddl_dc SIN(0 0 4687500)" in pathlib.Path(floor["bench"][0]["deck"]).read_text()
     assert decks["ripple", True] == tmp_path / "proof/floor/iq_ripple.spice"
     assert decks["order", False] == order
     assert tomllib.loads(configurations["rows"].read_text())["include"] == str(path)
