@@ -73,8 +73,8 @@ def clock_path(layout, name="clock_path"):
 
     # P1B = not Y and not P2, so that the selects close as soon as P2 is off, not after the slow P1T rise
     _inverter(strip, "Y", "YB", 0.5, 1.0)
-    _nand(strip, "P2N", "YB", "A3", "M3", 2.0, 1.0, 1.0)
-    _inverter(strip, "A3", "P1B", 2.0, 2.0, p_fingers=2)
+    _nand(strip, "P2N", "YB", "A3", "M3", 2.0, 2.0, 2.0)
+    _inverter(strip, "A3", "P1B", 2.0, 2.0, n_fingers=2, p_fingers=2)
 
     return strip.build(name, SUPPLIES, ["CLK", "P1T", "P1B", "P2"], first=["X"], last=["Y"])
 

@@ -200,7 +200,7 @@ TOP_SWITCH = (20.0, 8)
 HOLD_PER_UNIT = 1.0
 
 # widths in um of the hold logic: P1B buffer, P2 delay (with its length), HOLD NAND and HOLD driver, NMOS first
-HOLD_SIZES = {"buffer": (8.0, 16.0), "delay": (0.5, 1.0, 1.5), "nand": (4.0, 16.0), "driver": (24.0, 16.0)}
+HOLD_SIZES = {"buffer": (8.0, 16.0), "delay": (0.5, 1.0, 1.0), "nand": (4.0, 16.0), "driver": (24.0, 16.0)}
 
 
 # P2 delay, HOLD gate and P1B buffer of the channel

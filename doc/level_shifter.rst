@@ -76,10 +76,10 @@ hv NMOS and each select driver makes its own complement from P1B.
      - M6N 2 fingers of 2.0/0.45, M6P 4 fingers of 2.0/0.40
      - drives the top-plate switches (40 fF)
    * - A3 = YB nand P2N
-     - YB inverter 0.5/0.45 and 1.0/0.40 on Y, NAND NMOS 2.0/0.45, PMOS 1.0/0.40
+     - YB inverter 0.5/0.45 and 1.0/0.40 on Y, NAND NMOS 2.0/0.45, PMOS 2.0/0.40
      - keeps P1B off until Y is low and P2 is off
    * - P1B driver
-     - M10N 2.0/0.45, M10P 2 fingers of 2.0/0.40
+     - M10N and M10P 2 fingers of 2.0/0.45 and 2.0/0.40
      - drives 24 select inputs (48 fF)
    * - N2 = Y nand P1BN
      - M12N, M13N 2.0/0.45, M12P, M13P 2.0/0.40

@@ -41,7 +41,7 @@ EXPECTED = {
     "nmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 10, "pmos": 0},
     "pmos_hv_pair": {"ports": ("B", "DA", "DB", "GA", "GB", "S"), "nmos": 0, "pmos": 6},
     "level_shifter": {"ports": ("IN", "OUT", "OUTB", "VDDL", "VDDH", "VSS"), "nmos": 11, "pmos": 7, "thin": 2},
-    "clock_path": {"ports": ("CLK", "P1T", "P1B", "P2", "VDDL", "VDDH", "VSS"), "nmos": 24, "pmos": 24, "thin": 2},
+    "clock_path": {"ports": ("CLK", "P1T", "P1B", "P2", "VDDL", "VDDH", "VSS"), "nmos": 25, "pmos": 24, "thin": 2},
     "ls_code": {"ports": ("D", "Q", "QB", "VDDL", "VDDH", "VSS"), "nmos": 9, "pmos": 9, "thin": 2},
     "select_s": {"ports": SELECT_PORTS, "nmos": 6, "pmos": 6},
     "select_l": {"ports": SELECT_PORTS, "nmos": 6, "pmos": 15},
@@ -54,7 +54,7 @@ EXPECTED = {
     "slice_4": {"ports": SLICE_PORTS, "nmos": 58, "pmos": 56},
     "slice_2": {"ports": SLICE_PORTS, "nmos": 42, "pmos": 40},
     "slice_1": {"ports": SLICE_PORTS, "nmos": 34, "pmos": 32},
-    "iq_channel": {"ports": CHANNEL_LABELS, "nmos": 582, "pmos": 626, "thin": 26},
+    "iq_channel": {"ports": CHANNEL_LABELS, "nmos": 583, "pmos": 626, "thin": 26},
 }
 
 # label layer and the pin and drawn layers under it

@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 600 170 0 1 {name=l65 lab=YB}
 C {devices/lab_pin.sym} 560 200 0 0 {name=l66 lab=Y}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 600 200 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 0 0 0 {name=M8P l=0.40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 0 0 0 {name=M8P l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l69 lab=VDDH}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l70 lab=P2N}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l71 lab=A3}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 700 170 0 1 {name=l73 lab=A3}
 C {devices/lab_pin.sym} 660 200 0 0 {name=l74 lab=P2N}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l75 lab=M3}
 C {devices/lab_pin.sym} 700 200 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 0 0 0 {name=M9P l=0.40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 0 0 0 {name=M9P l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l77 lab=VDDH}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l78 lab=YB}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l79 lab=A3}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 900 -30 0 1 {name=l85 lab=VDDH}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l86 lab=A3}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l87 lab=P1B}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l88 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 200 0 0 {name=M10N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 200 0 0 {name=M10N l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l89 lab=P1B}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l90 lab=A3}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l91 lab=VSS}

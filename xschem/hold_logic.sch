@@ -34,22 +34,22 @@ C {devices/lab_pin.sym} 800 30 0 1 {name=l13 lab=P1BD}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l14 lab=P1BDB}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15 lab=VDDH}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MH1N l=1.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MH1N l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l17 lab=P2B}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l18 lab=P2}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MH1P l=1.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MH1P l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l21 lab=P2B}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l22 lab=P2}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l23 lab=VDDH}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MH2N l=1.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MH2N l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 1 {name=l25 lab=P2D}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l26 lab=P2B}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 0 0 0 {name=MH2P l=1.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 0 0 0 {name=MH2P l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 30 0 1 {name=l29 lab=P2D}
 C {devices/lab_pin.sym} 1800 0 0 1 {name=l30 lab=P2B}
 C {devices/lab_pin.sym} 1840 -30 0 1 {name=l31 lab=VDDH}

@@ -107,7 +107,7 @@ signoff/primitives.toml lists the cells that `signoff run` checks for DRC, LVS a
 | `clock_path` | the channel's clock path: the clock level shifter and the non-overlapping generator of P1T, P1B and P2 at 3.3 V | CLK P1T P1B P2 VDDL VDDH VSS |
 | `ls_code` | the static code-bit shifter: pull-downs of 2 fingers of 2.0/0.45 um, loads of 2 fingers of 0.39/0.80 um, output inverters | D Q QB VDDL VDDH VSS |
 | `select_s`, `select_l` | gated select driver: a three-input NAND to SELB and a three-input NOR to SEL, with NAND NMOS, NAND PMOS, NOR NMOS and NOR PMOS of 1, 3, 1 and 2 um (`select_s`) or 4, 12 (3 fingers), 4 and 6 (2 fingers) um (`select_l`) | P1BD P1BDB X Y XB YB SEL SELB VDDH VSS |
-| `hold_logic` | the P1B buffer (two inverters of 8/16 um), the P2 delay (two inverters of 0.5/1 um with l 1.5 um), the NAND of P2 and its delayed copy (4/16 um), and the HOLD inverter of 24/16 um; cerise_shift/schematic.py holds these sizes in HOLD_SIZES | P1B P2 P1BD P1BDB HOLD VDDH VSS |
+| `hold_logic` | the P1B buffer (two inverters of 8/16 um), the P2 delay (two inverters of 0.5/1 um with l 1 um), the NAND of P2 and its delayed copy (4/16 um), and the HOLD inverter of 24/16 um; cerise_shift/schematic.py holds these sizes in HOLD_SIZES | P1B P2 P1BD P1BDB HOLD VDDH VSS |
 | `top_switch` | the top-plate switch of one side, an hv NMOS of 20/0.45 um in 8 fingers with narrow stripes and no ring. Every drain stripe carries a column of three Via1 to Metal2, the two middle ones on up to a Metal5 plate with two TopVia1 under a TopMetal1 pad for the top plate. The sources join a Metal1 plate below the device, whose lower part holds via arrays up to Metal4 for VCMT, and the p+ tie lies below it | TOP P1T VCMT VSS |
 | `mim_unit` | one `cap_cmim` unit of 5.72 um with its plate straps | TOP BOT |
 | `mim_array` | one side of a channel: 32 units in groups of 16, 8, 4, 2, 1 and 1, common-centroid, in a ring of 28 dummy units | TOP B16 B8 B4 B2 B1A B1B BD VSS |
