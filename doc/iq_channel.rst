@@ -480,7 +480,28 @@ changes of build step 6a remove the memory:
 - The HOLD driver is 24/16 um and the PMOS of its NAND 16 um, twice their
   former width. With the supplies meshed, the clock path's P1T rose only 31 ps
   after HOLD was fully off at ff_cold, and the wider driver restores the
-  interval to 206 ps.
+  interval.
+
+Closing the selects early has a price at the sampling edge. P1B now falls
+only when Y has risen through its weak load, and the selects, P2 and HOLD
+follow it, so at ss_hot HOLD started to rise 6.6 ns after the CLK rise and was
+fully on at 7.3 ns, 1.7 ns before the read. The bottom plates then did not
+settle to VCM in time, and an input that changed 2 ns into the hold, while the
+selects still conducted, stayed in the held output: with the 4-unit group on
+OC, a full-scale step of the own input read 4.1 mV in the cycle before it, and
+the codes testbench read 2.9 degrees of phase error at ss_hot on the reduced
+netlist. A real input moves during the hold as well, so the hold phase must
+settle from wherever the selects leave the bottom plates. Two more changes
+take HOLD 1.3 ns earlier at ss_hot:
+
+- The NAND that makes P1B has PMOS of 2 um (1 um before) and the P1B driver
+  an NMOS of 4 um in 2 fingers (2 um before), so P1B falls 0.27 ns sooner
+  after Y rises at ss_hot.
+- The two inverters that delay P2 into HOLD have l 1 um (1.5 um before). HOLD
+  still waits for the selects, 0.52 ns after the last select is fully off at
+  ff_cold on the reduced netlist.
+
+With them the same step reads 0.08 mV in the cycle before it at ss_hot.
 
 Each step was tried on Magic's netlist of the channel at ss_hot with a short
 deck of five cycles (a warm-up, an offset, a full-scale own-input cycle and two

@@ -158,11 +158,11 @@ the later of the two, which is the tracking edge at every corner.
      - 207.5
      - 262.1
    * - clock_delay, tracking edge (at most 2500 ps)
-     - 1286
-     - 1865
-     - 1320
-     - 930
-     - 1082
+     - 1288
+     - 1867
+     - 1321
+     - 931
+     - 1083
    * - clock_sample_supply (at most 0.27 ps/mV)
      - 0.0003
      - 0.0006
@@ -170,21 +170,21 @@ the later of the two, which is the tracking edge at every corner.
      - 0.0001
      - 0.0010
    * - clock_order (at least 50 ps)
-     - 261
-     - 367
-     - 279
-     - 197
-     - 219
+     - 293
+     - 417
+     - 309
+     - 220
+     - 247
    * - clock_power (at most 300 uW)
-     - 280.8
-     - 282.0
-     - 274.6
+     - 289.1
+     - 290.2
      - 282.4
-     - 278.5
+     - 291.0
+     - 286.6
    * - clock_low_supply, stretch, VDDL and CLK at 1.0 V (at most 2500 ps)
      -
      - 2363
-     - 1920
+     - 1921
      -
      - 1522
    * - ls_code_delay (at most 2500 ps)
@@ -194,32 +194,35 @@ the later of the two, which is the tracking edge at every corner.
      - 881
      - 1212
 
-Every row is met. The closest are the tracking edge at ss_hot (74 % of its
-limit) and the stretch row at ss_hot (95 %). These figures are those of the
-clock path whose P1B follows Y and P2, with the source bars of its pairs strapped
-to their rings at every free place (build step 6a). The earlier path, whose
-P1B followed P1T through three inverters, read a tracking edge of 1797 ps and
-a stretch figure of 2224 ps at ss_hot; the inverter that the new path hangs on
-Y, and the cell's 0.8 um of extra width, slow the tracking edge by 3 to 4 %.
+Every row is met. The closest are the clock power at ff_cold (97 % of its
+limit), the tracking edge at ss_hot (75 %) and the stretch row at ss_hot
+(95 %). These figures are those of the clock path of build step 6a, whose P1B
+follows Y and P2 through a NAND with 2 um PMOS and a driver with a 4 um NMOS,
+and whose pairs have their source bars strapped to their rings at every free
+place. The earlier path, whose P1B followed P1T through three inverters, read
+a tracking edge of 1797 ps, a stretch figure of 2224 ps and a power of
+271.6 uW at ff_cold. The inverter that the new path hangs on Y and the
+cell's 0.8 um of extra width slow the tracking edge by 4 %, and the faster
+P1B driver costs 9 uW.
 
 Mismatch
 --------
 
 The clock_sample_sigma row runs the clock testbench 40 times at tt with the
 kit's mismatch sections and seeds 1 to 40, and takes the sample sigma of the
-sampling edge: 1.40 ps against 3.3 ps. ``python3 study/samples.py`` reads the 40
+sampling edge: 1.36 ps against 3.3 ps. ``python3 study/samples.py`` reads the 40
 samples that the run left and gives their summary::
 
    sample_ps over 40 samples in build/signoff/primitives/spec/clock
-   mean 282.55, sigma 1.399, least 278.99, greatest 285.16
-      278.99 to    279.76    2  ##
-      279.76 to    280.53    1  #
-      280.53 to    281.30    5  #####
-      281.30 to    282.08    3  ###
-      282.08 to    282.85   11  ###########
-      282.85 to    283.62    8  ########
-      283.62 to    284.39    7  #######
-      284.39 to    285.16    3  ###
+   mean 282.86, sigma 1.360, least 280.22, greatest 285.21
+      280.22 to    280.85    3  ###
+      280.85 to    281.47    3  ###
+      281.47 to    282.09    6  ######
+      282.09 to    282.72    6  ######
+      282.72 to    283.34    7  #######
+      283.34 to    283.97    6  ######
+      283.97 to    284.59    5  #####
+      284.59 to    285.21    4  ####
 
 Ratio margin
 ============
