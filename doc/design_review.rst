@@ -487,7 +487,9 @@ Build step                                          Findings
 4, channel schematic and benches                    R3, R4, R8, R9, C2, C3, D1, D2, D3
 5, driver cells, group slices and guard-ring rule   K1, K2, E1 (rebased patches), E3, R10 (schematic projection)
 6, channel layout and sign-off                      R1 (ripple row), R2, R10, R12, K3, E1 (layout patch), E2, E5
-7, iq_sampler layout, timing bench and faults       R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports), E2, E4, E5
+6a, track settling and supply mesh                  M1, M2, M4
+6b, proved reduction and CI budget                  M3, S1, S2, S3, S4
+7, iq_sampler layout, timing bench and faults       R5, R6 (skew rows), R7, R8 (fault entry), C1, C3 (ports), E2, E4, E5, S4, S5
 8, charge-sharing model and binding rows            R11
 ==================================================  ==========================================================
 
@@ -661,3 +663,30 @@ l 1.5 um. doc/iq_channel.rst holds the tables behind each row below.
    * - E2
      - The order testbench on the extracted channel, which probes P1T, HOLD and the 48 select gates through labels in the top cell, in the clean run and under the layout faults
      - No run was voided: every probed net exists in the reduced netlist (tests/test_reduce.py) and the order runs under drive_order_reversed_order read every edge. LVS passes with the inner labels in place.
+
+Results of build step 6a
+========================
+
+Build step 6a repaired the track settling and the supplies of the channel.
+The clock path makes P1B from Y and P2 instead of P1T, the top-plate switch is
+20/0.45 um, the reset path, the inputs, VCM and the supplies are drawn on the
+upper metals, and the HOLD driver is twice as wide with a shorter P2 delay.
+doc/iq_channel.rst (sections Track settling and Supply mesh) holds the tables
+behind each row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Id
+     - Run
+     - Result
+   * - M1
+     - ``python3 study/reduction_proof.py --bench codes --bench order`` on commit 0d32362, with the codes testbench and its memory cycles on Magic's full RC netlist at tt, ss_hot and ff_cold
+     - The phase error reads 0.039, 0.152 and 0.060 degrees (1.178 at ss_hot before), the gain error 0.176, 0.168 and 0.195 dB, and the memory 0.0030, 0.0021 and 0.0173 %, inside the memory row's 0.05 %. The selects now start to close 2.5 ns after the CLK fall at ss_hot, 1.1 ns earlier, and the top plate recovers through twice the switch and a VCMT trunk of 4.9 ohm. C_p of each top-plate node is 31.68 fF at ff_cold (``python3 study/array_parasitics.py --channel``), inside the channel's 32 fF.
+   * - M2
+     - The codes testbench with its warm-up cycle (tests/test_channel.py, tests/test_channel_sim.py)
+     - The figures skip the warm-up cycle. The superposition now agrees with the direct runs within 0.0244 degrees and 0.00296 dB on the schematic at tt, where the offset cycle at the start from zero had made it 0.0527 degrees.
+   * - M4
+     - ``python3 -m cerise_shift.supply build/extracted/magic/iq_channel.spice`` on the same commit, and the order testbench on Magic's full netlist at its five corners and the three 1.0 V runs
+     - The greatest resistance from the VSS pin to a device falls from 83.6 to 24.0 ohm and from the VDDH pin from 96.0 to 31.5 ohm. Every select driver lies within the 10 ohm of the supply budget (9.6 ohm on VSS, 8.4 ohm on VDDH), but 97 devices on VSS and 58 on VDDH of the code shifters, the clock path and the hold logic do not, because their own cells put 18 to 31 ohm between the ring and a narrow source stripe with one contact; the budget is not met for those cells. The order rows read 207.0 to 551.3 ps at the five corners and 243.4 to 576.0 ps at VDDL 1.0 V, and every select turns on at ss_cold with VDDL at 1.0 V.

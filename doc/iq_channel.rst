@@ -354,32 +354,17 @@ room for a seventh TopMetal1 strap.
 The mesh removes most of the supply resistance that delayed the select edges
 on Magic's full netlist (`Second simulation`_). The VCMT band track is kept
 between P1T and HOLD as a shield. Without it P1T lies beside HOLD and carries
-less load, and the order margin at ff_cold read 50.2 ps. The order testbench
-on the full netlist (``signoff sim signoff/iq_sampler.toml order --corner
-ss_cold,ff_cold -D channel_netlist=build/extracted/magic/iq_channel.spice``)
-reads:
+less load, and the order margin at ff_cold read 50.2 ps. With the mesh and the
+HOLD driver of the first channel layout, the order testbench on the full
+netlist read 57.8 ps at ff_cold and 116.8 ps at ss_cold, and 130.0 ps at
+ss_cold with VDDL at 1.0 V, where every select now turns on after a code
+change. `Results on the full netlist`_ gives the figures with the wider HOLD
+driver of the present channel.
 
-.. list-table:: Order testbench on Magic's full netlist, with the mesh
-   :header-rows: 1
-
-   * - Corner
-     - order_ps
-     - Binding interval
-   * - ss_cold
-     - 116.8
-     - HOLD fully off to P1T starting to turn on
-   * - ss_cold, VDDL 1.0 V
-     - 130.0
-     - the same
-   * - ff_cold
-     - 57.8
-     - the same
-   * - ff_cold, VDDL 1.0 V
-     - 59.0
-     - the same
-
-At ss_cold with VDDL at 1.0 V every select, including the XD selects of groups
-3 to 0, now turns on after a code change.
+You count the resistances of the table above with ``python3 -m
+cerise_shift.supply build/extracted/magic/iq_channel.spice --net VSS --net
+VDDH`` (and ``--net`` for any other net), which fails when a device lies more
+than 10 ohm (``--limit``) from its pin.
 
 Sign-off
 --------
@@ -502,6 +487,69 @@ take HOLD 1.3 ns earlier at ss_hot:
   ff_cold on the reduced netlist.
 
 With them the same step reads 0.08 mV in the cycle before it at ss_hot.
+
+Results on the full netlist
+---------------------------
+
+``python3 study/reduction_proof.py --bench codes --bench order`` ran the codes
+and order testbenches at the corners of their rows on Magic's full netlist of
+the present channel (commit 0d32362), and on the reduced netlist beside it
+(`Reduced extraction`_). Every row that they measure is met on the full
+netlist:
+
+.. list-table:: Codes and memory rows on Magic's full netlist
+   :header-rows: 1
+
+   * - Corner
+     - phase_error (at most 1.0 deg)
+     - gain_error (at most 0.25 dB)
+     - memory (at most 0.05 %)
+     - CPU s
+   * - tt
+     - 0.039
+     - 0.176
+     - 0.0030
+     - 2,697
+   * - ss_hot
+     - 0.152
+     - 0.168
+     - 0.0021
+     - 2,517
+   * - ff_cold
+     - 0.060
+     - 0.195
+     - 0.0173
+     - 2,787
+
+.. list-table:: Order rows on Magic's full netlist, in ps
+   :header-rows: 1
+
+   * - Corner
+     - plate_order (at least 50)
+     - low_logic_supply, VDDL 1.0 V (at least 50, stretch)
+   * - tt
+     - 325.5
+     -
+   * - ss_hot
+     - 551.3
+     - 576.0
+   * - ss_cold
+     - 311.7
+     - 321.7
+   * - ff_cold
+     - 207.0
+     -
+   * - sf_cold
+     - 235.5
+     - 243.4
+
+The binding order interval is HOLD fully off to P1T starting to turn on at
+every corner. At ss_cold with VDDL at 1.0 V every select, the XD selects of
+groups 3 to 0 included, now turns on after a code change. The worst memory,
+0.0173 % at ff_cold, lies on the single-ended ON plate (-0.0173 %, with
+-0.0098 % on the differential output). Before build step 6a the same
+testbenches read 1.178 degrees of phase error at ss_hot and missed the XD
+selects at ss_cold and 1.0 V (`Second simulation`_).
 
 Each step was tried on Magic's netlist of the channel at ss_hot with a short
 deck of five cycles (a warm-up, an offset, a full-scale own-input cycle and two
@@ -906,10 +954,10 @@ which each plate resets through 1 kohm into 2.2 pF (OP) or 2.0 pF (ON) for the
 The deck read 1.0663 % on OP and 0.67714 % on ON against 1.0664 % and
 0.67717 % by hand.
 
-On the schematic at tt the memory is 0.0074 %. On the reduced extraction,
-``signoff sim signoff/iq_sampler.toml codes`` read 0.0081 % at tt, 0.579 % at
-ss_hot (on OP) and 0.0030 % at ff_cold, so the memory row is open at ss_hot.
-The same runs read a phase error of 0.474 degrees at ss_hot.
+On the schematic at tt the memory is 0.0074 %. On the first channel layout
+the reduced extraction read 0.0081 % at tt, 0.579 % at ss_hot (on OP) and
+0.0030 % at ff_cold (``signoff sim signoff/iq_sampler.toml codes``), and
+`Track settling`_ gives the figures of the present channel.
 
 The superposition is checked against direct runs of the 0, 45, 135 and 270
 degree codes in both roles (benches/iq_codes_direct.sch, run by
