@@ -305,7 +305,7 @@ The first column is the channel before the mesh, with the 10/0.45 um switch.
    * - VDDH
      - every device
      - 96.0
-     - 31.5
+     - 31.3
    * - VDDL
      - lv inverters
      - 74.8
