@@ -1601,10 +1601,10 @@ Results on the extracted channel
 ================================
 
 The figures below come from one whole ``signoff run signoff/iq_sampler.toml``
-on the channel before the supply mesh (HOLD delay at l 1.5 um), with every channel row on
-the reduced extraction, beside the same testbenches on the present schematic
-(``signoff sim signoff/iq_sampler.toml codes order sfdr ripple ripple_hv
---schematic``). Both ran on commit caaa100. The run ended with every channel
+on the first channel layout, before build step 6a (HOLD delay at l 1.5 um,
+no supply mesh), with every channel row on the reduced extraction, beside the
+same testbenches on its schematic (``signoff sim signoff/iq_sampler.toml codes
+order sfdr ripple ripple_hv --schematic``). Both ran on commit caaa100. The run ended with every channel
 row met; signoff/pending holds the rows of the block that is not built yet.
 
 .. list-table:: Codes and order rows, schematic and reduced extraction
