@@ -90,7 +90,8 @@ def test_superposition_gain_against_direct_runs(differences):
 
 def test_zero_and_45_degree_gains_against_hand_calculation(runs):
     # The 0 degree code gives C_total / (C_total + C_p). With 32 units of 49.99 fF (1599.7 fF) and C_p of the
-    # 10 fF load plus a few fF of top-switch junction (10 to 16 fF), that is 0.9901 to 0.9938. The 45 degree
+    # 10 fF load plus the junction and overlap of the 20 um top-plate switch at 0.3 to 0.6 fF a um (6 to 12 fF),
+    # so 16 to 22 fF, that is 0.9864 to 0.9901. The 45 degree
     # code puts 16 units on each input, so its gain is sqrt(16^2 + 16^2) / 32 = 0.70711 of the 0 degree gain,
     # whatever C_p is.
     codes, _ = runs
@@ -100,5 +101,5 @@ def test_zero_and_45_degree_gains_against_hand_calculation(runs):
     gain_zero = channel.superposed_gains(own, other, zero.t, zero.r_i, "I")[0]
     gain_half = channel.superposed_gains(own, other, half.t, half.r_i, "I")[0]
     print(f"0 degree gain {abs(gain_zero):.5f}, 45 degree over 0 degree {abs(gain_half) / abs(gain_zero):.5f}")
-    assert 1599.7 / (1599.7 + 16) < abs(gain_zero) < 1599.7 / (1599.7 + 10)
+    assert 1599.7 / (1599.7 + 22) < abs(gain_zero) < 1599.7 / (1599.7 + 16)
     assert abs(gain_half) / abs(gain_zero) == pytest.approx(math.sqrt(2) / 2, abs=0.002)
