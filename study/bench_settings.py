@@ -13,6 +13,7 @@ from typing import NamedTuple
 from channel_runs import CONFIG, ROOT, TOLERANCES, read_figures, sim_command, write_variant
 from channel_runs import RunError as SettingsError
 from channel_runs import simulate as run_command
+from reduction_proof import FLOOR_BENCHES, FLOOR_UNDER_LIMIT_DB, channel_rows, floor_deck, floor_limit, load_configuration
 from run_cost import CostError, read_cost
 
 STUDY_DIR = ROOT / "build" / "settings"
@@ -98,14 +99,20 @@ def candidate(options, step=None):
     return Variant(f"candidate {label}", folder, lambda text, bench: candidate_deck(text, bench, options, step))
 
 
-def prepare(variants, configuration_path=CONFIG):
+def floor_variant(variant):
+    """A variant's decks of the ripple testbenches with the ripple amplitude at zero, in a folder of their own"""
+    return Variant(f"{variant.name} with no ripple", f"floor_{variant.folder}",
+                   lambda text, bench: floor_deck(variant.deck(text, bench), bench))
+
+
+def prepare(variants, configuration_path=CONFIG, benches=CORNERS):
     """Write the decks and configuration of each variant under build/settings/, and return the configurations"""
     configuration = tomllib.loads(configuration_path.read_text())
     paths = {}
     for variant in variants:
         path = STUDY_DIR / f"settings_{variant.folder}.toml"
         comment = f"{variant.name} settings of the channel testbenches, written by study/bench_settings.py"
-        write_variant(configuration, CORNERS, variant.deck, STUDY_DIR / variant.folder, path, comment)
+        write_variant(configuration, benches, variant.deck, STUDY_DIR / variant.folder, path, comment)
         paths[variant.folder] = path
     return paths
 
@@ -213,6 +220,91 @@ def collect(variants, points):
     return rows
 
 
+# numerical floor
+
+class Floor(NamedTuple):
+    bench: str
+    corner: str
+    figure: str
+    limit: float
+
+
+def floor_points(configuration_path=CONFIG):
+    """Every corner of each row on a ripple testbench, with the highest floor that the row allows there"""
+    points = []
+    for row in channel_rows(load_configuration(configuration_path)):
+        if row.bench not in FLOOR_BENCHES:
+            continue
+        if row.at:
+            raise SettingsError(f"row {row.name}: the floor runs only at the nominal conditions of a corner")
+        points += [Floor(row.bench, corner, row.figure, floor_limit(row)) for corner in row.corners]
+    if not points:
+        raise SettingsError("no row on a ripple testbench in the configuration")
+    return points
+
+
+def judge_floors(points, floors):
+    """Each floor against its limit, and the highest floor over its limit first among the misses.
+
+    floors maps each (bench, corner) of the points to the figures of its run with no ripple."""
+    rows = []
+    for point in points:
+        figures = floors.get((point.bench, point.corner))
+        if figures is None:
+            raise SettingsError(f"{point.bench} at {point.corner}: no run with no ripple")
+        value = figures.get(point.figure)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SettingsError(f"{point.bench} at {point.corner}: {point.figure} = {value!r} with no ripple is "
+                                "not a number")
+        rows.append({"bench": point.bench, "corner": point.corner, "floor": float(value), "limit": point.limit,
+                     "passes": value <= point.limit})
+    worst = max(rows, key=lambda row: row["floor"] - row["limit"])
+    return rows, worst
+
+
+def collect_floors(variant, points):
+    """Figures and cost of the run with no ripple at each point"""
+    floors, costs = {}, {}
+    for point in points:
+        folder = run_folders(variant, point.bench, point.corner)[0]
+        found = read_run(folder, expected_settings(variant, point.bench))
+        floors[point.bench, point.corner] = found["figures"]
+        costs[point.bench, point.corner] = found["cost"]
+    return floors, costs
+
+
+def print_floors(rows, worst, costs):
+    print(f"{'testbench':10} {'corner':8} {'floor dBFS':>10} {'max':>7} {'under limit':11} {'CPU s':>7}")
+    for row in rows:
+        print(f"{row['bench']:10} {row['corner']:8} {row['floor']:10.2f} {row['limit']:7g} "
+              f"{'yes' if row['passes'] else 'NO':11} {costs[row['bench'], row['corner']]['cpu_s']:7.0f}")
+    print(f"highest floor against its limit: {worst['bench']} at {worst['corner']}, {worst['floor']:.2f} dBFS "
+          f"({worst['floor'] - worst['limit']:+.2f} dB from {worst['limit']:g})")
+
+
+def main_floor(variant, bench_names, corner, report):
+    """Run the ripple testbenches of a variant with no ripple at every corner of their rows, and judge the floor"""
+    variant = floor_variant(variant)
+    points = [point for point in floor_points() if (not bench_names or point.bench in bench_names)
+              and corner in (None, point.corner)]
+    if not points:
+        raise SettingsError("no ripple row at the chosen testbenches and corner")
+    print(f"floor of {variant.name} at {len(points)} corners, each at least {FLOOR_UNDER_LIMIT_DB:g} dB under its limit")
+    paths = prepare([variant], benches=sorted({point.bench for point in points}))
+    if not report:
+        run_all(paths, [variant], [(point.bench, point.corner) for point in points])
+    floors, costs = collect_floors(variant, points)
+    rows, worst = judge_floors(points, floors)
+    (STUDY_DIR / f"results_{variant.folder}.json").write_text(json.dumps(rows, indent=1) + "\n")
+    print_floors(rows, worst, costs)
+    misses = [f"{row['bench']} {row['corner']}" for row in rows if not row["passes"]]
+    if misses:
+        print(f"floor over its limit: {', '.join(misses)}")
+        return 1
+    print("every floor lies under its limit")
+    return 0
+
+
 # reports
 
 def print_table(rows):
@@ -240,9 +332,18 @@ def main(argv=None):
     parser.add_argument("--step", help="with --options, this .tran step (for example 1n)")
     parser.add_argument("--rerun", action="store_true", help="run every run again")
     parser.add_argument("--report", action="store_true", help="only read the run folders of earlier runs")
+    parser.add_argument("--floor", action="store_true", help="run the ripple testbenches with no ripple at every "
+                        "corner of their rows, and judge the numerical floor against each row's limit")
     args = parser.parse_args(argv)
     if args.step and not args.options:
         parser.error("--step needs --options")
+    if args.floor:
+        try:
+            return main_floor(candidate(args.options, args.step) if args.options else CHOSEN, args.bench, args.corner,
+                              args.report)
+        except SettingsError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     variants = (REFERENCE, candidate(args.options, args.step) if args.options else CHOSEN)
     points = [(bench, corner) for bench in args.bench or list(CORNERS) for corner in CORNERS[bench]
               if args.corner in (None, corner)]

@@ -225,3 +225,67 @@ def test_variant_configuration_keeps_the_netlist_variable():
     assert written["vars"] == configuration["vars"]
     assert [bench["deck"] for bench in written["bench"]] == ["build/settings/chosen/iq_order.spice"]
     assert written["cell"] == configuration["cell"]
+
+
+# numerical floor of the ripple testbenches
+
+RIPPLE_DECK = """* Channel ripple testbench
+Vddl_ripple vddl vddl_dc SIN(0 0.1 4.6875meg)
+Vddl vddl_dc 0 PWL(0 0 1n {vdd})
+.option reltol=1e-4
+.tran 0.2n 662n uic
+"""
+
+
+def floor_points(*floors):
+    return [bench_settings.Floor("ripple", corner, "spur_dbfs", -74.0) for corner, _ in floors]
+
+
+def floor_figures(*floors):
+    return {("ripple", corner): {"spur_dbfs": value} for corner, value in floors}
+
+
+def test_floor_points_are_every_corner_of_the_ripple_rows_twenty_db_under_the_limit():
+    points = bench_settings.floor_points()
+    print(points)
+    assert {point.corner for point in points if point.bench == "ripple"} == {"tt", "ss_hot", "ss_cold", "ff_cold",
+                                                                            "sf_cold"}
+    assert all(point.limit == -74.0 for point in points)
+
+
+def test_floor_just_under_its_limit_passes_and_just_over_fails():
+    floors = (("tt", -74.01), ("ss_hot", -73.99))
+    rows, worst = bench_settings.judge_floors(floor_points(*floors), floor_figures(*floors))
+    print(rows)
+    assert [row["passes"] for row in rows] == [True, False]
+    assert worst["corner"] == "ss_hot"
+
+
+@pytest.mark.parametrize("floors", ((("tt", -96.0), ("ss_hot", -80.0)), (("tt", -80.0), ("ss_hot", -96.0))),
+                         ids=("second higher", "first higher"))
+def test_highest_floor_is_picked_in_both_orders(floors):
+    _, worst = bench_settings.judge_floors(floor_points(*floors), floor_figures(*floors))
+    print(worst)
+    assert worst["floor"] == -80.0
+
+
+def test_missing_floor_run_fails():
+    floors = (("tt", -96.0), ("ss_hot", -90.0))
+    with pytest.raises(SettingsError, match="no run with no ripple"):
+        bench_settings.judge_floors(floor_points(*floors), floor_figures(floors[0]))
+
+
+@pytest.mark.parametrize("value", (float("nan"), "garbled", None))
+def test_garbled_floor_fails(value):
+    floors = (("tt", value),)
+    with pytest.raises(SettingsError, match="not a number"):
+        bench_settings.judge_floors(floor_points(*floors), floor_figures(*floors))
+
+
+def test_floor_variant_zeroes_the_ripple_after_the_candidate_settings():
+    variant = bench_settings.floor_variant(bench_settings.candidate("reltol=3e-4 klu"))
+    text = variant.deck(RIPPLE_DECK, "ripple")
+    print(text)
+    assert "SIN(0 0 4.6875meg)" in text
+    assert ".option reltol=3e-4 klu" in text
+    assert variant.folder == "floor_candidate_reltol_3e-4_klu"
