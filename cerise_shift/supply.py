@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 
 from cerise_shift.netlist import MOS_MODELS, OTHER_MODELS
-from cerise_shift.reduce import ReduceError, net_of, parse, port_resistances
+from cerise_shift.reduce import ReduceError, matching, net_of, parse, port_resistances
 
 NETS = ("VSS", "VDDH")
 LIMIT_OHM = 10.0
@@ -21,6 +21,7 @@ class NetCount:
     pieces: int
     resistors: int
     devices: list
+    drives: dict
 
     def worst(self):
         return self.devices[0]
@@ -69,14 +70,27 @@ def count_net(network, net, terminals):
     nodes = sorted({node for found in on_net.values() for node in found})
     resistance = dict(zip(nodes, port_resistances(own, key, nodes)))
 
-    # farthest terminal of each device, worst device first
+    # farthest terminal of each device, worst device first, and the net that each device drives from it: that of its
+    # other source or drain terminal
     devices = []
+    drives = {}
     for name, found in on_net.items():
         node = max(found, key=lambda item: resistance[item])
         devices.append((name, resistance[node], network.spelling[node]))
+        drives[name] = {net_of(other) for other in terminals[name] if net_of(other) != key} or {key}
     devices.sort(key=lambda device: (-device[1], device[0]))
     pieces = {node for first, second, _ in own for node in (first, second)} | set(nodes) | {key}
-    return NetCount(network.spelling[key], len(pieces), len(own), devices)
+    return NetCount(network.spelling[key], len(pieces), len(own), devices, drives)
+
+
+def drivers(count, patterns):
+    """The count of a net cut to the devices that drive a net named by the patterns, worst first; a pattern that
+    names no net driven from this net fails"""
+    driven = {net for nets in count.drives.values() for net in nets}
+    chosen = matching(driven, patterns, f"--driver (on {count.net})")
+    devices = [device for device in count.devices if count.drives[device[0]] & chosen]
+    return NetCount(count.net, count.pieces, count.resistors, devices,
+                    {name: count.drives[name] for name, _, _ in devices})
 
 
 def plural(number, word):
@@ -94,6 +108,10 @@ def main(argv=None):
                         help=f"net to count, once for each net (default {' '.join(NETS)})")
     parser.add_argument("--limit", type=float, default=LIMIT_OHM,
                         help="greatest resistance from the port to a device, in ohm (default %(default)g)")
+    parser.add_argument("--driver", action="append", metavar="PATTERN",
+                        help="count only the devices whose other source or drain lies on a net that the shell "
+                        "pattern names, case-insensitive (P1T, SEL*), once for each pattern; every pattern must "
+                        "name a net driven from each counted net")
     args = parser.parse_args(argv)
     nets = list(dict.fromkeys(args.net or NETS))
 
@@ -116,12 +134,15 @@ def main(argv=None):
     for net in nets:
         try:
             count = count_net(network, net, terminals)
+            if args.driver:
+                count = drivers(count, args.driver)
         except ReduceError as error:
             print(f"{args.source}: {error}", file=sys.stderr)
             code = 2
             continue
         name, worst, node = count.worst()
-        print(f"{count.net}: {plural(len(count.devices), 'device')}, {plural(count.pieces, 'piece')}, "
+        driving = f" driving {' '.join(args.driver)}" if args.driver else ""
+        print(f"{count.net}: {plural(len(count.devices), 'device')}{driving}, {plural(count.pieces, 'piece')}, "
               f"{plural(count.resistors, 'resistor')}, worst {ohm(worst)} at {name} ({node})")
         counts.append(count)
 

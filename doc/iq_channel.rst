@@ -331,9 +331,14 @@ The first column is the channel before the mesh, with the 10/0.45 um switch.
      - 145.2
      - 38.5
 
-Every select driver lies within 10 ohm of its supply pins (9.6 ohm on VSS and
-8.4 ohm on VDDH at worst), and so do the hold logic's devices on VDDH. Leaving
-out the dummies, whose gate is on the supply, 113 of the 210 devices on VSS
+Every driver lies within 10 ohm of its supply pins: ``python3 -m
+cerise_shift.supply build/extracted/magic/iq_channel.spice --net VSS --net
+VDDH --driver P1T --driver P1B --driver P1BD --driver P1BDB --driver HOLD
+--driver P2 --driver 'SEL*'``, which counts only the devices whose other
+source or drain lies on a driven net, passes with 87 drivers on VSS (worst
+9.63 ohm, a select) and 139 on VDDH (worst 7.88 ohm). The drivers of P1T,
+P1B, P1BD, P1BDB and HOLD lie within 4.1 ohm on VSS and 4.3 ohm on VDDH, and
+the hold logic's devices on VDDH within 8.4 ohm. Leaving out the dummies, whose gate is on the supply, 113 of the 210 devices on VSS
 and 205 of the 263 on VDDH are within 10 ohm. The others belong to the code
 shifters, the clock path and the hold logic, whose own cells already put more
 than 10 ohm between the ring and the device. The source stripe of a 0.39 um

@@ -101,6 +101,34 @@ def test_body_terminal_far_away_passes(capsys):
     assert "VSS: 1 device, 4 pieces, 3 resistors, worst 5.000 ohm at X1 (VSS__1)" in out
 
 
+# drivers
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["file order", "reversed"])
+def test_driver_count_keeps_only_the_devices_that_drive_the_named_nets(tmp_path, capsys, reverse):
+    # X3 drives MID at 16 ohm, so the whole net fails at 10 ohm; the drivers of OUT are X2 (6 ohm) and X1 (4 ohm)
+    path = tmp_path / "supply_drivers.spice"
+    path.write_text(case("supply_drivers.spice", reverse))
+    code, out, _ = run(capsys, path, "--net", "VSS", "--driver", "out")
+    assert code == 0
+    assert "VSS: 2 devices driving out, 4 pieces, 3 resistors, worst 6.000 ohm at X2 (VSS__3)" in out
+    assert "VSS: PASS" in out
+
+
+def test_driver_over_the_limit_fails(capsys):
+    code, out, _ = run(capsys, CASES / "supply_drivers.spice", "--net", "VSS", "--driver", "M*", "--driver", "OUT")
+    assert code == 1
+    assert "VSS: 3 devices driving M* OUT" in out
+    assert re.findall(r"^  (X\d+) +([\d.]+) ohm", out, re.MULTILINE) == [("X3", "16.000")]
+
+
+def test_driver_pattern_that_names_no_driven_net_fails(capsys):
+    # IN is only a gate, so no device drives it from VSS
+    code, out, err = run(capsys, CASES / "supply_drivers.spice", "--net", "VSS", "--driver", "IN")
+    assert code == 2
+    assert "--driver (on VSS) IN matches no net" in err
+    assert "PASS" not in out
+
+
 # faults
 
 def test_open_terminal_fails(capsys):
