@@ -169,7 +169,9 @@ def simulate_switch(devices, node, section="mos_ff", temperature=-40, folder=STU
     run_dir = pathlib.Path(folder) / f"{node.lower()}_{section}"
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "switch.spice").write_text(switch_deck(devices, node, section, temperature))
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    # the kit's .spiceinit, with ngspice held to one thread
+    kit = (PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(kit + "set num_threads=1\n")
     environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     result = subprocess.run([NGSPICE, "-b", "switch.spice"], cwd=run_dir, env=environment, capture_output=True,
                             text=True, timeout=300)

@@ -31,7 +31,8 @@ pytestmark = pytest.mark.ngspice
 def simulate(folder, bench, data):
     """Run one testbench deck at tt on the schematic netlists and return its trace"""
     folder.mkdir()
-    shutil.copy(KIT_SPICEINIT, folder / ".spiceinit")
+    # the kit's .spiceinit, with ngspice held to one thread (it takes two by default, whatever OMP_NUM_THREADS says)
+    (folder / ".spiceinit").write_text(KIT_SPICEINIT.read_text() + "set num_threads=1\n")
     shutil.copy(ROOT / "build/bench" / f"{bench}.spice", folder)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=folder, env=environment, capture_output=True,
