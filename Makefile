@@ -83,12 +83,13 @@ $(XSCHEM_HOME)/.xschem:
 rings: $(patsubst %,build/gds/%.gds,$(RING_CELLS))
 	@for cell in $(RING_CELLS); do echo "guard rings on $$cell"; PYTHONPATH=$(CURDIR) $(PYTHON) -m cerise_shift.guard_rings build/gds/$$cell.gds $$cell || exit 1; done
 
+# The tests run beside the sign-off, each on its own cores, and read the GDS that make all has just written
+# instead of building every cell again.
 check: all rings
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j2 test signoff
 
 test: all
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+	CERISE_SHIFT_GDS=$(CURDIR)/build/gds PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

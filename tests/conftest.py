@@ -15,6 +15,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # Put the work tree first on the path so that a bare pytest run finds the package without an install.
 sys.path.insert(0, str(ROOT))
 
+from cerise_shift.cells import CELLS  # noqa: E402
+
 
 @pytest.fixture
 def layout():
@@ -25,6 +27,14 @@ def layout():
 
 @pytest.fixture(scope="session")
 def gds_dir(tmp_path_factory):
+    """Folder of every cell's GDS: the one that CERISE_SHIFT_GDS names, which make check and make test set to the
+    build/gds/ that make all has just written, or else a fresh build of every cell"""
+    given = os.environ.get("CERISE_SHIFT_GDS")
+    if given:
+        folder = pathlib.Path(given)
+        assert sorted(path.stem for path in folder.glob("*.gds")) == sorted(CELLS), \
+            f"CERISE_SHIFT_GDS={given} does not hold the GDS of every cell"
+        return folder
     out_dir = tmp_path_factory.mktemp("gds")
     path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
 

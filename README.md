@@ -9,7 +9,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magi
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages that the project imports (once, with `pip install -e '.[test]'`), then builds every layout (build/gds/), every cell netlist (build/netlist/) and every testbench deck (build/bench/) from source, and the reduced RC extraction of the channel (build/extracted/) |
-| `make check` | does what `make` does, runs the guard-ring rule on the driver cells (`make rings`) and pytest, then `signoff run` on every configuration in signoff/ |
+| `make check` | does what `make` does, runs the guard-ring rule on the driver cells (`make rings`), then pytest beside `signoff run` on every configuration in signoff/ |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
 
