@@ -11,7 +11,7 @@ CONFIG = ROOT / "signoff" / "iq_sampler.toml"
 
 # agreement asked of a second simulation of the same testbench
 TOLERANCES = {
-    "codes": {"phase_err_deg": 0.02, "gain_err_db": 0.005},
+    "codes": {"phase_err_deg": 0.02, "gain_err_db": 0.005, "memory_pct": 0.01},
     "order": {"order_ps": 5.0},
     "sfdr": {"sfdr_db": 1.0},
     "ripple": {"spur_dbfs": 1.0},

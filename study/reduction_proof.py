@@ -23,9 +23,8 @@ FULL_NETLIST = ROOT / "build" / "extracted" / "magic" / "iq_channel.spice"
 CELL = "iq_channel"
 NETLISTS = ("full", "reduced")
 
-# the settings comparison's tolerances, with the memory's own
+# the settings comparison's tolerances, the memory's included
 TOLERANCES = {bench: dict(figures) for bench, figures in channel_runs.TOLERANCES.items()}
-TOLERANCES["codes"]["memory_pct"] = 0.01
 
 # The spur of the ripple testbenches can lie on the numerical floor of the run, so they also run with no ripple.
 # A floor must lie this far under the row's limit, and a spur is held to its tolerance only where it stands this far

@@ -16,7 +16,7 @@ from bench_settings import SettingsError  # noqa: E402
 
 # reference figures near those of the schematic
 REFERENCE = {
-    "codes": {"phase_err_deg": 0.0145, "gain_err_db": 0.0860, "zero_phase_deg": 0.001},
+    "codes": {"phase_err_deg": 0.0145, "gain_err_db": 0.0860, "zero_phase_deg": 0.001, "memory_pct": 0.0039},
     "order": {"order_ps": 110.7, "track_ps": 9334.4},
     "sfdr": {"sfdr_db": 72.94},
     "ripple": {"spur_dbfs": -99.66, "fundamental_dbfs": -0.09},
@@ -70,11 +70,11 @@ def test_figure_just_past_tolerance_disagrees(bench, figure, sign):
     assert not verdict(bench, moved, REFERENCE[bench], figure)
 
 
-def test_one_figure_off_leaves_the_other_agreeing():
+def test_one_figure_off_leaves_the_others_agreeing():
     moved = shifted("codes", "gain_err_db", 0.03)
     rows = {row.figure: row.agrees for row in bench_settings.compare("codes", REFERENCE["codes"], moved)}
     print(rows)
-    assert rows == {"phase_err_deg": True, "gain_err_db": False}
+    assert rows == {"phase_err_deg": True, "gain_err_db": False, "memory_pct": True}
 
 
 def test_equal_figures_agree_with_no_difference():
