@@ -15,6 +15,10 @@ END_ENCLOSURE = {"Via1": RULES["V1.c1"], "Via2": RULES["Vn.c1"], "Via3": RULES["
                  "TopVia1": RULES["TV1.d"], "TopVia2": RULES["TV2.c"]}
 
 
+# side of the square bins in which Cuts files the cuts, in database units
+BIN = 2000
+
+
 class Cuts:
     """The cuts of a cell and of its instances, kept up to date as cuts are added, so that each new cut keeps its
     space to all of them"""
@@ -22,17 +26,37 @@ class Cuts:
     def __init__(self, cell):
         self.cell = cell
         self.dbu = cell.layout().dbu
-        self.found = {name: db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))) for name in CUT_SPACE}
+
+        # File every cut in the square bins that its box touches, so that a new cut is compared with its neighbours
+        # only; a region of all the cuts of the channel took seconds for each comparison.
+        self.found = {name: {} for name in CUT_SPACE}
+        for name in CUT_SPACE:
+            for polygon in db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).each():
+                self._file(name, polygon)
+
+    @staticmethod
+    def _bins(area):
+        return [(i, j) for i in range(area.left // BIN, area.right // BIN + 1)
+                for j in range(area.bottom // BIN, area.top // BIN + 1)]
+
+    def _file(self, name, polygon):
+        for key in self._bins(polygon.bbox()):
+            self.found[name].setdefault(key, []).append(polygon)
 
     def place(self, name, x, y):
         """A cut centred at (x, y), if it keeps its space; return whether it was placed"""
         size = ARRAY_CUTS[name][0]
         cut = db.DBox(snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
         space = CUT_SPACE[name] - 1e-6
-        if not (self.found[name] & db.Region(cut.enlarged(space, space).to_itype(self.dbu))).is_empty():
-            return False
+        window = cut.enlarged(space, space).to_itype(self.dbu)
+
+        # a cut that shares area with the window is too near
+        for key in self._bins(window):
+            for polygon in self.found[name].get(key, ()):
+                if polygon.bbox().touches(window) and not (db.Region(polygon) & db.Region(window)).is_empty():
+                    return False
         box(self.cell, name, cut.left, cut.bottom, cut.right, cut.top)
-        self.found[name].insert(cut.to_itype(self.dbu))
+        self._file(name, db.Polygon(cut.to_itype(self.dbu)))
         return True
 
     def row(self, name, left, right, y):
