@@ -130,7 +130,7 @@ C {devices/code_shown.sym} -400 -620 0 0 {name=CONTROL only_toplevel=true
 value="
 * Start from zero (uic): the operating point of the 13 level-shifter latches fails to
 * converge at some corners, and the first 10 ns of tracking settle every node.
-.option reltol=3e-4 klu
+.option reltol=1e-3 klu
 .tran 0.2n 662n uic
 .save v(clk) v(op) v(on)
 .control

@@ -447,7 +447,7 @@ SETTINGS = {
     "order": Settings("reltol=2e-4 klu", 0.1),
     "sfdr": Settings("reltol=3e-4 klu", 0.2),
     "ripple": Settings("reltol=1e-3 klu", 0.2),
-    "ripple_hv": Settings("reltol=3e-4 klu", 0.2),
+    "ripple_hv": Settings("reltol=1e-3 klu", 0.2),
 }
 
 CONTROL = """

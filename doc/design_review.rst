@@ -689,4 +689,4 @@ behind each row below.
      - The figures skip the warm-up cycle. The superposition now agrees with the direct runs within 0.0244 degrees and 0.00296 dB on the schematic at tt, where the offset cycle at the start from zero had made it 0.0527 degrees.
    * - M4
      - ``python3 -m cerise_shift.supply build/extracted/magic/iq_channel.spice`` on the same commit, and the order testbench on Magic's full netlist at its five corners and the three 1.0 V runs
-     - The greatest resistance from the VSS pin to a device falls from 83.6 to 24.0 ohm and from the VDDH pin from 96.0 to 31.3 ohm. Every select driver lies within the 10 ohm of the supply budget (9.6 ohm on VSS, 8.4 ohm on VDDH), but 121 of the 239 devices on VSS and 79 of the 293 on VDDH do not, tied-off dummies included, all of them in the code shifters, the clock path and the hold logic, because their own cells put 18 to 31 ohm between the ring and a narrow source stripe with one contact; the budget is not met for those cells. The order rows read 207.0 to 551.3 ps at the five corners and 243.4 to 576.0 ps at VDDL 1.0 V, and every select turns on at ss_cold with VDDL at 1.0 V.
+     - The greatest resistance from the VSS pin to a device falls from 83.6 to 24.0 ohm and from the VDDH pin from 96.0 to 31.3 ohm. Every driver lies within the 10 ohm of the supply budget: the count of the devices that drive P1T, P1B, P1BD, P1BDB, HOLD, P2 and the selects (``--driver``) passes with 9.63 ohm on VSS and 7.88 ohm on VDDH at worst. 121 of the 239 devices on VSS and 79 of the 293 on VDDH lie further out, tied-off dummies included; none of them drives a switch gate. They are the latch devices and small inverters inside the code shifters, the clock path and the hold logic, whose own cells put 18 to 31 ohm between the ring and a narrow source stripe with one contact. The order rows read 207.0 to 551.3 ps at the five corners and 243.4 to 576.0 ps at VDDL 1.0 V, and every select turns on at ss_cold with VDDL at 1.0 V.

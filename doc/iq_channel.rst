@@ -1058,7 +1058,7 @@ setting below was proved against them by a second simulation of the same deck.
      - ``reltol=1e-3 klu``
      - 0.2 ns
    * - ripple_hv
-     - ``reltol=3e-4 klu``
+     - ``reltol=1e-3 klu``
      - 0.2 ns
 
 Each testbench takes the loosest reltol of 1e-3, 3e-4, 2e-4 and 1e-4 whose
@@ -1479,8 +1479,39 @@ ss_hot. The spur with the ripple and the floor without it differ by up to
 11 dB, in either direction (reltol 3e-4 reads 11.3 dB above its floor at
 ss_hot, reltol 1e-3 6.1 dB below it), so a run with no ripple does not bound
 the numerical error of a run with it, and the second rule holds that error
-under the limit at the two corners where both ran. The ripple_hv testbench
-keeps reltol 3e-4 with KLU, which its own comparison above proved.
+under the limit at the two corners where both ran.
+
+The ripple_hv spur is no floor: with the ripple on VDDH it reads -58.1 dBFS at
+tt and -53.3 dBFS at ss_hot with the reference settings. Its testbench also
+moved from reltol 3e-4 to reltol 1e-3 with KLU in build step 6b, which holds
+the spur within its 1 dB (``python3 study/bench_settings.py --bench ripple_hv
+--options "reltol=1e-3 klu"``), and whose floor at tt, the corner of its row,
+reads -95.97 dBFS (``--floor --bench ripple_hv``), 38 dB under the spur:
+
+.. list-table:: ripple_hv spur, reference against reltol 1e-3 with KLU
+   :header-rows: 1
+
+   * - Corner
+     - Reference, dBFS
+     - reltol 1e-3 klu, dBFS
+     - Difference (tolerance)
+     - Iterations, reference
+     - Iterations, reltol 1e-3 klu
+   * - tt
+     - -58.11
+     - -58.50
+     - -0.40 (1)
+     - 53,393
+     - 21,958
+   * - ss_hot
+     - -53.30
+     - -53.04
+     - +0.26 (1)
+     - 49,027
+     - 19,950
+
+The CI run at reltol 3e-4 took 35,900 iterations at tt, so the ripple_hv run
+now takes about 60 % of its former cost.
 
 Results on the schematic
 ========================
@@ -1928,6 +1959,65 @@ K3) and signoff/pending keeps the miss with these figures. The plate_order
 row catches the same patch at every corner, from P1T fully off to a select of
 group 4 starting to turn off. No fault run was voided: every run read all the
 nets that its testbench probes.
+
+
+Faults on the repaired channel
+------------------------------
+
+The fresh-clone ``.ci/run`` of commit f2c8eae (build step 6a with the ripple
+settings of build step 6b) ran the same faults on the repaired channel:
+
+.. list-table:: Faults on the repaired channel
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+     - Caught
+   * - shorted_c2_unit_layout
+     - lvs
+     - LVS fails: OP and the N-side 1-unit bottom plate are one net
+     -
+     -
+     -
+     -
+     - yes
+   * - shorted_c2_unit
+     - phase_error
+     - 49.3 deg
+     - 56.1 deg
+     -
+     - 68.6 deg
+     -
+     - yes
+   * - drive_order_reversed
+     - sfdr
+     - 53.91 dB
+     - 53.40 dB
+     -
+     - 56.48 dB
+     -
+     - yes
+   * - drive_order_reversed_order
+     - plate_order
+     - -1016 ps
+     - -1500 ps
+     - -970 ps
+     - -739 ps
+     - -839 ps
+     - yes
+
+With the track settling repaired, the clean channel reads 69.5, 70.2 and
+72.6 dB of SFDR, and the reversed drive order takes it to 53.91, 53.40 and
+56.48 dB, with the largest spur at bin 23 as before. The sfdr row now catches
+the fault at tt and ss_hot, by 0.09 and 0.60 dB, which is not far from its
+limit, so the plate_order row keeps its own entry for the same patch, which
+it catches at every corner by more than 700 ps. The shorted unit's
+differential phase error alone reads 12.2, 20.0 and 8.8 degrees.
 
 
 Budget
