@@ -690,3 +690,33 @@ behind each row below.
    * - M4
      - ``python3 -m cerise_shift.supply build/extracted/magic/iq_channel.spice`` on the same commit, and the order testbench on Magic's full netlist at its five corners and the three 1.0 V runs
      - The greatest resistance from the VSS pin to a device falls from 83.6 to 24.0 ohm and from the VDDH pin from 96.0 to 31.3 ohm. Every driver lies within the 10 ohm of the supply budget: the count of the devices that drive P1T, P1B, P1BD, P1BDB, HOLD, P2 and the selects (``--driver``) passes with 9.63 ohm on VSS and 7.88 ohm on VDDH at worst. 121 of the 239 devices on VSS and 79 of the 293 on VDDH lie further out, tied-off dummies included; none of them drives a switch gate. They are the latch devices and small inverters inside the code shifters, the clock path and the hold logic, whose own cells put 18 to 31 ohm between the ring and a narrow source stripe with one contact. The order rows read 207.0 to 551.3 ps at the five corners and 243.4 to 576.0 ps at VDDL 1.0 V, and every select turns on at ss_cold with VDDL at 1.0 V.
+
+Results of build step 6b
+========================
+
+Build step 6b chose the ripple testbenches' settings on the numerical floor,
+measured the cost of a CI run, and began the proof of the reduction against
+Magic's full netlist. doc/iq_channel.rst (sections Ripple settings, Codes
+settings on the repaired channel, Reduced extraction and Budget) holds the
+tables behind each row below. The proof is not complete, and CI does not yet
+keep to its 140 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Id
+     - Run
+     - Result
+   * - M3
+     - Fresh-clone ``.ci/run`` with an empty HOME, timed with ``/usr/bin/time -v`` on 8 cores with nothing else running, on commit f2c8eae and on the commit that closes this step
+     - CI_RESULT
+   * - S1
+     - ``python3 -m cerise_shift.reduce`` with each set of options on Magic's netlist of the repaired channel, and ``python3 study/reduction_proof.py --bench sfdr --bench ripple_hv``
+     - PROOF_RESULT
+   * - S2
+     - The memory in the settings comparison and in the proof, each with its 0.01 % (``study/channel_runs.py``), and the codes and order rows of the present reduction against the full netlist
+     - The reduction reads the memory 0.0004 % at ff_cold where the full netlist reads 0.0173 %, outside the 0.01 %, because it shorts the reset path; the rules that keep the reset path whole are in ``python3 -m cerise_shift.reduce`` (tests/test_reduce.py) but no reduction under them is proved yet. Its plate_order in the CI run of commit f2c8eae reads 1.3 to 6.6 ps longer than the full netlist's in the proof run of commit 0d32362 (the same channel), past the 5 ps at tt, ff_cold and sf_cold and at 1.0 V at ss_cold and sf_cold.
+   * - S3
+     - ``python3 study/bench_settings.py --floor --bench ripple --options "reltol=1e-3 klu"`` and the same for the other candidates, with ``--bench ripple`` against the reference at tt and ss_hot
+     - With the track settling repaired, the ripple spur lies on the numerical floor at every corner, ss_hot included (-106.0 dBFS against a floor of -109.5 with the reference settings), so the 1 dB comparison of the spur holds nowhere. Reltol 1e-3 with KLU is the loosest setting whose floor lies at least 20 dB under the limit at all five corners (-84.2 dBFS at worst) and whose spur with the ripple does at tt and ss_hot (-95.5 dBFS at worst); reltol 3e-3 reads -71.8 dBFS of floor at sf_cold. A ripple run takes a fifth of its former CPU time.

@@ -1513,6 +1513,82 @@ reads -95.97 dBFS (``--floor --bench ripple_hv``), 38 dB under the spur:
 The CI run at reltol 3e-4 took 35,900 iterations at tt, so the ripple_hv run
 now takes about 60 % of its former cost.
 
+Codes settings on the repaired channel
+--------------------------------------
+
+``python3 study/bench_settings.py --bench codes`` compared the chosen codes
+settings (reltol 1e-4, KLU) with the reference on the repaired channel's
+reduced netlist, now with the memory and its 0.01 % tolerance as in the
+reduction proof. Every figure agrees:
+
+.. list-table:: Codes testbench, reference against the chosen settings, reduced netlist
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Reference
+     - Chosen
+     - Difference (tolerance)
+     - Iterations, reference
+     - Iterations, chosen
+   * - tt
+     - phase_err_deg
+     - 0.0343
+     - 0.0390
+     - +0.0046 (0.02)
+     - 69,447
+     - 69,483
+   * - tt
+     - gain_err_db
+     - 0.1763
+     - 0.1763
+     - +0.0000 (0.005)
+     -
+     -
+   * - tt
+     - memory_pct
+     - 0.0025
+     - 0.0035
+     - +0.0010 (0.01)
+     -
+     -
+   * - ff_cold
+     - phase_err_deg
+     - 0.0406
+     - 0.0417
+     - +0.0011 (0.02)
+     - 72,979
+     - 72,978
+   * - ff_cold
+     - gain_err_db
+     - 0.1943
+     - 0.1943
+     - +0.0000 (0.005)
+     -
+     -
+   * - ff_cold
+     - memory_pct
+     - 0.0005
+     - 0.0022
+     - +0.0016 (0.01)
+     -
+     -
+
+Reltol 2e-4 with KLU was tried as a cut (``--options "reltol=2e-4 klu"``): it
+takes 22 % fewer iterations, but reads the phase error 0.0266 degrees above
+the reference at tt (0.0609 against 0.0343), past the 0.02 of the tolerance,
+so the codes testbench keeps reltol 1e-4.
+
+The same deck on the same commit read 0.0448 and 0.0670 degrees at tt and
+ff_cold in the fresh-clone CI run, against 0.0390 and 0.0417 here. The reduced
+netlists differ: ``signoff extract`` writes Magic's netlist of the same GDS
+with other node names and another device order on each run (two extractions
+of one GDS in a row differ from the third line on), the reduction keeps that
+order, and the solver's rounding follows it. The phase error of a channel row
+therefore moves by up to 0.026 degrees from one build to the next, which is
+more than the 0.02 degrees that a second simulation must agree within. The
+GDS itself is the same shape for shape from one build to the next.
+
 Results on the schematic
 ========================
 
