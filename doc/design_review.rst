@@ -710,10 +710,10 @@ keep to its 140 CPU minutes.
      - Result
    * - M3
      - Fresh-clone ``.ci/run`` with an empty HOME, timed with ``/usr/bin/time -v`` on 8 cores with nothing else running, on commit f2c8eae and on the commit that closes this step
-     - CI_RESULT
+     - On commit f2c8eae the run passed in 59.1 minutes of wall time and 213 CPU minutes (12,726 s user, 70 s system), within the 60 minutes by 56 s and over the 200 CPU minutes; ngspice took 9,507 s of it (``python3 study/run_cost.py``). The ripple testbench, which had taken 5,473 s, took 1,103 s at its new settings, but the codes testbench with its warm-up and memory cycles took 2,036 s and its fault 1,621 s. The cuts that followed (the ripple_hv settings, one ngspice thread in the tests, the tests on the GDS of the build, the tests beside the sign-off, and a channel layout that builds in 17 s instead of 132 s) are timed in doc/iq_channel.rst, section Budget.
    * - S1
      - ``python3 -m cerise_shift.reduce`` with each set of options on Magic's netlist of the repaired channel, and ``python3 study/reduction_proof.py --bench sfdr --bench ripple_hv``
-     - PROOF_RESULT
+     - Every reduction that keeps the reset path whole and the supply mesh in place keeps 69 % or more of the full netlist's 4,151 nodes, because no inner node below 1 ps can be eliminated, so none is cheaper to simulate by much; the rows keep the former reduction (968 nodes), which is not proved. Of the rows run on both netlists, ripple_hv at tt agrees (-58.04 against -58.50 dBFS, floors -86.2 and -96.0 dBFS) and the order row does not (332.3 against 326.3 ps at tt). The full netlist's SFDR runs were stopped after more than an hour of CPU at each corner so that the CI run could be timed alone, and the ripple row has not run on the full netlist. The proof is also limited by the extraction itself: ``signoff extract`` orders Magic's netlist of the same GDS differently on each run, which moved the phase error of the reduced netlist by up to 0.026 degrees between two builds of one commit, more than the 0.02 degrees of the tolerance.
    * - S2
      - The memory in the settings comparison and in the proof, each with its 0.01 % (``study/channel_runs.py``), and the codes and order rows of the present reduction against the full netlist
      - The reduction reads the memory 0.0004 % at ff_cold where the full netlist reads 0.0173 %, outside the 0.01 %, because it shorts the reset path; the rules that keep the reset path whole are in ``python3 -m cerise_shift.reduce`` (tests/test_reduce.py) but no reduction under them is proved yet. Its plate_order in the CI run of commit f2c8eae reads 1.3 to 6.6 ps longer than the full netlist's in the proof run of commit 0d32362 (the same channel), past the 5 ps at tt, ff_cold and sf_cold and at 1.0 V at ss_cold and sf_cold.
