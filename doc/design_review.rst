@@ -720,3 +720,6 @@ keep to its 140 CPU minutes.
    * - S3
      - ``python3 study/bench_settings.py --floor --bench ripple --options "reltol=1e-3 klu"`` and the same for the other candidates, with ``--bench ripple`` against the reference at tt and ss_hot
      - With the track settling repaired, the ripple spur lies on the numerical floor at every corner, ss_hot included (-106.0 dBFS against a floor of -109.5 with the reference settings), so the 1 dB comparison of the spur holds nowhere. Reltol 1e-3 with KLU is the loosest setting whose floor lies at least 20 dB under the limit at all five corners (-84.2 dBFS at worst) and whose spur with the ripple does at tt and ss_hot (-95.5 dBFS at worst); reltol 3e-3 reads -71.8 dBFS of floor at sf_cold. A ripple run takes a fifth of its former CPU time.
+   * - K3
+     - The faults drive_order_reversed and drive_order_reversed_order in the timed CI runs of commits f2c8eae and de34f3f
+     - On the repaired channel the reversed drive order takes the SFDR to 53.91, 53.40 and 56.48 dB at tt, ss_hot and ff_cold (run of f2c8eae), so the sfdr row now catches the fault at tt and ss_hot, by 0.09 and 0.60 dB, and its pending row is gone. The margin is thin, so the plate_order entry for the same patch stays; it fails by more than 700 ps at every corner.

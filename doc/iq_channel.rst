@@ -502,51 +502,95 @@ the present channel (commit 0d32362), and on the reduced netlist beside it
 (`Reduced extraction`_). Every row that they measure is met on the full
 netlist:
 
-.. list-table:: Codes and memory rows on Magic's full netlist
+.. list-table:: Codes and memory rows, Magic's full netlist (full) beside the reduced one (reduced)
    :header-rows: 1
 
    * - Corner
-     - phase_error (at most 1.0 deg)
-     - gain_error (at most 0.25 dB)
-     - memory (at most 0.05 %)
-     - CPU s
+     - phase_error, full (at most 1.0 deg)
+     - phase_error, reduced
+     - gain_error, full (at most 0.25 dB)
+     - gain_error, reduced
+     - memory, full (at most 0.05 %)
+     - memory, reduced
+     - CPU s, full
+     - CPU s, reduced
    * - tt
      - 0.039
+     - 0.045
+     - 0.176
      - 0.176
      - 0.0030
+     - 0.0039
      - 2,697
+     - 663
    * - ss_hot
      - 0.152
+     - 0.152
      - 0.168
+     - 0.169
      - 0.0021
+     - 0.0014
      - 2,517
+     - 709
    * - ff_cold
      - 0.060
+     - 0.067
      - 0.195
+     - 0.194
      - 0.0173
+     - 0.0004
      - 2,787
+     - 664
 
-.. list-table:: Order rows on Magic's full netlist, in ps
+.. list-table:: Order rows, full beside reduced, in ps
    :header-rows: 1
 
    * - Corner
-     - plate_order (at least 50)
-     - low_logic_supply, VDDL 1.0 V (at least 50, stretch)
+     - plate_order, full (at least 50)
+     - plate_order, reduced
+     - low_logic_supply, VDDL 1.0 V, full (at least 50, stretch)
+     - low_logic_supply, reduced
+     - CPU s, reduced
    * - tt
      - 325.5
+     - 332.0
      -
+     -
+     - 62
    * - ss_hot
      - 551.3
+     - 554.3
      - 576.0
+     - 577.3
+     - 56, 56
    * - ss_cold
      - 311.7
+     - 316.6
      - 321.7
+     - 328.3
+     - 66, 72
    * - ff_cold
      - 207.0
+     - 212.3
      -
+     -
+     - 62
    * - sf_cold
      - 235.5
+     - 240.9
      - 243.4
+     - 248.5
+     - 73, 63
+
+The reduced figures and their CPU seconds come from the fresh-clone CI run of
+commit f2c8eae, which signs off the same channel (``signoff run
+signoff/iq_sampler.toml``, read with ``python3 study/run_cost.py``). The full
+order runs of the proof took 230 to 340 CPU seconds each, but their logs were
+not kept run by run; a later proof run on a loaded machine took 555 s on the
+full netlist and 81 s on the reduced one at tt, and read 326.3 and 332.3 ps.
+The reduced netlist reads the order margin 1.3 to 6.6 ps longer and the
+memory at ff_cold 0.017 % lower, so the reduction is not proved
+(`Reduced extraction`_).
 
 The binding order interval is HOLD fully off to P1T starting to turn on at
 every corner. At ss_cold with VDDL at 1.0 V every select, the XD selects of
@@ -1481,6 +1525,15 @@ ss_hot, reltol 1e-3 6.1 dB below it), so a run with no ripple does not bound
 the numerical error of a run with it, and the second rule holds that error
 under the limit at the two corners where both ran.
 
+The rows run the ripple testbench on the netlist of each build, whose device
+order changes from one extraction to the next (`Codes settings on the
+repaired channel`_). In the two timed CI runs of build step 6b (`CI of build
+step 6b`_) the spur at ss_cold, a corner where only the floor was run here,
+read -81.0 and -76.5 dBFS. That is 22.5 dB under the row's limit at worst,
+but only 2.5 dB inside the 20 dB that the second rule asks of the spur, so at
+reltol 1e-3 the numerical error of a ripple run moves by about 5 dB with the
+netlist's order.
+
 The ripple_hv spur is no floor: with the ripple on VDDH it reads -58.1 dBFS at
 tt and -53.3 dBFS at ss_hot with the reference settings. Its testbench also
 moved from reltol 3e-4 to reltol 1e-3 with KLU in build step 6b, which holds
@@ -2344,3 +2397,124 @@ rate of this run. signoff/pending lists the budget as open. No row, corner
 or fault was dropped. The cuts that remain untried are a ripple
 testbench that reaches its numerical floor with KLU, and a proved reduction
 of the supply networks that keeps their drop.
+
+CI of build step 6b
+-------------------
+
+Two fresh-clone runs of ``.ci/run`` were timed with ``HOME`` empty and
+``/usr/bin/time -v``, on the 8-core machine with nothing else running. The
+first, on commit f2c8eae, had the ripple testbench at its new settings; the
+second, on commit de34f3f, also had the ripple_hv settings, one ngspice
+thread in the tests, the tests on the GDS that make all writes and beside
+the sign-off, and the faster channel layout.
+
+.. list-table:: Timed ``.ci/run`` on a clean clone
+   :header-rows: 1
+
+   * - Commit
+     - Wall minutes
+     - CPU minutes (user and system)
+     - ngspice CPU s in ``signoff run signoff/iq_sampler.toml``
+   * - f2c8eae
+     - 59.1
+     - 213.3
+     - 9,507
+   * - de34f3f
+     - 47.9
+     - 202.8
+     - 10,217
+
+``python3 study/run_cost.py build/signoff/iq_sampler`` in each clone gives the
+ngspice CPU seconds of each run:
+
+.. list-table:: ngspice CPU seconds by testbench and corner, CI run of commit de34f3f
+   :header-rows: 1
+
+   * - Testbench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+   * - codes
+     - 809
+     - 831
+     -
+     - 856
+     -
+   * - order
+     - 83
+     - 76
+     - 84
+     - 98
+     - 77
+   * - order at VDDL 1.0 V
+     -
+     - 47
+     - 49
+     -
+     - 51
+   * - sfdr
+     - 834
+     - 844
+     -
+     - 837
+     -
+   * - ripple
+     - 267
+     - 270
+     - 286
+     - 262
+     - 176
+   * - ripple_hv
+     - 159
+     -
+     -
+     -
+     -
+   * - codes, fault shorted_c2_unit
+     - 546
+     - 390
+     -
+     - 579
+     -
+   * - sfdr, fault drive_order_reversed
+     - 423
+     - 501
+     -
+     - 565
+     -
+   * - order, fault drive_order_reversed_order
+     - 46
+     - 40
+     - 44
+     - 44
+     - 44
+
+The rows took 6,995 s and the faults 3,221 s, 10,217 s in all for the same
+Newton iterations as the first run. The whole run took 47.9 minutes, within
+the 60, and 202.8 CPU minutes, 2.8 over the 200 of the project and 63 over the
+140 that build step 6b aims at, so signoff/pending keeps the budget open. The
+first run took 59.1 minutes and 213.3 CPU minutes, with 9,507 s of ngspice.
+
+The second run's rows cost more CPU a run than the first's (codes 809 to
+856 s against 663 to 709 s for the same iterations), because pytest and its
+two ngspice runs now share the eight cores with the eight row runs of the
+sign-off; running them beside each other took 11 minutes off the wall time
+and put about 1,000 s onto the CPU. Without it the second run would take
+about 185 CPU minutes and about 59 minutes. Splitting the cores between the
+two (``signoff run -j 6`` beside pytest) has not been timed.
+
+Against the 188 CPU minutes that the issue of build step 6b measured before
+this step, the ripple testbench fell from 5,473 to 1,257 s (its five runs)
+and ripple_hv from 254 to 159 s, the channel layout builds in 17 s instead of
+132 s in make all and in each fault build, and the tests no longer build
+every layout again, but the codes testbench, with its warm-up and memory
+cycles and reltol 1e-4, now takes about 2,500 s and its fault 1,500 s.
+Reltol 2e-4, the one cut of the codes testbench that was tried, moved its
+phase error past the tolerance (`Codes settings on the repaired channel`_).
+
+On a 2-core runner the run would take at least 101 minutes, half its CPU,
+past the 60 minutes of the specification and near the 120 at which CI is cut
+off.
+
