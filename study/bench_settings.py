@@ -244,7 +244,7 @@ def floor_points(configuration_path=CONFIG):
 
 
 def judge_floors(points, floors):
-    """Each floor against its limit, and the highest floor over its limit first among the misses.
+    """Each floor against its limit, and the floor that lies highest against its limit.
 
     floors maps each (bench, corner) of the points to the figures of its run with no ripple."""
     rows = []

@@ -41,7 +41,7 @@ def gds_dir(tmp_path_factory):
     # run the build tool once for every cell
     result = subprocess.run(
         [sys.executable, "-m", "cerise_shift.build", str(out_dir)],
-        cwd=ROOT, env=dict(os.environ, PYTHONPATH=path), capture_output=True, text=True, timeout=900,
+        cwd=ROOT, env=dict(os.environ, PYTHONPATH=path), capture_output=True, text=True, timeout=120,
     )
     assert result.returncode == 0, result.stderr
     return out_dir
