@@ -71,7 +71,7 @@ own gate, while P2 follows P1B inside the clock path.
      - VCMT +/- 0.5 V
      - held output: OP is the N-side top plate, ON the P-side one
    * - CLK
-     - 0 to 1.2 V
+     - 0 to 1.2 V, from a driver on a quiet supply apart from VDDL
      - low: track, rising edge: sampling instant
    * - T5 to T0, R5 to R0
      - 0 to 1.2 V, static
@@ -1074,6 +1074,10 @@ ripple figures also give the sampling-edge shift per mV of supply that the
 spur implies, taking the whole spur as timing: each sideband of a tone A sin
 (w t) sampled k v(t) late is A w k V / 2 for a ripple of amplitude V.
 
+The ripple testbenches drive CLK at a fixed 0 to vdd. The CLK high level sets
+the sampling instant, so with a CLK driver powered from the rippling VDDL the
+ripple_spur row fails.
+
 Simulator settings
 ------------------
 
@@ -1741,9 +1745,9 @@ testbenches reads -0.09 to -0.12 dBFS, and that of the SFDR testbench 0.6997 V
 at tt, the 135 degree code's ideal gain of 0.707 less C_p. The largest SFDR
 spur is at bin 23 at tt. The edge shift that the VDDL spur implies (at most
 0.0027 ps/mV) is far inside the plan's 0.27 ps/mV, because CLK drives the
-sampling-edge pull-down directly. VDDH moves the edge about 0.21 ps/mV, because
-the whole phase generator runs on it, and the stretch row passes with 2 dB to
-spare.
+sampling-edge pull-down directly from a CLK of fixed amplitude. VDDH moves the
+edge about 0.21 ps/mV, because the whole phase generator runs on it, and the
+stretch row passes with 2 dB to spare.
 
 A second simulation checks the SFDR figure: the same tt deck with the
 reference settings and a maximum time step of 0.05 ns instead of 0.2 ns gives 72.8 dB against 73.0 dB, with the

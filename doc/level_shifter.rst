@@ -39,7 +39,7 @@ hv NMOS and each select driver makes its own complement from P1B.
      - Level
      - Function
    * - CLK
-     - 0 to 1.2 V, clean
+     - 0 to 1.2 V, from a driver on a quiet supply apart from VDDL
      - low: track, rising edge: sampling instant
    * - P1T, P1B, P2
      - 0 to 3.3 V
