@@ -112,8 +112,8 @@ Layout
 
 cerise_shift/channel_layout.py draws the layout (``make build/gds/iq_channel.gds``)
 from the signed-off cells. Every position follows from the boxes and ports of
-the cells, so a change in a cell moves the rest with it. The channel is 427.73
-by 225.39 um, 96,404 um2 (``make build/gds/iq_channel.gds`` prints the size).
+the cells, so a change in a cell moves the rest with it. The channel is 428.21
+by 225.39 um, 96,514 um2 (``make build/gds/iq_channel.gds`` prints the size).
 
 Floorplan
 ---------

@@ -52,8 +52,9 @@ B16   B16   B8    B16   B16   B8    B16   B16
 ====  ====  ====  ====  ====  ====  ====  ====
 
 Every unit, dummies included, has the same MIM, bottom plate and tab. The
-units in a row are 1.41 um apart (MIM to MIM), which leaves Metal5 space
-between the plates, and the rows are 3.80 um apart.
+units in a row are 1.44 um apart (MIM to MIM), which leaves between the
+plates the 0.24 um that Metal5 needs beside a line wider than 0.39 um (Mn.e),
+and the rows are 3.80 um apart.
 
 Top plates
 ----------

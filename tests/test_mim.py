@@ -10,6 +10,7 @@ from cerise_shift.primitives import mim
 from cerise_shift.primitives.mim import (
     DEFAULT_GROUPS, check_centroids, group_sizes, mim_array, mim_unit, parse_groups, unit_capacitance_ff,
 )
+from cerise_shift.tech import RULES
 
 GROUP_PORTS = ["B16", "B8", "B4", "B2", "B1A", "B1B"]
 RING_PORTS = ["BD", "VSS"]
@@ -439,3 +440,52 @@ def test_vias_against_mim(layout, dummy_ring):
 
     # Use overlapping rather than interacting, because a Via4 exactly 0.81 um away is allowed and touches when sized.
     assert via4.sized(810).overlapping(capacitors).is_empty()
+
+
+# Metal5 beside a wide line (Mn.e): 0.24 um between lines of which one is wider than 0.39 um, over a run of more
+# than 1.0 um; every bottom plate is such a line. This reads wide lines against wide lines only.
+WIDE_UM = 0.39
+RUN_UM = 1.0
+
+
+def wide_line_spaces(region):
+    """Facing edges of two lines wider than WIDE_UM that are closer than Mn.e over a run of more than RUN_UM,
+    for a region in database units of 1 nm"""
+    half = round(WIDE_UM / 2 * 1000)
+    wide = region.merged().sized(-half).sized(half)
+    return wide.space_check(round(RULES["Mn.e"] * 1000), False, db.Metrics.Euclidian, None,
+                            round(RUN_UM * 1000) + 1, None)
+
+
+@pytest.mark.parametrize("width, space, run, found", [
+    (0.40, 0.235, 1.01, True),
+    (0.40, 0.24, 1.01, False),
+    (0.40, 0.235, 1.0, False),
+    (0.39, 0.235, 1.01, False),
+], ids=["space_past_limit", "space_at_limit", "run_at_limit", "width_at_limit"])
+def test_wide_line_space_read_back(width, space, run, found):
+    """Two lines side by side, each of the given width, facing over the given run"""
+    nm = [round(value * 1000) for value in (width, space, run)]
+    region = db.Region([db.Box(0, 0, nm[0], nm[2]), db.Box(nm[0] + nm[1], 0, 2 * nm[0] + nm[1], nm[2])])
+    pairs = wide_line_spaces(region)
+    print(f"width {width} um, space {space} um, run {run} um: {pairs.count()} pairs")
+    assert (pairs.count() > 0) == found
+
+
+def test_plates_keep_wide_line_space(layout):
+    cell = mim_array(layout)
+    pairs = wide_line_spaces(flat(cell, "Metal5"))
+    print(f"{pairs.count()} Metal5 pairs closer than Mn.e")
+    assert pairs.is_empty()
+
+
+@pytest.mark.parametrize("name", ["mim_array", "iq_channel"])
+def test_built_cell_keeps_wide_line_space(gds_dir, name):
+    built = db.Layout()
+    built.read(str(gds_dir / f"{name}.gds"))
+    cell = built.cell(name)
+    assert cell is not None, f"{name}.gds holds no cell {name}"
+    assert built.dbu == pytest.approx(0.001)
+    pairs = wide_line_spaces(flat(cell, "Metal5"))
+    print(f"{name}: {pairs.count()} Metal5 pairs closer than Mn.e")
+    assert pairs.is_empty()

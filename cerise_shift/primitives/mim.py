@@ -32,9 +32,10 @@ BUS_OFFSET = 0.60
 BRIDGE = 2.0
 MIN_BUS = 1.0
 
-# MIM to MIM gaps: a column gap keeps Metal5 space between plates, a row gap holds a tab and five tracks, and the
-# left gap holds the TopMetal1 bar of TOP about 1.7 um clear of the plates on either side
-COLUMN_GAP = snap(2 * MARGIN + RULES["Mn.b"])
+# MIM to MIM gaps: a column gap keeps between plates the Metal5 space beside a wide line (Mn.e), as every plate is
+# wider than 0.39 um, a row gap holds a tab and five tracks, and the left gap holds the TopMetal1 bar of TOP about
+# 1.7 um clear of the plates on either side
+COLUMN_GAP = snap(2 * MARGIN + RULES["Mn.e"])
 ROW_GAP = 3.80
 LEFT_GAP = 6.20
 
