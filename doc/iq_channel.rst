@@ -374,11 +374,12 @@ than 10 ohm (``--limit``) from its pin.
 Sign-off
 --------
 
-``signoff run signoff/iq_sampler.toml --only drc,lvs,pex`` passes on the
-channel: no DRC violation, 602 devices and 24 ports matched by LVS with the
-inner labels in place, and 9,035 fF and 907 resistors of wiring in the reduced
-RC extraction. ``make rings`` passes on it with 510 devices, 400 of them ringed
-and 110 exempt switch devices.
+``signoff run signoff/iq_sampler.toml`` on commit 41ddecf passes its drc,
+lvs and pex checks on the channel: no DRC violation, 602 devices and 24 ports
+matched by LVS with the inner labels in place, and 9,063 fF and 912 resistors
+of wiring in the reduced RC extraction. ``make rings`` on the same commit
+passes on it with 510 devices, 400 of them ringed and 110 exempt switch
+devices.
 
 Top-plate parasitics
 --------------------
@@ -404,25 +405,27 @@ command fails when the worse node is over the channel's 32 fF.
      - Total
      - Gain
    * - OP
-     - 11.82
+     - 11.86
      - 6.83
      - 3.04
      - 10.00
-     - 31.68
-     - -0.1873 dB
+     - 31.73
+     - -0.1875 dB
    * - ON
-     - 11.82
+     - 11.86
      - 6.83
      - 3.04
      - 10.00
-     - 31.68
-     - -0.1873 dB
+     - 31.73
+     - -0.1875 dB
 
-Both nodes are 0.32 fF inside the limit. The gain is that of the 0 degree code
-with the units at 0.9 of their typical area. The codes testbench has not been
-run on this layout. On the layout with the switch of 10/0.45 um (C_p 27.01 fF)
-it read that code at a differential gain of 0.98166 (-0.1605 dB, `Results on
-the extracted channel`_), 0.0006 dB from the count.
+Both nodes are 0.27 fF inside the limit (run on commit 41ddecf). The gain is
+that of the 0 degree code with the units at 0.9 of their typical area. The
+codes testbench of ``signoff run signoff/iq_sampler.toml`` on the same commit
+read that code at ff_cold at a differential gain of 0.97805 (-0.1928 dB),
+0.0053 dB below the count. On the layout with the switch of 10/0.45 um (C_p
+27.01 fF) it read 0.98166 (-0.1605 dB, `Results on the extracted channel`_),
+0.0006 dB from the count.
 
 Two hand counts check the split. The switch's eight fingers on the node have
 3.8 um2 of drain area, 23.04 um of STI edge and 20 um of gate edge, twice those

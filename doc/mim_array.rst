@@ -130,7 +130,7 @@ Results
 =======
 
 The figures below come from ``signoff run signoff/primitives.toml`` on the
-extracted array. The testbench benches/mim_array_steps.sch steps each group's
+extracted array, run on commit 41ddecf. The testbench benches/mim_array_steps.sch steps each group's
 bottom plate by 1 V alone and then every group together, with the top plate
 floating and BD held. The gain is the top-plate step over the bottom-plate step
 with every group stepped. The weight error is the largest relative error of a
@@ -144,15 +144,15 @@ group's share of the total step against its weight (16/32 to 1/32).
      - array_weight_error (at most 0.5 %)
      - worst group
    * - tt
-     - -0.0635 dB
+     - -0.0637 dB
      - 0.085 %
      - B8
    * - ss_hot
-     - -0.0578 dB
-     - 0.078 %
+     - -0.0580 dB
+     - 0.077 %
      - B8
    * - ff_cold
-     - -0.0703 dB
+     - -0.0706 dB
      - 0.094 %
      - B8
 
@@ -162,18 +162,18 @@ Parasitics
 With the unit capacitance of the model, the gain gives the top-plate
 parasitic C_p = C_total (1/g - 1), where g is the gain as a ratio and C_total
 counts the units and the extracted coupling of each group to TOP. At ff_cold,
-C_total is 32 x 45.09 fF + 10.8 fF = 1453.5 fF and g = 0.99193, so C_p is
-11.8 fF, inside the array's share of 13 fF. The other corners give the same
-11.8 fF, as they must for wiring that the cap sections do not scale.
+C_total is 32 x 45.09 fF + 10.8 fF = 1453.6 fF and g = 0.99191, so C_p is
+11.9 fF, inside the array's share of 13 fF. The other corners give the same
+11.9 fF, as they must for wiring that the cap sections do not scale.
 
 ``python3 study/array_parasitics.py`` counts the same figure directly from
 build/extracted/mim_array.spice (written by ``signoff extract
 signoff/primitives.toml mim_array``). It adds the capacitors between TOP and
-every net that is not a group and finds 10.64 fF to the substrate, 0.61 fF to
-VSS and 0.57 fF to BD, 11.82 fF in all. From that count it predicts
--0.0635, -0.0579 and -0.0703 dB of gain and 0.085, 0.078 and 0.094 % of weight
+every net that is not a group and finds 10.68 fF to the substrate, 0.61 fF to
+VSS and 0.57 fF to BD, 11.86 fF in all. From that count it predicts
+-0.0637, -0.0581 and -0.0706 dB of gain and 0.085, 0.077 and 0.094 % of weight
 error at tt, ss_hot and ff_cold, within 0.0001 dB and 0.001 % of the
-testbench.
+testbench (both on commit 41ddecf).
 
 Each group couples 0.32 to 0.38 fF a unit to TOP through the straps over its
 own bottom plate. B8 couples most (0.38 fF a unit), because two of its units
