@@ -130,11 +130,12 @@ Results
 =======
 
 The figures below come from ``signoff run signoff/primitives.toml`` on the
-extracted array, run on commit 41ddecf. The testbench benches/mim_array_steps.sch steps each group's
-bottom plate by 1 V alone and then every group together, with the top plate
-floating and BD held. The gain is the top-plate step over the bottom-plate step
-with every group stepped. The weight error is the largest relative error of a
-group's share of the total step against its weight (16/32 to 1/32).
+extracted array, run on commit 41ddecf. The testbench
+benches/mim_array_steps.sch steps each group's bottom plate by 1 V alone and
+then every group together, with the top plate floating and BD held. The gain
+is the top-plate step over the bottom-plate step with every group stepped. The
+weight error is the largest relative error of a group's share of the total
+step against its weight (16/32 to 1/32).
 
 .. list-table::
    :header-rows: 1

@@ -472,20 +472,19 @@ def test_wide_line_space_read_back(width, space, run, found):
     assert (pairs.count() > 0) == found
 
 
-def test_plates_keep_wide_line_space(layout):
-    cell = mim_array(layout)
-    pairs = wide_line_spaces(flat(cell, "Metal5"))
+def test_plates_keep_wide_line_space(default_array):
+    pairs = wide_line_spaces(flat(default_array, "Metal5"))
     print(f"{pairs.count()} Metal5 pairs closer than Mn.e")
     assert pairs.is_empty()
 
 
-@pytest.mark.parametrize("name", ["mim_array", "iq_channel"])
-def test_built_cell_keeps_wide_line_space(gds_dir, name):
+# The built mim_array is the default array above; the channel places two of them among its own Metal5.
+def test_channel_keeps_wide_line_space(gds_dir):
     built = db.Layout()
-    built.read(str(gds_dir / f"{name}.gds"))
-    cell = built.cell(name)
-    assert cell is not None, f"{name}.gds holds no cell {name}"
+    built.read(str(gds_dir / "iq_channel.gds"))
+    cell = built.cell("iq_channel")
+    assert cell is not None, "iq_channel.gds holds no cell iq_channel"
     assert built.dbu == pytest.approx(0.001)
     pairs = wide_line_spaces(flat(cell, "Metal5"))
-    print(f"{name}: {pairs.count()} Metal5 pairs closer than Mn.e")
+    print(f"iq_channel: {pairs.count()} Metal5 pairs closer than Mn.e")
     assert pairs.is_empty()
